@@ -1,0 +1,49 @@
+* Supplies, references and load around the analog top, as an application drives it
+
+.include ../build/bench/boola_bench.spice
+
+* the top, with each block's VDDA fed through its own 0 V source, for per-block currents and ripple
+xdut VDDA 0 VDDD 0 IIN IOUT ICTRL IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL STROBE CMP
++ SUP_bias SUP_ccii SUP_split SUP_core SUP_trim SUP_shift0 SUP_shift1 SUP_shift2 SUP_shift3 SUP_shift4
++ SUP_shift5 SUP_shiftcal SUP_shiftstrobe SUP_calsw SUP_cmp boola_bench
+vsup_bias VDDA SUP_bias dc 0 ac 0
+vsup_ccii VDDA SUP_ccii dc 0 ac 0
+vsup_split VDDA SUP_split dc 0 ac 0
+vsup_core VDDA SUP_core dc 0 ac 0
+vsup_trim VDDA SUP_trim dc 0 ac 0
+vsup_shift0 VDDA SUP_shift0 dc 0 ac 0
+vsup_shift1 VDDA SUP_shift1 dc 0 ac 0
+vsup_shift2 VDDA SUP_shift2 dc 0 ac 0
+vsup_shift3 VDDA SUP_shift3 dc 0 ac 0
+vsup_shift4 VDDA SUP_shift4 dc 0 ac 0
+vsup_shift5 VDDA SUP_shift5 dc 0 ac 0
+vsup_shiftcal VDDA SUP_shiftcal dc 0 ac 0
+vsup_shiftstrobe VDDA SUP_shiftstrobe dc 0 ac 0
+vsup_calsw VDDA SUP_calsw dc 0 ac 0
+vsup_cmp VDDA SUP_cmp dc 0 ac 0
+
+* supplies; ramp = 1 brings them up from zero in ramp_time, for start-up
+vdda VDDA 0 dc {vdd} ac {vdda_ac} pwl(0 {vdd * (1 - ramp)} {ramp_time} {vdd})
+vddd VDDD 0 dc {vddd} pwl(0 {vddd * (1 - ramp)} {ramp_time} {vddd})
+
+* input current from a 1 MOhm, 5 pF source returned to a quiet 1.65 V
+vquiet QUIET 0 1.65
+iin QUIET IIN dc {iin_dc} ac {iin_ac} sin(0 {iin_amp} 10k)
+rin_source IIN QUIET 1meg
+cin_source IIN QUIET 5p
+
+* bias and control currents into the pins, 100 MOhm sources
+vpin_level PINLEVEL 0 1.1
+iref 0 IREF 10u
+rref_source IREF PINLEVEL 100meg
+ictrl 0 ICTRL dc {ictrl_dc} pwl(0 {ictrl_dc} 1 {ictrl_dc})
+rctrl_source ICTRL PINLEVEL 100meg
+
+* load: 10 kOhm to a quiet mid-supply, sensed by a 0 V source
+vmid MID 0 {vdd / 2}
+vload IOUT LOAD 0
+rload LOAD MID 10k
+cload LOAD 0 {cload}
+
+* comparator output load
+ccmp CMP 0 20f

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the
+plan and worked concrete cases through it by hand. A second reading of the plan added case S1. The table
+keeps each failing case, how much it mattered, what changed, and the bench, row or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With a steering current I_0 of 20 uA the gain at ICTRL = 1 uA lies 12.6 % off the least-squares line
+       on the square law alone, and 19 to 29 % with the steered device in moderate inversion. A straight-line
+       model is 4 % off at 7.5 uA.
+     - blocks control_linearity, model_gain
+     - I_0 of at least 40 uA, the steered device at V_OV of at least 0.15 V, and a model that carries the
+       square-root law with I_0.
+     - ctrl bench (row control_linearity) at every corner; model_gain once the model exists
+   * - R2
+     - A PMOS-input first stage cannot bias M_S at ff 105 C: the second pole falls to 3 to 5 MHz against a
+       5 MHz unity gain, 31 to 46 degrees of margin.
+     - blocks ota_phase_margin
+     - NMOS input pair with a PMOS mirror load, VREF_IN raised to 1.65 V and ground referenced.
+     - ota_loop and rin benches at every corner
+   * - R3
+     - A Miller capacitor from M_S's gate to IIN holds the gate still while VDDA moves, which puts about
+       9.4 uA/V of ripple into M_S and its copies.
+     - blocks ripple
+     - No capacitor from M_S's gate to IIN. The OTA is compensated through a cascode node, and M_S's gate
+       follows VDDA through the PMOS mirror load.
+     - psr bench, with the conveyor's own share printed (ripple_ccii_uapv)
+   * - R4
+     - M_S uncascoded against cascoded copies: V_SD differs by 1.3 to 2.1 V, giving 2.8 to 4.7 uA/V of ripple
+       and 4 to 10 uA of systematic offset.
+     - risks ripple, costs trim range
+     - M_S is built from the copies' own devices and cascoded from the same gate bias.
+     - psr bench; untrimmed offset of the cal bench
+   * - R5
+     - At V_PN = 0.4 V the TI pair alone gives 0.58 % THD, and its replica drives the TI gates above VDDA at
+       ss 105 C, 3.0 V.
+     - blocks thd
+     - V_PN of 0.15 to 0.25 V peak with V_OV,TI of at least 1.6 V, TI gates at least 0.35 V below VDDA.
+     - thd bench, which prints ti_headroom_v
+   * - R6
+     - The gm stage needs about 0.8 mA, not 0.4 mA, which takes the circuit to 1.25 mA.
+     - costs power margin
+     - V_OV of the gm devices about 0.4 V, gm stage budgeted at 650 uA, circuit at 1.2 mA.
+     - power bench; the gain bench prints each block's supply current
+   * - R7
+     - The untrimmed offset sigma comes to about 5.9 uA, so the 16 uA trim range covers only 2.7 sigma.
+     - risks offset
+     - Offset budget by block (sigma at most 3 uA) with device areas from the kit's mismatch coefficients.
+     - cal bench on five mismatch samples a corner (offset_untrimmed); a 30-sample run at tt is pending
+   * - R8
+     - IOUT compliance of VMID +- 0.9 V is less than the swing that the gain rows allow at 3.0 V.
+     - costs margin
+     - Compliance target VMID +- 1.15 V at 3.0 V with wide-swing cascodes and a pin switch sized for 115 uA.
+     - thd bench prints thd_fullscale_pct (gain 1, 100 uA) at every corner
+   * - R9
+     - The trim current was left out of the input stage's range: at +100 uA and code 63, M_S carries 24.5 uA
+       and the OTA loses 6 to 9 degrees of margin.
+     - risks ota_phase_margin
+     - I_B0 of 160 uA; the loop is checked at (IIN, TRIM) of (-100 uA, 0), (0, 32) and (+100 uA, 63).
+     - ota_loop bench
+   * - R10
+     - A THD bench at a fixed ICTRL of 6.25 uA runs at gains of 0.41 to 0.55, so a part could pass at a lower
+       gain than the row's.
+     - risks thd
+     - The thd and cal benches search ICTRL for a DC gain of 0.50 +- 1 % and print the gain found.
+     - thd bench (gain_half), cal bench
+   * - R11
+     - A start-up figure taken at zero input reads 0 us on a dead chain.
+     - risks startup
+     - Start-up at +50 uA input from zero initial conditions, judged against the deck's own operating point;
+       a chain that never settles reads 1000.
+     - startup bench
+   * - S1
+     - Calibration can decide its first bit before the chain has started: a chain settling 18 us after the
+       supply ramp, with reset released at the ramp's end, has its MSB decided early and ends 4 uA off.
+     - blocks offset
+     - The first settling step of boola_cal is 20 cycles, not 8, so calibration ends 58 us after reset. The
+       cal bench starts from the supply ramp with reset released at its end.
+     - cal bench (row offset)

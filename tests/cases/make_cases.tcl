@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# Writes the waveform cases of the measurement tests into this folder.
+# The files it writes are generated; rerun it after a change here.
+
+set here [file dirname [file normalize [info script]]]
+set pi [expr {acos(-1.0)}]
+
+proc write_file {path lines} {
+    set handle [open $path w]
+    puts $handle "[join $lines \n]"
+    close $handle
+}
+
+# Two periods of 10 kHz, 1000 samples a period, with the harmonics given as {order amplitude phase}.
+proc sine {name harmonics {periods 2} {offset 3e-6}} {
+    global here pi
+    set frequency 1e4
+    set lines {}
+    set count [expr {int(1000 * $periods)}]
+    for {set n 0} {$n <= $count} {incr n} {
+        set t [expr {$n / (1000.0 * $frequency)}]
+        set y $offset
+        foreach harmonic $harmonics {
+            lassign $harmonic order amplitude phase
+            set y [expr {$y + $amplitude * sin(2.0 * $pi * $order * $frequency * $t + $phase)}]
+        }
+        lappend lines [format "%.9e %.9e" $t $y]
+    }
+    write_file [file join $here $name] $lines
+}
+
+# 1 % second and 0.5 % third harmonic: THD 1.118 %
+sine thd_known.txt {{1 100e-6 0} {2 1e-6 0.3} {3 0.5e-6 1.1}}
+sine thd_pure.txt {{1 100e-6 0}}
+# 2 % fifth and 1 % ninth harmonic: THD 2.236 %
+sine thd_high_order.txt {{1 50e-6 0.2} {5 1e-6 0} {9 0.5e-6 2.0}}
+sine thd_short.txt {{1 100e-6 0} {3 1e-6 0}} 0.5
+
+set lines [split [string trim [read [set handle [open [file join $here thd_known.txt]]]]] \n]
+close $handle
+set lines [lreplace $lines 500 500 "5.0e-05 overflow"]
+write_file [file join $here thd_garbled.txt] $lines
+
+# AC responses with 3 uA/V at 1 MHz, at 30 degrees and with the sign swapped
+proc response {name sign {stop 2e6} {extra ""}} {
+    global here pi
+    set lines {}
+    foreach f {1e5 2e5 5e5 9e5 1e6 1.1e6 2e6 5e6} {
+        if {$f > $stop} break
+        set magnitude [expr {3e-6 * ($f / 1e6)}]
+        set angle [expr {$pi / 6.0}]
+        lappend lines [format "%.9e %.9e %.9e" $f [expr {$sign * $magnitude * cos($angle)}] \
+            [expr {$sign * $magnitude * sin($angle)}]]
+    }
+    if {$extra ne ""} {lappend lines $extra}
+    write_file [file join $here $name] $lines
+}
+
+response ripple_positive.txt 1
+response ripple_negative.txt -1
+response ripple_short.txt 1 5e5
+response ripple_garbled.txt 1 5e6 "6.0e6 nan 0.0"

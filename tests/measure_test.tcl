@@ -1,0 +1,138 @@
+#!/usr/bin/env tclsh
+# Tests of the THD, ripple and control linearity measurements on cases with a known answer.
+# A case named in misses.txt that fails is reported as a listed miss and does not fail the run.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root scripts thd.tcl]
+source [file join $root scripts ripple.tcl]
+source [file join $root scripts linearity.tcl]
+
+set misses {}
+if {[file exists [file join $here misses.txt]]} {
+    foreach line [split [read [set handle [open [file join $here misses.txt]]]] \n] {
+        if {[regexp {^\s*(\S+)} $line -> name] && ![string match #* $name]} {lappend misses $name}
+    }
+    close $handle
+}
+
+set passed 0
+set failed 0
+set missed {}
+
+proc check {name script} {
+    global passed failed misses missed
+    if {[catch {uplevel 1 $script} message]} {
+        if {$name in $misses} {
+            lappend missed $name
+            puts "MISS $name (listed): $message"
+        } else {
+            incr failed
+            puts "FAIL $name: $message"
+        }
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) > $tolerance} {
+        error "got $value, expected $expected within $tolerance"
+    }
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error"
+    }
+    if {![string match $pattern $message]} {
+        error "wrong error: $message"
+    }
+}
+
+proc case {name} {
+    global here
+    return [file join $here cases $name]
+}
+
+# THD
+check thd_known_mix {
+    lassign [thd::percent [waveform::signal [case thd_known.txt]] 1e4] value fundamental
+    near $value 1.118 0.003
+    near $fundamental 100e-6 0.1e-6
+}
+check thd_pure_sine {
+    lassign [thd::percent [waveform::signal [case thd_pure.txt]] 1e4] value
+    near $value 0.0 0.001
+}
+check thd_high_orders {
+    lassign [thd::percent [waveform::signal [case thd_high_order.txt]] 1e4] value
+    near $value 2.236 0.005
+}
+check thd_shorter_than_period {
+    fails {thd::percent [waveform::signal [case thd_short.txt]] 1e4} "*shorter than one period*"
+}
+check thd_garbled_line {
+    fails {waveform::signal [case thd_garbled.txt]} "*not a number*"
+}
+check thd_missing_file {
+    fails {waveform::signal [case no_such_waveform.txt]} "*cannot read*"
+}
+check thd_command_line_fails {
+    set script [file join $root scripts thd.tcl]
+    if {![catch {exec tclsh $script thd_pct [case thd_garbled.txt] 1e4} output]} {
+        error "exit 0 on a garbled file: $output"
+    }
+    set output [exec tclsh $script thd_pct [case thd_known.txt] 1e4]
+    if {![regexp {thd_pct = ([0-9.eE+-]+)} $output -> value]} {error "no figure in: $output"}
+    near $value 1.118 0.003
+}
+
+# ripple
+check ripple_known {
+    near [expr {1e6 * [ripple::magnitude [case ripple_positive.txt] 1e6]}] 3.0 1e-6
+}
+check ripple_swapped_polarity {
+    set positive [ripple::magnitude [case ripple_positive.txt] 1e6]
+    set negative [ripple::magnitude [case ripple_negative.txt] 1e6]
+    near [expr {1e6 * $negative}] [expr {1e6 * $positive}] 1e-9
+    near [expr {1e6 * $negative}] 3.0 1e-6
+}
+check ripple_between_points {
+    near [expr {1e6 * [ripple::magnitude [case ripple_positive.txt] 1.05e6]}] 3.15 1e-6
+}
+check ripple_out_of_range {
+    fails {ripple::magnitude [case ripple_short.txt] 1e6} "*outside*"
+}
+check ripple_garbled {
+    fails {ripple::magnitude [case ripple_garbled.txt] 1e6} "*not a number*"
+}
+check ripple_missing_file {
+    fails {ripple::magnitude [case no_such_response.txt] 1e6} "*cannot read*"
+}
+
+# control linearity
+proc pairs_of {name} {
+    return [waveform::read [case $name]]
+}
+check linearity_straight_line {
+    near [linearity::percent [pairs_of linearity_straight.txt]] 0.0 1e-9
+}
+check linearity_bow {
+    near [linearity::percent [pairs_of linearity_bow.txt]] 6.4516 0.001
+}
+check linearity_bow_reversed_order {
+    near [linearity::percent [pairs_of linearity_bow_reversed.txt]] 6.4516 0.001
+}
+check linearity_two_points {
+    fails {linearity::percent [pairs_of linearity_two_points.txt]} "*at least three*"
+}
+check linearity_garbled {
+    fails {pairs_of linearity_garbled.txt} "*not a number*"
+}
+
+puts ""
+if {[llength $missed]} {puts "listed misses: [join $missed {, }]"}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,4 @@
+# BOOLA xschem set-up: the kit's rc, then our own cells
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_dir [pwd]
