@@ -17,7 +17,7 @@ CORNER ?= tt
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build netlists demo sim test unit signoff clean
+.PHONY: all build netlists demo sim test unit signoff schematics clean
 
 all: build demo
 
@@ -59,3 +59,8 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# schematics written by script: boola_ti and boola_gm from their device table, and boola_trim
+schematics:
+	python3 scripts/core_schematics.py
+	python3 scripts/trim_schematic.py > xschem/boola_trim.sch

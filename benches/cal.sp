@@ -1,15 +1,20 @@
 BOOLA cal: power-up, reset released at the end of the supply ramp, offset trimmed by boola_cal
+* Icarus can run only once in an ngspice session, so everything happens in one transient, paused between
+* steps to set the next control current: offset and gain at gain 1 after calibration, a two-step search
+* for gain 0.50 and the offset there, and last the untrimmed offset with boola_cal held in reset.
 .param iin_dc=0 ictrl_dc=12.5u
 .param iin_ac=0 iin_amp=0 vdda_ac=0 ramp=1 ramp_time=10u cload=2p
 .include surround.spice
 
 * calibration logic in Icarus, between bridges with real edges
 .model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/boola_cal_cosim.vvp"]
-.model to_logic adc_bridge(in_low={0.3 * vddd} in_high={0.7 * vddd} rise_delay=1n fall_delay=1n)
+* One threshold for the inputs: a band between two would hand Icarus an x on every edge, and 0 to x
+* to 1 counts as two rising clock edges.
+.model to_logic adc_bridge(in_low={0.5 * vddd} in_high={0.5 * vddd} rise_delay=1n fall_delay=1n)
 .model to_pin dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=3n t_fall=3n)
 
 vclock DCLK 0 pulse(0 {vddd} 500n 3n 3n 497n 1u)
-vreset DRST 0 pwl(0 0 {ramp_time} 0 {ramp_time + 3n} {vddd})
+vreset DRST 0 pwl(0 0 {ramp_time} 0 {ramp_time + 3n} {vddd} 115u {vddd} 115.003u 0)
 rclock DCLK CLK 500
 rreset DRST RST_N 500
 cclock CLK 0 20f
@@ -28,56 +33,56 @@ rtrim1 DTRIM1 TRIM1 500
 rtrim0 DTRIM0 TRIM0 500
 rbusy DBUSY BUSY 1meg
 
+* gain test steps of 10 uA on the input
+istep QUIET IIN dc 0 pwl(0 0 90u 0 90.05u 10u 95u 10u 95.05u 0 100u 0 100.05u 10u 105u 10u 105.05u 0
++ 110u 0 110.05u 10u 115u 10u 115.05u 0)
+
 .control
 set num_threads=1
 save i(vload) v(vddd) v(busy) v(cal) v(strobe) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cmp)
 
-* gain and untrimmed offset with the logic held in reset (code 32, normal mode)
-alter iin dc = 10u
-op
-let out_high = i(vload)
-alter iin dc = -10u
-op
-let out_low = i(vload)
-let gain_full = (out_high - out_low) / 20u
-alter iin dc = 0
-op
-let untrimmed_ua = abs(i(vload)) / gain_full * 1e6
-print gain_full untrimmed_ua
-
-* control current for a gain of 0.50
-set ictrl_value = 6.25e-6
-repeat 3
-  alter ictrl dc = $ictrl_value
-  alter iin dc = 10u
-  op
-  let out_high = i(vload)
-  alter iin dc = -10u
-  op
-  let out_low = i(vload)
-  let gain = (out_high - out_low) / 20u
-  let next_value = $ictrl_value * 0.5 / gain
-  set ictrl_value = $&next_value
-end
-let gain_half = gain
-let ictrl_half_ua = $ictrl_value * 1e6
-print gain_half ictrl_half_ua
-alter iin dc = 0
-
-* calibration from power-up; 80 us after reset at gain 1, then 20 us later at gain 0.5
-let ictrl_half = $ictrl_value
-alter @ictrl[pwl] = [ 0 12.5u 90u 12.5u 90.5u $&ictrl_half ]
-tran 20n 110u uic
+* calibration at gain 1, then its gain from the first step
+stop when time > 95u
+tran 100n 120u uic
 meas tran out_trimmed avg i(vload) from=88u to=90u
-meas tran out_half avg i(vload) from=108u to=110u
-let logic_high = v(vddd)
-let logic_threshold = v(vddd) / 2
-meas tran cal_end when v(cal)=logic_threshold fall=last
-let cal_end_us = cal_end * 1e6
+meas tran out_step avg i(vload) from=94u to=95u
+let gain_full = (out_step - out_trimmed) / 10u
 let offset_ua = abs(out_trimmed) / gain_full * 1e6
+set gain_full = $&gain_full
+let ictrl_first = 12.5u * 0.5 / gain_full
+set ictrl_first = $&ictrl_first
+alter @ictrl[pwl] = [ 0 12.5u 95.1u 12.5u 95.2u $ictrl_first 1 $ictrl_first ]
+delete all
+
+* control current for gain 0.50, corrected once from the gain it gave
+stop when time > 105u
+resume
+meas tran out_first avg i(vload) from=99u to=100u
+meas tran step_first avg i(vload) from=104u to=105u
+let gain_first = (step_first - out_first) / 10u
+let ictrl_half = $ictrl_first * 0.5 / gain_first
+set ictrl_half = $&ictrl_half
+alter @ictrl[pwl] = [ 0 12.5u 95.1u 12.5u 95.2u $ictrl_first 105.1u $ictrl_first 105.2u $ictrl_half 115.1u $ictrl_half 115.2u 12.5u 1 12.5u ]
+delete all
+resume
+
+* half gain, then reset: code 32 at gain 1
+meas tran out_half avg i(vload) from=109u to=110u
+meas tran step_half avg i(vload) from=114u to=115u
+meas tran out_untrimmed avg i(vload) from=119u to=120u
+let gain_full = $gain_full
+let gain_half = (step_half - out_half) / 10u
+let ictrl_half_ua = $ictrl_half * 1e6
 let half_gain_ua = abs(out_half) / gain_half * 1e6
-let trim_levels = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4) + 32 * v(trim5)) / logic_high
-let trim_code = trim_levels[length(trim_levels) - 1]
-print cal_end_us trim_code offset_ua half_gain_ua
+let untrimmed_ua = abs(out_untrimmed) / gain_full * 1e6
+
+* code found and end of calibration
+let logic_threshold = v(vddd) / 2
+meas tran cal_end when v(cal)=logic_threshold fall=1
+let cal_end_us = cal_end * 1e6
+let trim_levels = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4) + 32 * v(trim5)) / v(vddd)
+meas tran trim_code find trim_levels at=88u
+print gain_full gain_half ictrl_half_ua cal_end_us trim_code
+print offset_ua half_gain_ua untrimmed_ua
 .endc
 .end

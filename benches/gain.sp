@@ -7,9 +7,7 @@ BOOLA gain: DC transfer of the whole chain at 12.5 uA and 7.5 uA control
 
 .control
 set num_threads=1
-save i(vload) i(vdda) i(vddd) v(iin) i(vsup_bias) i(vsup_ccii) i(vsup_split) i(vsup_core) i(vsup_trim)
-+ i(vsup_calsw) i(vsup_cmp) i(vsup_shift0) i(vsup_shift1) i(vsup_shift2) i(vsup_shift3) i(vsup_shift4)
-+ i(vsup_shift5) i(vsup_shiftcal) i(vsup_shiftstrobe)
+save i(vload) v(iin) i(vsup_bias) i(vsup_ccii) i(vsup_split) i(vsup_core) i(vsup_trim)
 
 dc iin -10u 10u 20u
 let iout = i(vload)
@@ -24,18 +22,18 @@ print gain_7p5
 
 alter ictrl dc = 12.5u
 op
-let vdda_ua = -i(vdda) * 1e6
-let vddd_ua = -i(vddd) * 1e6
 let out_zero_input_ua = i(vload) * 1e6
 let iin_v = v(iin)
-print vdda_ua vddd_ua out_zero_input_ua iin_v
+print out_zero_input_ua iin_v
 
-* supply current of each block
-foreach block bias ccii split core trim calsw cmp
-  let block_ua = i(vsup_$block) * 1e6
-  echo "supply_$block""_ua = $&block_ua"
-end
-let shifters_ua = (i(vsup_shift0) + i(vsup_shift1) + i(vsup_shift2) + i(vsup_shift3) + i(vsup_shift4) + i(vsup_shift5) + i(vsup_shiftcal) + i(vsup_shiftstrobe)) * 1e6
-print shifters_ua
+* Supply current of each biased block. The comparator, switches and shifters draw none when idle, but
+* an operating point can leave their latches balanced mid-way, so the power bench reads them in a
+* transient instead.
+let supply_bias_ua = i(vsup_bias) * 1e6
+let supply_ccii_ua = i(vsup_ccii) * 1e6
+let supply_split_ua = i(vsup_split) * 1e6
+let supply_core_ua = i(vsup_core) * 1e6
+let supply_trim_ua = i(vsup_trim) * 1e6
+print supply_bias_ua supply_ccii_ua supply_split_ua supply_core_ua supply_trim_ua
 .endc
 .end

@@ -2,6 +2,7 @@ BOOLA ota_loop: loop gain of the input conveyor, broken at the OTA's sense input
 * The input-side blocks are placed as in the top, with the core as the split's load and the trim DAC on
 * IIN. The loop is opened between IIN and the OTA's sense input by Middlebrook's two injections.
 .param iin_dc=0 ictrl_dc=12.5u
+.include ../spice/boola_core.spice
 
 xbias VDDA 0 IREF VBN VCN VBP VCP VREF VTIG VCAL boola_bias
 xccii VDDA 0 IIN SENSE VREF VBN VCN VBP VCP SG boola_ccii
@@ -57,7 +58,7 @@ rtb5 DTB5 TB5 500
 set num_threads=1
 save v(iin) v(sense) v(vdda) i(vbreak)
 op
-let supply = v(vdda)
+set supply = $&v(vdda)
 
 * (input, trim code): (-100 uA, 0), (0, 32), (+100 uA, 63)
 foreach case 0 1 2
@@ -75,8 +76,8 @@ foreach case 0 1 2
   end
   foreach bit 0 1 2 3 4 5
     let level = floor(code / 2 ^ $bit) - 2 * floor(code / 2 ^ ($bit + 1))
-    let high = level * supply
-    let low = (1 - level) * supply
+    let high = level * $supply
+    let low = (1 - level) * $supply
     alter vt$bit dc = $&high
     alter vtb$bit dc = $&low
   end

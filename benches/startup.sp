@@ -11,15 +11,16 @@ save i(vload)
 op
 let settled_ua = i(vload) * 1e6
 print settled_ua
+set settled = $&settled_ua
 
 * zero initial conditions; a chain that never settles reads 1000
 tran 20n 60u uic
-let error = abs(i(vload) * 1e6 - settled_ua) - 1
-let final_error = error[length(error) - 1]
-if final_error > 0
+let deviation = abs(i(vload) * 1e6 - $settled) - 1
+let final_deviation = deviation[length(deviation) - 1]
+if final_deviation > 0
   let settle_us = 1000
 else
-  meas tran last_out when error=0 cross=last
+  meas tran last_out when deviation=0 cross=last
   let settle_us = (last_out - 10u) * 1e6
   if settle_us < 0
     let settle_us = 0

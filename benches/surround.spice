@@ -28,7 +28,7 @@ vddd VDDD 0 dc {vddd} pwl(0 {vddd * (1 - ramp)} {ramp_time} {vddd})
 
 * input current from a 1 MOhm, 5 pF source returned to a quiet 1.65 V
 vquiet QUIET 0 1.65
-iin QUIET IIN dc {iin_dc} ac {iin_ac} sin(0 {iin_amp} 10k)
+iin QUIET IIN dc {iin_dc} ac {iin_ac} sin({iin_dc} {iin_amp} 10k)
 rin_source IIN QUIET 1meg
 cin_source IIN QUIET 5p
 

@@ -5,6 +5,9 @@ BOOLA thd: 100 uA peak at 10 kHz, gain 0.5, into 10 kOhm to mid-supply
 .include surround.spice
 .include static_digital.spice
 
+* harmonics near 1e-3 of the fundamental need a tighter tolerance than the default
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save i(vload) v(xdut.vtig) v(vdda)
@@ -31,10 +34,11 @@ let ti_headroom_v = v(vdda) - v(xdut.vtig)
 print ti_headroom_v
 
 * two and a half periods; the last whole one is analysed
+alter @ictrl[pwl] = [ 0 $ictrl_value 1 $ictrl_value ]
 tran 100n 250u 0 50n
 wrdata thd_half.txt i(vload)
 
-alter ictrl dc = 12.5u
+alter @ictrl[pwl] = [ 0 12.5u 1 12.5u ]
 tran 100n 250u 0 50n
 wrdata thd_full.txt i(vload)
 .endc

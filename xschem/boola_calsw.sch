@@ -15,7 +15,7 @@ C {devices/ipin.sym} -400 -60 0 0 {name=p_CALB lab=CALB}
 T {output and calibration switches} -400 -260 0 0 0.4 0.4 {}
 T {pin switch} -20 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -260 0 0 {name=MPP
-W=20
+W=40
 L=0.5
 nf=1
 mult=1
@@ -31,9 +31,9 @@ C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=OUTC}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l2 sig_type=std_logic lab=CAL}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=IOUT}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {drop at 115 uA, high side} 70 -272 0 0 0.2 0.2 {}
+T {under 40 mV at 115 uA, top of swing} 70 -272 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=MPN
-W=10
+W=20
 L=0.5
 nf=1
 mult=1
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l5 sig_type=std_logic lab=IOUT}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l6 sig_type=std_logic lab=CALB}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l7 sig_type=std_logic lab=OUTC}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l8 sig_type=std_logic lab=VSSA}
-T {drop at 115 uA, low side} 70 -112 0 0 0.2 0.2 {}
+T {under 40 mV at 115 uA, bottom of swing} 70 -112 0 0 0.2 0.2 {}
 T {calibration switch} 300 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -260 0 0 {name=MCP
 W=2
@@ -128,3 +128,12 @@ T {wire load estimate} -20 60 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 120 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 90 0 1 {name=l29 sig_type=std_logic lab=OUTC}
 C {devices/lab_pin.sym} 0 150 0 1 {name=l30 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 160 120 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 160 90 0 1 {name=l31 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} 160 150 0 1 {name=l32 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 320 120 0 0 {name=CW3 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 320 90 0 1 {name=l33 sig_type=std_logic lab=R2}
+C {devices/lab_pin.sym} 320 150 0 1 {name=l34 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 480 120 0 0 {name=CW4 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 480 90 0 1 {name=l35 sig_type=std_logic lab=R3}
+C {devices/lab_pin.sym} 480 150 0 1 {name=l36 sig_type=std_logic lab=VSSA}

@@ -7,13 +7,14 @@ E {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p_VDDA lab=VDDA}
 C {devices/iopin.sym} -400 -280 0 0 {name=p_VSSA lab=VSSA}
 C {devices/iopin.sym} -400 -260 0 0 {name=p_IIN lab=IIN}
-C {devices/ipin.sym} -400 -240 0 0 {name=p_VREF lab=VREF}
-C {devices/ipin.sym} -400 -220 0 0 {name=p_VBN lab=VBN}
-C {devices/ipin.sym} -400 -200 0 0 {name=p_VCN lab=VCN}
-C {devices/ipin.sym} -400 -180 0 0 {name=p_VBP lab=VBP}
-C {devices/ipin.sym} -400 -160 0 0 {name=p_VCP lab=VCP}
-C {devices/opin.sym} -400 -140 0 0 {name=p_SG lab=SG}
-T {Current conveyor input stage} -400 -360 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -400 -240 0 0 {name=p_SENSE lab=SENSE}
+C {devices/ipin.sym} -400 -220 0 0 {name=p_VREF lab=VREF}
+C {devices/ipin.sym} -400 -200 0 0 {name=p_VBN lab=VBN}
+C {devices/ipin.sym} -400 -180 0 0 {name=p_VCN lab=VCN}
+C {devices/ipin.sym} -400 -160 0 0 {name=p_VBP lab=VBP}
+C {devices/ipin.sym} -400 -140 0 0 {name=p_VCP lab=VCP}
+C {devices/opin.sym} -400 -120 0 0 {name=p_SG lab=SG}
+T {Current conveyor input stage} -400 -380 0 0 0.4 0.4 {}
 T {Input pair, source degenerated} -20 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MI1
 W=40
@@ -30,9 +31,9 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=NC1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=CS1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=IIN}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSSA}
-T {IIN side, diode side of load} 50 -12 0 0 0.2 0.2 {}
+T {sense side, diode side of load} 50 -12 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 340 0 0 0 {name=MI2
 W=40
 L=1
@@ -60,7 +61,7 @@ mult=1}
 C {devices/lab_pin.sym} 680 -30 0 1 {name=l9 sig_type=std_logic lab=CS1}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l10 sig_type=std_logic lab=RD1}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l11 sig_type=std_logic lab=VSSA}
-T {sets gm1 for 5 MHz loop} 730 -12 0 0 0.2 0.2 {}
+T {degeneration, sets gm1 and so the unity gain} 730 -12 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 0 0 0 {name=RD2
 W=0.35
 L=16
@@ -70,7 +71,7 @@ mult=1}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l12 sig_type=std_logic lab=RD1}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l13 sig_type=std_logic lab=CS2}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=VSSA}
-T {sets gm1 for 5 MHz loop} 1070 -12 0 0 0.2 0.2 {}
+T {degeneration, sets gm1 and so the unity gain} 1070 -12 0 0 0.2 0.2 {}
 T {Tail, 15 uA per side} -20 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 220 0 0 {name=MT1C
 W=4
@@ -254,7 +255,7 @@ C {devices/lab_pin.sym} 320 660 0 0 {name=l53 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 360 660 0 1 {name=l54 sig_type=std_logic lab=VSSA}
 T {wide, high gm for Cc path} 390 648 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 660 0 0 {name=MD1
-W=1
+W=3
 L=2
 nf=1
 mult=1
@@ -270,9 +271,9 @@ C {devices/lab_pin.sym} 700 630 0 1 {name=l55 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 700 690 0 1 {name=l56 sig_type=std_logic lab=CS1}
 C {devices/lab_pin.sym} 660 660 0 0 {name=l57 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 700 660 0 1 {name=l58 sig_type=std_logic lab=VSSA}
-T {VDS of pair about 0.4 V} 730 648 0 0 0.2 0.2 {}
+T {pair VDS 0.2 V, VCAS feed saturated at 3.0 V} 730 648 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 660 0 0 {name=MD2
-W=1
+W=3
 L=2
 nf=1
 mult=1
@@ -288,7 +289,7 @@ C {devices/lab_pin.sym} 1040 630 0 1 {name=l59 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1040 690 0 1 {name=l60 sig_type=std_logic lab=CS2}
 C {devices/lab_pin.sym} 1000 660 0 0 {name=l61 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1040 660 0 1 {name=l62 sig_type=std_logic lab=VSSA}
-T {VDS of pair about 0.4 V} 1070 648 0 0 0.2 0.2 {}
+T {pair VDS 0.2 V, VCAS feed saturated at 3.0 V} 1070 648 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 660 0 0 {name=MPD
 W=8
 L=2
@@ -399,14 +400,14 @@ C {devices/lab_pin.sym} 1000 880 0 0 {name=l85 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1040 880 0 1 {name=l86 sig_type=std_logic lab=VDDA}
 T {unit cascode} 1070 868 0 0 0.2 0.2 {}
 T {Compensation, IIN to the VREF-side cascode node} -20 1010 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CC1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CC1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l87 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} 0 1130 0 1 {name=l88 sig_type=std_logic lab=NC2}
-T {indirect Miller} 90 1088 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1100 0 0 {name=CC2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {half of Cc, 60 deg at I_S 44 uA} 90 1088 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1100 0 0 {name=CC2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 1070 0 1 {name=l89 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} 340 1130 0 1 {name=l90 sig_type=std_logic lab=NC2}
-T {indirect Miller} 430 1088 0 0 0.2 0.2 {}
+T {half of Cc, 60 deg at I_S 44 uA} 430 1088 0 0 0.2 0.2 {}
 T {M_S, four copy stacks} -20 1230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1320 0 0 {name=MS1
 W=40
@@ -1154,3 +1155,15 @@ C {devices/capa.sym} 1700 3080 0 0 {name=CWCA m=1 value=5f footprint=1206 device
 C {devices/lab_pin.sym} 1700 3050 0 1 {name=l261 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1700 3110 0 1 {name=l262 sig_type=std_logic lab=VSSA}
 T {wire load estimate} 1750 3068 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2040 3080 0 0 {name=CWNC1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2040 3050 0 1 {name=l263 sig_type=std_logic lab=NC1}
+C {devices/lab_pin.sym} 2040 3110 0 1 {name=l264 sig_type=std_logic lab=VSSA}
+T {wire load estimate} 2090 3068 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2380 3080 0 0 {name=CWCS1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2380 3050 0 1 {name=l265 sig_type=std_logic lab=CS1}
+C {devices/lab_pin.sym} 2380 3110 0 1 {name=l266 sig_type=std_logic lab=VSSA}
+T {wire load estimate} 2430 3068 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2720 3080 0 0 {name=CWCS2 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2720 3050 0 1 {name=l267 sig_type=std_logic lab=CS2}
+C {devices/lab_pin.sym} 2720 3110 0 1 {name=l268 sig_type=std_logic lab=VSSA}
+T {wire load estimate} 2770 3068 0 0 0.2 0.2 {}

@@ -28,7 +28,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=CLKE}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=VDDA}
 T {reset, 1 ns precharge} 70 -412 0 0 0.2 0.2 {}
@@ -46,7 +46,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -430 0 1 {name=l5 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 300 -400 0 0 {name=l6 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 300 -400 0 0 {name=l6 sig_type=std_logic lab=CLKE}
 C {devices/lab_pin.sym} 340 -370 0 1 {name=l7 sig_type=std_logic lab=OM}
 C {devices/lab_pin.sym} 340 -400 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 T {reset, 1 ns precharge} 390 -412 0 0 0.2 0.2 {}
@@ -100,7 +100,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -430 0 1 {name=l17 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1260 -400 0 0 {name=l18 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1260 -400 0 0 {name=l18 sig_type=std_logic lab=CLKE}
 C {devices/lab_pin.sym} 1300 -370 0 1 {name=l19 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1300 -400 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 T {reset, 1 ns precharge} 1350 -412 0 0 0.2 0.2 {}
@@ -118,12 +118,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l21 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1580 -400 0 0 {name=l22 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l22 sig_type=std_logic lab=CLKE}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l23 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 T {reset, 1 ns precharge} 1670 -412 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -240 0 0 {name=ML3
-W=2
+W=4
 L=1
 nf=1
 mult=1
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 660 -210 0 1 {name=l27 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 660 -240 0 1 {name=l28 sig_type=std_logic lab=VSSA}
 T {latch, L=1 for offset} 710 -252 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 -240 0 0 {name=ML4
-W=2
+W=4
 L=1
 nf=1
 mult=1
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 980 -210 0 1 {name=l31 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 980 -240 0 1 {name=l32 sig_type=std_logic lab=VSSA}
 T {latch, L=1 for offset} 1030 -252 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -80 0 0 {name=MI1
-W=9
+W=18
 L=4
 nf=1
 mult=1
@@ -175,9 +175,9 @@ C {devices/lab_pin.sym} 660 -110 0 1 {name=l33 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 620 -80 0 0 {name=l34 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 660 -50 0 1 {name=l35 sig_type=std_logic lab=CS}
 C {devices/lab_pin.sym} 660 -80 0 1 {name=l36 sig_type=std_logic lab=VSSA}
-T {WL=36, 1.9 mV sigma} 710 -92 0 0 0.2 0.2 {}
+T {WL=72, offset under 2 mV sigma} 710 -92 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 -80 0 0 {name=MI2
-W=9
+W=18
 L=4
 nf=1
 mult=1
@@ -193,36 +193,18 @@ C {devices/lab_pin.sym} 980 -110 0 1 {name=l37 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 940 -80 0 0 {name=l38 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 980 -50 0 1 {name=l39 sig_type=std_logic lab=CS}
 C {devices/lab_pin.sym} 980 -80 0 1 {name=l40 sig_type=std_logic lab=VSSA}
-T {WL=36, 1.9 mV sigma} 1030 -92 0 0 0.2 0.2 {}
-T {input isolation} -20 -800 0 0 0.2 0.2 {}
-T {The gates take the kickback charge from their own 1 pF, so the kick is common mode} -20 -770 0 0 0.2 0.2 {}
-T {whatever impedance INP and INN see outside (RCAL 200 kOhm, VCAL decoupled).} -20 -745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -640 0 0 {name=RIP
-L=49.3
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 -670 0 1 {name=l41 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 0 -610 0 1 {name=l42 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} -20 -640 0 0 {name=l43 sig_type=std_logic lab=VSSA}
-T {50 kOhm, 50 ns with CGP} 50 -652 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 -640 0 0 {name=RIN
-L=49.3
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 320 -670 0 1 {name=l44 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 320 -610 0 1 {name=l45 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 300 -640 0 0 {name=l46 sig_type=std_logic lab=VSSA}
-T {50 kOhm, 50 ns with CGN} 370 -652 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -640 0 0 {name=CGP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {WL=72, offset under 2 mV sigma} 1030 -92 0 0 0.2 0.2 {}
+T {sampled inputs} -20 -800 0 0 0.2 0.2 {}
+T {The switches are open while the pair evaluates and close only after the reset, so the channel charge} -20 -770 0 0 0.2 0.2 {}
+T {of the pair stays on CGP and CGN and never reaches the 200 kOhm RCAL node.} -20 -745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -640 0 0 {name=CGP model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -670 0 1 {name=l47 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 640 -610 0 1 {name=l48 sig_type=std_logic lab=VSSA}
-T {1 pF, takes the kick} 690 -652 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -640 0 0 {name=CGN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {0.5 pF, holds the sample} 690 -652 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -640 0 0 {name=CGN model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -670 0 1 {name=l49 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 960 -610 0 1 {name=l50 sig_type=std_logic lab=VSSA}
-T {1 pF, takes the kick} 1010 -652 0 0 0.2 0.2 {}
+T {0.5 pF, holds the sample} 1010 -652 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 80 0 0 {name=MT
 W=4
 L=0.5
@@ -237,7 +219,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 820 50 0 1 {name=l51 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 780 80 0 0 {name=l52 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 780 80 0 0 {name=l52 sig_type=std_logic lab=CLKE}
 C {devices/lab_pin.sym} 820 110 0 1 {name=l53 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 820 80 0 1 {name=l54 sig_type=std_logic lab=VSSA}
 T {tail switch} 870 68 0 0 0.2 0.2 {}
@@ -554,3 +536,275 @@ C {devices/lab_pin.sym} 800 310 0 1 {name=l130 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 960 280 0 0 {name=CW7 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 960 250 0 1 {name=l131 sig_type=std_logic lab=QD}
 C {devices/lab_pin.sym} 960 310 0 1 {name=l132 sig_type=std_logic lab=VSSD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -560 0 0 {name=MSP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -590 0 1 {name=l401 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} -20 -560 0 0 {name=l402 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l403 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 20 -560 0 1 {name=l404 sig_type=std_logic lab=VSSA}
+T {small, little injection} 70 -572 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 -560 0 0 {name=MSN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 -590 0 1 {name=l405 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 300 -560 0 0 {name=l406 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 340 -530 0 1 {name=l407 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 340 -560 0 1 {name=l408 sig_type=std_logic lab=VSSA}
+T {small, little injection} 390 -572 0 0 0.2 0.2 {}
+T {clock buffer and switch timing, VDDA} -20 -1460 0 0 0.2 0.2 {}
+T {CLKE runs the tail and the resets. SW opens on CLK itself and closes four inverter delays after CLK falls.} -20 -1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1300 0 0 {name=MIAP
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1330 0 1 {name=l409 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -20 -1300 0 0 {name=l410 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 20 -1270 0 1 {name=l411 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 20 -1300 0 1 {name=l412 sig_type=std_logic lab=VDDA}
+T {L=1, lets SW open first} 70 -1312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -1140 0 0 {name=MIAN
+W=0.5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1170 0 1 {name=l413 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} -20 -1140 0 0 {name=l414 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 20 -1110 0 1 {name=l415 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 20 -1140 0 1 {name=l416 sig_type=std_logic lab=VSSA}
+T {L=1, lets SW open first} 70 -1152 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -1300 0 0 {name=MIBP
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 -1330 0 1 {name=l417 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 300 -1300 0 0 {name=l418 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 340 -1270 0 1 {name=l419 sig_type=std_logic lab=CLKE}
+C {devices/lab_pin.sym} 340 -1300 0 1 {name=l420 sig_type=std_logic lab=VDDA}
+T {drives tail and resets} 390 -1312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 -1140 0 0 {name=MIBN
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 -1170 0 1 {name=l421 sig_type=std_logic lab=CLKE}
+C {devices/lab_pin.sym} 300 -1140 0 0 {name=l422 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 340 -1110 0 1 {name=l423 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 340 -1140 0 1 {name=l424 sig_type=std_logic lab=VSSA}
+T {drives tail and resets} 390 -1152 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -1300 0 0 {name=MICP
+W=0.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 660 -1330 0 1 {name=l425 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 620 -1300 0 0 {name=l426 sig_type=std_logic lab=CLKE}
+C {devices/lab_pin.sym} 660 -1270 0 1 {name=l427 sig_type=std_logic lab=CLKF}
+C {devices/lab_pin.sym} 660 -1300 0 1 {name=l428 sig_type=std_logic lab=VDDA}
+T {L=2 delay, reset ends first} 710 -1312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -1140 0 0 {name=MICN
+W=0.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 660 -1170 0 1 {name=l429 sig_type=std_logic lab=CLKF}
+C {devices/lab_pin.sym} 620 -1140 0 0 {name=l430 sig_type=std_logic lab=CLKE}
+C {devices/lab_pin.sym} 660 -1110 0 1 {name=l431 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 660 -1140 0 1 {name=l432 sig_type=std_logic lab=VSSA}
+T {L=2 delay, reset ends first} 710 -1152 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -1300 0 0 {name=MIDP
+W=0.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 980 -1330 0 1 {name=l433 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 940 -1300 0 0 {name=l434 sig_type=std_logic lab=CLKF}
+C {devices/lab_pin.sym} 980 -1270 0 1 {name=l435 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 980 -1300 0 1 {name=l436 sig_type=std_logic lab=VDDA}
+T {L=2 delay, reset ends first} 1030 -1312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 -1140 0 0 {name=MIDN
+W=0.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 980 -1170 0 1 {name=l437 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 940 -1140 0 0 {name=l438 sig_type=std_logic lab=CLKF}
+C {devices/lab_pin.sym} 980 -1110 0 1 {name=l439 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 980 -1140 0 1 {name=l440 sig_type=std_logic lab=VSSA}
+T {L=2 delay, reset ends first} 1030 -1152 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -1300 0 0 {name=MNP1
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -1330 0 1 {name=l441 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1260 -1300 0 0 {name=l442 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1300 -1270 0 1 {name=l443 sig_type=std_logic lab=NORM}
+C {devices/lab_pin.sym} 1300 -1300 0 1 {name=l444 sig_type=std_logic lab=VDDA}
+T {NOR pull-up, 2 in series} 1350 -1312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -1200 0 0 {name=MNP2
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -1230 0 1 {name=l445 sig_type=std_logic lab=NORM}
+C {devices/lab_pin.sym} 1260 -1200 0 0 {name=l446 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 1300 -1170 0 1 {name=l447 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 1300 -1200 0 1 {name=l448 sig_type=std_logic lab=VDDA}
+T {NOR pull-up, 2 in series} 1350 -1212 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -1140 0 0 {name=MNN1
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1170 0 1 {name=l449 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 1580 -1140 0 0 {name=l450 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1620 -1110 0 1 {name=l451 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1620 -1140 0 1 {name=l452 sig_type=std_logic lab=VSSA}
+T {minimum NOR} 1670 -1152 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 -1140 0 0 {name=MNN2
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -1170 0 1 {name=l453 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 1900 -1140 0 0 {name=l454 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 1940 -1110 0 1 {name=l455 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1940 -1140 0 1 {name=l456 sig_type=std_logic lab=VSSA}
+T {minimum NOR} 1990 -1152 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1120 280 0 0 {name=CW8 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l457 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 1120 310 0 1 {name=l458 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 1280 280 0 0 {name=CW9 m=1 value=8f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1280 250 0 1 {name=l459 sig_type=std_logic lab=CLKE}
+C {devices/lab_pin.sym} 1280 310 0 1 {name=l460 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 1440 280 0 0 {name=CW10 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1440 250 0 1 {name=l461 sig_type=std_logic lab=CLKF}
+C {devices/lab_pin.sym} 1440 310 0 1 {name=l462 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 1600 280 0 0 {name=CW11 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1600 250 0 1 {name=l463 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 1600 310 0 1 {name=l464 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 1760 280 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1760 250 0 1 {name=l465 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 1760 310 0 1 {name=l466 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 1920 280 0 0 {name=CW13 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1920 250 0 1 {name=l467 sig_type=std_logic lab=NORM}
+C {devices/lab_pin.sym} 1920 310 0 1 {name=l468 sig_type=std_logic lab=VSSA}

@@ -15,7 +15,7 @@ T {VDDD to VDDA level shifter} -400 -260 0 0 0.4 0.4 {}
 T {input inverter, VDDD} -20 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MPI
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l4 sig_type=std_logic lab=VDDD}
-T {core inverter, VDDD only} 70 -272 0 0 0.2 0.2 {}
+T {L=0.5 cuts hot leakage} 70 -272 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MNI
 W=0.65
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l5 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l7 sig_type=std_logic lab=VSSD}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l8 sig_type=std_logic lab=VSSD}
-T {core inverter, VDDD only} 70 -152 0 0 0.2 0.2 {}
+T {L=0.5 cuts hot leakage} 70 -152 0 0 0.2 0.2 {}
 T {cross-coupled stage, VDDA} 300 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -260 0 0 {name=MPL
 W=0.5

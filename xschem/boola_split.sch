@@ -379,8 +379,8 @@ C {devices/lab_pin.sym} 1040 880 0 1 {name=l80 sig_type=std_logic lab=VSSA}
 T {unit W/L, 4x area for match} 1070 868 0 0 0.2 0.2 {}
 T {PMOS 1:1 mirror, Y to ZP} -20 1010 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MM1
-W=40
-L=2.5
+W=80
+L=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -395,7 +395,7 @@ C {devices/lab_pin.sym} 20 1130 0 1 {name=l81 sig_type=std_logic lab=M1}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l82 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l83 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l84 sig_type=std_logic lab=VDDA}
-T {copy size, offset budget} 50 1088 0 0 0.2 0.2 {}
+T {4x copy area, offset budget} 50 1088 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 1100 0 0 {name=MM1C
 W=64
 L=1
@@ -415,8 +415,8 @@ C {devices/lab_pin.sym} 320 1100 0 0 {name=l87 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 360 1100 0 1 {name=l88 sig_type=std_logic lab=VDDA}
 T {low-voltage cascode diode} 390 1088 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 1100 0 0 {name=MM2
-W=40
-L=2.5
+W=80
+L=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -431,7 +431,7 @@ C {devices/lab_pin.sym} 700 1130 0 1 {name=l89 sig_type=std_logic lab=M2}
 C {devices/lab_pin.sym} 700 1070 0 1 {name=l90 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 660 1100 0 0 {name=l91 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 700 1100 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-T {copy size, offset budget} 730 1088 0 0 0.2 0.2 {}
+T {4x copy area, offset budget} 730 1088 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 1100 0 0 {name=MM2C
 W=64
 L=1
@@ -467,3 +467,26 @@ C {devices/capa.sym} 1020 1320 0 0 {name=CWSG m=1 value=20f footprint=1206 devic
 C {devices/lab_pin.sym} 1020 1290 0 1 {name=l103 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 1020 1350 0 1 {name=l104 sig_type=std_logic lab=VSSA}
 T {wire load estimate} 1070 1308 0 0 0.2 0.2 {}
+T {Supply ripple replica} -20 1450 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1540 0 0 {name=CRP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1510 0 1 {name=l105 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 0 1570 0 1 {name=l106 sig_type=std_logic lab=ZN}
+T {about 100 fF, the ground load of Y} 90 1528 0 0 0.2 0.2 {}
+T {Node Y must follow VDDA, so its ground capacitance draws a ripple current that M2 copies into I_P.
+CRP puts the same current into I_N, and the difference cancels.} -20 1620 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1360 1320 0 0 {name=CWK1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1360 1290 0 1 {name=l107 sig_type=std_logic lab=K1}
+C {devices/lab_pin.sym} 1360 1350 0 1 {name=l108 sig_type=std_logic lab=VSSA}
+T {wire load estimate} 1410 1308 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1320 0 0 {name=CWK2 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1700 1290 0 1 {name=l109 sig_type=std_logic lab=K2}
+C {devices/lab_pin.sym} 1700 1350 0 1 {name=l110 sig_type=std_logic lab=VSSA}
+T {wire load estimate} 1750 1308 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2040 1320 0 0 {name=CWM1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2040 1290 0 1 {name=l111 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 2040 1350 0 1 {name=l112 sig_type=std_logic lab=VSSA}
+T {wire load estimate} 2090 1308 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2380 1320 0 0 {name=CWM2 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2380 1290 0 1 {name=l113 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 2380 1350 0 1 {name=l114 sig_type=std_logic lab=VSSA}
+T {wire load estimate} 2430 1308 0 0 0.2 0.2 {}

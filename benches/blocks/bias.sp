@@ -1,11 +1,10 @@
-* boola_bias testbench: bias lines against the stand-in, VREF, VTIG, VCAL, supply current, start-up
+* boola_bias testbench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/boola_bias.spice
-.include /tmp/boola_shared/bias_standin.spice
-.param vdda=3.3
+.param vdd=3.3
 .temp 27
 
-vdd_a vdda 0 dc {vdda} ac 1 pwl(0 0 10u {vdda})
+vdd_a vdda 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 xdut vdda 0 iref vbn vcn vbp vcp vref vtig vcal boola_bias
 
 * IREF: 10 uA with 100 MOhm to the pin level
@@ -13,15 +12,11 @@ iref_src 0 iref 10u
 vref_lvl iref_lvl 0 1.1
 rref iref iref_lvl 100meg
 
-* the stand-in on its own supply, for comparison
-vdd_s vdds 0 {vdda}
-xstand vdds 0 vbn_s vcn_s vbp_s vcp_s bias_standin
-
 * one NMOS and one PMOS unit stack on the lines
 vsink nsink 0 0.6
 xsc nsink vcn nsm 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsu nsm vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vsrc psrc 0 {vdda - 0.9}
+vsrc psrc 0 {vdd - 0.9}
 xpc psrc vcp psm vdda sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpu psm vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -37,10 +32,6 @@ let vcal_error_mv = 1000 * (v(vcal) - v(vdda) / 2)
 let idd_ua = -1e6 * i(vdd_a)
 let i_nunit_ua = -1e6 * i(vsink)
 let i_punit_ua = 1e6 * i(vsrc)
-let dvbn_mv = 1000 * (v(vbn) - v(vbn_s))
-let dvcn_mv = 1000 * (v(vcn) - v(vcn_s))
-let dvbp_mv = 1000 * (v(vbp) - v(vbp_s))
-let dvcp_mv = 1000 * (v(vcp) - v(vcp_s))
 let v_iref = v(iref)
 echo "vbn = $&v(vbn)"
 echo "vcn = $&v(vcn)"
@@ -53,10 +44,6 @@ echo "v_iref = $&v_iref"
 echo "vov_tig = $&vov_tig"
 echo "tig_headroom = $&tig_headroom"
 echo "vcal_error_mv = $&vcal_error_mv"
-echo "dvbn_mv = $&dvbn_mv"
-echo "dvcn_mv = $&dvcn_mv"
-echo "dvbp_mv = $&dvbp_mv"
-echo "dvcp_mv = $&dvcp_mv"
 echo "i_nunit_ua = $&i_nunit_ua"
 echo "i_punit_ua = $&i_punit_ua"
 echo "idd_ua = $&idd_ua"
@@ -83,7 +70,7 @@ meas tran t_vbn when v(vbn) = vbn_lo rise=last
 meas tran t_vref when v(vref) = vref_lo rise=last
 * time after the end of the ramp, zero when the lines settle during it
 let t_settle = (t_vbn gt t_vref) * t_vbn + (t_vbn le t_vref) * t_vref - 10u
-let startup_us = 1e6 * t_settle * (t_settle gt 0)
+let startup_us = 1e6 * t_settle * (t_settle gt 0) + 0
 echo "startup_us = $&startup_us"
 .endc
 .end

@@ -1,9 +1,10 @@
-* boola_lsup testbench: delay and output levels at the two supply crossings
+* boola_lsup testbench: delay, output levels and idle current at the two supply crossings
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/boola_lsup.spice
 .include ../../build/xschem/boola_calsw.spice
 
 .param vddd=1.62 vdda=3.6 edge=2n
+.temp 27
 vdd_d vddd 0 {vddd}
 vdd_a vdda 0 {vdda}
 
@@ -11,7 +12,10 @@ vdd_a vdda 0 {vdda}
 vin src 0 pulse(0 {vddd} 100n {edge} {edge} {500n-edge} 1u)
 rin src in 500
 
-xdut vddd 0 vdda 0 in out outb boola_lsup
+* the shifter on its own sources, so that its idle current can be read
+vdd_dut_a vdda vdda_dut 0
+vdd_dut_d vddd vddd_dut 0
+xdut vddd_dut 0 vdda_dut 0 in out outb boola_lsup
 
 * next stage: the calibration switch gates, its analog pins at mid-supply
 vmid mid 0 {vdda/2}
@@ -47,12 +51,20 @@ foreach edge 2n 5n
     meas tran out_low avg v(out) from=2.0u to=2.05u
     meas tran outb_high avg v(outb) from=2.0u to=2.05u
     meas tran outb_low avg v(outb) from=1.5u to=1.55u
-    meas tran ivdda_static avg i(vdd_a) from=1.5u to=1.55u
+    meas tran ivdda_static avg i(vdd_dut_a) from=1.5u to=1.55u
+    meas tran ivdda_static_low avg i(vdd_dut_a) from=2.0u to=2.05u
+    meas tran ivddd_static avg i(vdd_dut_d) from=1.5u to=1.55u
+    meas tran ivddd_static_low avg i(vdd_dut_d) from=2.0u to=2.05u
     let delay_max = max(max(rise_out, fall_out), max(rise_outb, fall_outb))
     let high_loss = max(vanow - out_high, vanow - outb_high)
     let low_level = max(out_low, outb_low)
-    echo "case: vddd $&vdnow vdda $&vanow edge $edge"
-    print delay_max high_loss low_level
+    echo "case vddd $&vdnow vdda $&vanow edge $edge"
+    let idle_na = 1e9 * max(max(abs(ivdda_static), abs(ivdda_static_low)), max(abs(ivddd_static), abs(ivddd_static_low)))
+    let delay_max_ns = 1e9 * delay_max
+    echo "delay_max_ns = $&delay_max_ns"
+    echo "high_loss = $&high_loss"
+    echo "low_level = $&low_level"
+    echo "idle_na = $&idle_na"
     let k = k + 1
   end
 end

@@ -1,0 +1,110 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix. The block benches named are in
+benches/blocks/, the chain benches in benches/.
+
+Input conveyor and splitter
+---------------------------
+
+OTA margin at the top of the input range
+   With 1.6 pF of compensation the OTA loop had 49 to 51 degrees of margin at +100 uA input with the trim
+   DAC at code 63, where M_S carries the least current and its pole is lowest. Both compensation capacitors
+   were enlarged to about 2.9 pF each, which gives 61.7 degrees or more at every corner
+   (ccii_loop.sp, ota_loop.sp).
+
+Supply reaching IIN at ss 105 C
+   At ss 105 C VREF rises to 1.90 V, and the diode that sets the OTA's cascode bias pushed the PMOS feed of
+   that bias into triode. VDDA then reached IIN through the cascode node and the compensation capacitors.
+   The cascode diodes were widened from 1 to 3 um, which lowers the cascode bias by about 0.2 V.
+
+Splitter ripple through its inverting mirror
+   The node that inverts the second copy of M_S must follow VDDA, so its capacitance to ground drew a ripple
+   current that the PMOS mirror copied into I_P only, about 1.3 to 1.5 uA/V at the output. A 100 fF MIM
+   capacitor from VDDA to ZN now draws the same current into I_N, and the difference cancels.
+
+Splitter mirror offset
+   The PMOS mirror that returns I_P gave 1.24 uA of input-referred offset sigma at tt. Its devices were
+   doubled in width and length, which brings it to 1.00 uA.
+
+TI gate replica headroom
+   The replica that sets the TI gates cannot give 1.6 V of overdrive at ss -40 C and still stay 0.35 V
+   below VDDA at ss 105 C, because the overdrive scales as one over the square root of KP and the two
+   corners pull in opposite directions. The replica was left at L = 2 um and 20 uA, which gives 1.37 to
+   1.83 V of overdrive and at least 0.44 V of headroom. The thd bench shows that the distortion row holds
+   with the lower overdrive.
+
+Transconductor core
+-------------------
+
+Drain regulation starved at low control current
+   With M_b sized as the V_DS reference and carrying I_0 - ICTRL, its current also flows into the gm
+   device's drain. At ICTRL = 1 uA the gm device carries only about 12 uA at 10 mV of V_DS, less than the
+   39 uA that M_b injects, so the loop device would need a negative current. M_b is now one eighth of
+   M_a and carries (I_0 - ICTRL) / 8, which keeps the loop device at 4 uA or more over the input range
+   at every corner.
+
+Drain-loop offset above its budget
+   Sixteen mismatch samples of the whole chain give 2.0 uA of untrimmed offset sigma, of which about
+   1.45 uA comes from the drain loops against a budget of 1.2 uA. The main term is the I_0 / 8 feed of
+   M_b, whose error the subtraction of ICTRL / 8 scales by I_0 / I_b. The trim range still covers more
+   than 5 sigma of the whole, so calibration is not at risk. Larger source units are the planned fix.
+
+Output swing at ss -40 C
+   At 3.0 V and -40 C the output mirrors' cascodes leave the output short of VDDA/2 +- 1.15 V: at +100 uA
+   the output gives 81.5 uA at 2.55 V. The rows hold at gain 0.5, and the gain-1 full-scale THD printed
+   by the thd bench shows the margin. Cascode gates closer to the rails and wider output devices are the
+   planned fix.
+
+Trim DAC and calibration path
+-----------------------------
+
+DAC ripple and zero error
+   The first DAC coupled 0.52 uA/V of 1 MHz ripple into IIN at ss 105 C through the drain-to-well
+   capacitance of one cascode per unit, and its 16 uA sink, a separate NMOS stack, drifted against the
+   PMOS units so that code 32 was 1.5 uA off at ss -40 C. Each bit now has one narrow cascode, and the
+   sink is eight of the DAC's own units mirrored four times, so code 32 gives zero at every corner. The
+   ripple is now 0.15 uA/V at most.
+
+Comparator kick-back
+   A 50 kOhm and 1 pF filter in front of the StrongARM only spread its kick-back, which left 17 to 37 mV
+   on the 200 kOhm node and read as up to 15 mV of offset at ff 105 C. The inputs are now sampled onto
+   0.5 pF MIM capacitors by switches that open before the tail turns on, which brings the kick to about
+   5 mV peak-to-peak and the error at the decision to under 2 mV.
+
+Pin switch drop
+   The first transmission gate dropped up to 65 mV at 115 uA at ss 105 C. It was doubled in width, and
+   the worst drop is now 33 mV.
+
+Level shifter idle current
+   The 1.8 V input inverter leaked 58 to 116 nA at ff 105 C. Its length is now 0.5 um.
+
+Benches
+-------
+
+THD measured at the wrong gain
+   The thd bench searched ICTRL with `alter ictrl dc`, but the control source also carries a PWL waveform,
+   which the transient analysis uses in place of the DC value. The transient therefore ran at the nominal
+   6.25 uA (gain 0.52), and the gain-1 run repeated the gain-0.5 one. The bench now sets the PWL waveform
+   with `alter @ictrl[pwl]` before each transient.
+
+Figures lost between plots
+   Vectors made after an operating point belong to that analysis's plot, and a later analysis cannot read
+   them. The startup and ota_loop benches read zero-length vectors and printed nothing. They now carry such
+   values in control variables (`set name = $&vector`).
+
+Input current missing from transients
+   The input source carried its DC value only for the operating point, and a sine of zero offset in the
+   transient. The startup bench therefore saw no input, the chain sat at zero output and read 1000 us.
+   The sine now takes the DC value as its offset.
+
+Two clock edges for one
+   The bridge from the analog clock to Icarus had a band between its 0 and 1 thresholds, so every edge
+   passed through x. Icarus counts 0 to x and x to 1 as two rising edges, so boola_cal ran at twice the
+   rate, its strobe was 10 ns long and the comparator never evaluated. The bridge now has one threshold
+   at half of VDDD.
+
+Icarus runs once a session
+   The cal bench ran operating points before its transient. An Icarus simulation cannot restart inside
+   one ngspice session, so every analysis after the first had a co-simulator with no ports. The bench now
+   does everything in one transient, paused to set each control current.
