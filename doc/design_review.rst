@@ -34,7 +34,8 @@ keeps each failing case, how much it mattered, what changed, and the bench, row 
      - blocks ripple
      - No capacitor from M_S's gate to IIN. The OTA is compensated through a cascode node, and M_S's gate
        follows VDDA through the PMOS mirror load.
-     - psr bench, with the conveyor's own share printed (ripple_ccii_uapv)
+     - psr bench, which prints the front end's share (ripple_frontend_uapv): the ripple that reaches the
+       TI pair, carried to the output by the core's own transfer
    * - R4
      - M_S uncascoded against cascoded copies: V_SD differs by 1.3 to 2.1 V, giving 2.8 to 4.7 uA/V of ripple
        and 4 to 10 uA of systematic offset.
@@ -45,7 +46,9 @@ keeps each failing case, how much it mattered, what changed, and the bench, row 
      - At V_PN = 0.4 V the TI pair alone gives 0.58 % THD, and its replica drives the TI gates above VDDA at
        ss 105 C, 3.0 V.
      - blocks thd
-     - V_PN of 0.15 to 0.25 V peak with V_OV,TI of at least 1.6 V, TI gates at least 0.35 V below VDDA.
+     - V_PN of 0.15 to 0.25 V peak, TI gates at least 0.35 V below VDDA. The replica cannot also give
+       1.6 V of overdrive at ss -40 C, because the overdrive rises as KP falls and the two ss corners pull
+       apart; it gives 1.37 V there and 1.47 V at tt, and the THD rows hold with it.
      - thd bench, which prints ti_headroom_v
    * - R6
      - The gm stage needs about 0.8 mA, not 0.4 mA, which takes the circuit to 1.25 mA.
@@ -56,11 +59,14 @@ keeps each failing case, how much it mattered, what changed, and the bench, row 
      - The untrimmed offset sigma comes to about 5.9 uA, so the 16 uA trim range covers only 2.7 sigma.
      - risks offset
      - Offset budget by block (sigma at most 3 uA) with device areas from the kit's mismatch coefficients.
-     - cal bench on five mismatch samples a corner (offset_untrimmed); a 30-sample run at tt is pending
+     - cal bench on five mismatch samples a corner (offset_untrimmed); the recorded run of 30 samples at
+       tt is still open (pending row mismatch_sigma)
    * - R8
      - IOUT compliance of VMID +- 0.9 V is less than the swing that the gain rows allow at 3.0 V.
      - costs margin
      - Compliance target VMID +- 1.15 V at 3.0 V with wide-swing cascodes and a pin switch sized for 115 uA.
+       The pin switch drops at most 33 mV. The output mirrors still fall short at ss -40 C (81.5 uA of
+       100 uA at 2.55 V), which stays open.
      - thd bench prints thd_fullscale_pct (gain 1, 100 uA) at every corner
    * - R9
      - The trim current was left out of the input stage's range: at +100 uA and code 63, M_S carries 24.5 uA
@@ -84,6 +90,37 @@ keeps each failing case, how much it mattered, what changed, and the bench, row 
      - Calibration can decide its first bit before the chain has started: a chain settling 18 us after the
        supply ramp, with reset released at the ramp's end, has its MSB decided early and ends 4 uA off.
      - blocks offset
-     - The first settling step of boola_cal is 20 cycles, not 8, so calibration ends 58 us after reset. The
-       cal bench starts from the supply ramp with reset released at its end.
+     - The first settling step of boola_cal is 20 cycles, not 8, so calibration ends 57.5 us after reset.
+       The cal bench starts from the supply ramp with reset released at its end.
      - cal bench (row offset)
+
+Where the design departs from the plan
+--------------------------------------
+
+The first cut follows the plan except where a simulation showed the plan's circuit could not work. Each
+departure below was chosen for the design's sake, and no row was eased for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Plan
+     - Design, and why
+   * - M_a and M_b equal, carrying I_0 + ICTRL and I_0 - ICTRL
+     - M_b is one eighth of M_a and carries (I_0 - ICTRL) / 8. M_b's current also flows into the gm
+       device's drain, and at ICTRL = 1 uA the gm device carries only about 12 uA, so a full-size M_b would
+       need the loop device to carry a negative current. V_DS still follows the square-root law with
+       I_0 = 40 uA.
+   * - V_OV,TI of at least 1.6 V
+     - 1.37 V at ss -40 C and 1.47 V at tt, because the headroom row at ss 105 C forbids more (R5 above).
+   * - OTA unity gain of at least 5 MHz
+     - 2.4 to 3.4 MHz. The compensation was enlarged so that the margin at +100 uA with code 63 is at
+       least 61.7 degrees. The input resistance is under 1.1 ohm at every corner, so the lower crossover
+       costs no row.
+   * - VDS loop unity gain of at least 10 MHz
+     - 1.2 to 4.1 MHz at 12.5 uA and about 0.4 MHz at 1 uA. The loop is compensated by a capacitor and a
+       zero resistor at M_b's drain, which gives at least 66.9 degrees of margin, and the chain's -3 dB
+       bandwidth is still above 1.9 MHz at every corner.
+   * - Trim DAC with a 16 uA NMOS sink of its own
+     - The NMOS sink copies eight of the DAC's own PMOS units four times, so code 32 gives zero current
+       at every corner instead of drifting by up to 1.5 uA.

@@ -57,7 +57,74 @@ transconductance KP cancels between the two stages.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/boola.toml` on the schematic netlists
+(xschem leaf cells with junction areas and estimated wire loads, no layout extracted yet), at the four
+corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot
+(3.6 V, 105 C). Rows with mismatch give the worst of five fixed-seed samples. No figure comes from the
+model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 1.012 | 0.922 | 1.085 | 1.091 |
+| thd at gain 0.5 (%) | at most 0.5 | 0.215 | 0.151 | 0.206 | 0.283 |
+| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.271 | | | |
+| thd_typical, stretch (%) | at most 0.25 | 0.215 | | | |
+| control_linearity (%) | at most 12 | 2.89 | 6.45 | 2.36 | 2.76 |
+| offset after calibration, 5 samples (uA) | at most 1.5 | 0.38 | 0.28 | 0.47 | 0.38 |
+| ripple at 1 MHz (uA/V) | at most 5 | 1.83 | 2.16 | 1.48 | 1.58 |
+| bandwidth (kHz) | at least 400, stretch 1000 | 2583 | 1992 | 2674 | 3549 |
+| input_resistance at 1 kHz (ohm) | at most 10 | 0.55 | 0.46 | 0.84 | 0.76 |
+| power (mW) | at most 5, tt | 3.98 | | | |
+| ota_phase_margin, worst of 3 cases (deg) | at least 55 | 63.4 | 64.7 | 66.8 | 61.6 |
+| vds_phase_margin, worst of 4 cases (deg) | at least 55 | 76.7 | 81.7 | 72.4 | 66.7 |
+| startup after the ramp (us) | at most 20 | 0 | 0 | 0 | 0 |
+
+The chain settles within 8 to 10 us of the start of the 10 us supply ramp, so the start-up figure is
+zero at every corner. The same run reports these figures, which no row limits:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| offset before trim, worst of 5 samples (uA) | 2.37 | 2.83 | 2.42 | 2.07 |
+| offset at gain 0.5 after calibration, worst of 5 (uA) | 1.85 | 2.96 | 1.35 | 1.29 |
+| ICTRL for gain 0.50 (uA) | 6.06 | 6.55 | 5.66 | 5.60 |
+| THD at gain 1, 100 uA peak (%) | 0.58 | 0.91 | 3.34 | 0.50 |
+| TI gate headroom below VDDA (V) | 1.01 | 0.72 | 0.44 | 1.31 |
+| front-end share of the ripple (uA/V) | 0.51 | 0.47 | 0.81 | 0.58 |
+| core supply current (uA) | 725 | 893 | 671 | 600 |
+
+At tt the blocks draw 87 uA (bias), 195 uA (conveyor), 165 uA (splitter), 725 uA (core) and 35 uA (trim
+DAC). The gain-1 THD at ss_hot shows that the output does not yet reach the compliance target of
+VDDA/2 +- 1.15 V at 3.0 V; this is listed as open.
+
+The whole `signoff run` took 17 minutes on 8 cores.
+
+## Calibration
+
+At reset boola_cal sets CAL, which opens IOUT and returns the core output through the 200 kOhm
+res_high_po to VCAL (VDDA/2). The comparator then reads the sign of the output current, and the six trim
+bits are searched from the MSB down with the input open and ICTRL at 12.5 uA. A decision of 1 means that
+current flows out of the core, so the bit under test is cleared.
+
+| Step | Cycles at 1 MHz | Ends at clock edge after RST_N rises |
+|---|---|---|
+| reset synchroniser, code 32 | 2 | 2 |
+| settling in calibration mode, CAL = 1 | 20 | 22 |
+| six bits: set, settle 4 cycles, strobe 1 cycle, decide | 36 | 58 |
+| CAL = 0, BUSY = 0, code held | | 58 |
+
+The first settling step is 20 cycles so that a chain still starting up when reset is released cannot
+decide the MSB. In the cal bench RST_N rises at the end of the supply ramp, CAL falls 57.5 us later at
+every corner, and the offset is read 80 us after reset.
+
+## Where the design departs from the plan
+
+The first cut follows the architecture except where simulation showed that its circuit could not work.
+M_b, which sets the gm devices' drain voltage, is one eighth of M_a and carries (I_0 - ICTRL) / 8,
+because its current also flows into the gm device and at ICTRL = 1 uA a full-size M_b would need more
+current than the gm device carries. The TI replica gives 1.37 to 1.83 V of overdrive instead of at least
+1.6 V, because the headroom limit at ss_hot forbids more, and the OTA and drain loops cross over lower than
+budgeted, with the margins and input resistance in the table above. doc/design_review.rst keeps each
+departure with its reason, and doc/failures.rst each failure met on the way.
 
 ## Use
 
@@ -83,4 +150,9 @@ The SKY130 kit is expected in $PDK_ROOT (default /opt/pdk).
 
 ## Pending
 
-PENDING_TEXT
+Everything not built or not met is listed in signoff/pending, which `make test` prints after the
+sign-off. The transistor rows are met at every corner on the schematic. Still open are the drawn and
+extracted core (rows thd, ripple and bandwidth are to be judged on it), the real-number model and the
+row model_gain, the logic's self-checking bench, reset test and OpenROAD flow with their rows, the four
+planted faults, the crossings of the specification's ranges, a 30-sample mismatch run, the output swing
+at 3.0 V and the datasheet.
