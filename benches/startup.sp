@@ -22,6 +22,8 @@ if final_deviation > 0
 else
   meas tran last_out when deviation=0 cross=last
   let settle_us = (last_out - 10u) * 1e6
+  let from_ramp_start_us = last_out * 1e6
+  print from_ramp_start_us
   if settle_us < 0
     let settle_us = 0
   end

@@ -65,8 +65,8 @@ keeps each failing case, how much it mattered, what changed, and the bench, row 
      - IOUT compliance of VMID +- 0.9 V is less than the swing that the gain rows allow at 3.0 V.
      - costs margin
      - Compliance target VMID +- 1.15 V at 3.0 V with wide-swing cascodes and a pin switch sized for 115 uA.
-       The pin switch drops at most 33 mV. The output mirrors still fall short at ss -40 C (81.5 uA of
-       100 uA at 2.55 V), which stays open.
+       The pin switch drops at most 33 mV, and the output mirrors reach VDDA/2 +- 1.10 V with under 1 %
+       loss. At the full +- 1.15 V about 1 % is still lost at ss 105 C, which stays open.
      - thd bench prints thd_fullscale_pct (gain 1, 100 uA) at every corner
    * - R9
      - The trim current was left out of the input stage's range: at +100 uA and code 63, M_S carries 24.5 uA

@@ -50,11 +50,14 @@ Drain-loop offset above its budget
    M_b, whose error the subtraction of ICTRL / 8 scales by I_0 / I_b. The trim range still covers more
    than 5 sigma of the whole, so calibration is not at risk. Larger source units are the planned fix.
 
-Output swing at ss -40 C
-   At 3.0 V and -40 C the output mirrors' cascodes leave the output short of VDDA/2 +- 1.15 V: at +100 uA
-   the output gives 81.5 uA at 2.55 V. The rows hold at gain 0.5, and the gain-1 full-scale THD printed
-   by the thd bench shows the margin. Cascode gates closer to the rails and wider output devices are the
-   planned fix.
+Output swing at 3.0 V
+   The output mirrors' cascode gates came from narrow diodes, and the mirrors and cascodes were small, so
+   at 3.0 V the copies fell into triode well inside VDDA/2 +- 1.15 V: at ss -40 C and +100 uA the output
+   gave 81.5 uA at 2.55 V, and the gain-1 full-scale THD was 0.91 % at ss -40 C and 3.34 % at ss 105 C.
+   The loop devices and copies went from W/L 160/2 to 600/1.5, their cascodes from 80/1 to 600/1, the
+   NMOS mirror from 80/4 to 160/2 with 160/1 cascodes, and the cascode-gate diodes were widened to match.
+   The output now reaches VDDA/2 +- 1.10 V with under 1 % loss, and the gain-1 full-scale THD is 0.16 to
+   0.20 % except at ss 105 C, where 0.45 % remains because the full +- 1.15 V still costs about 1 %.
 
 Trim DAC and calibration path
 -----------------------------

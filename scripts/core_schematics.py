@@ -185,8 +185,8 @@ def gm(p):
         sheet.mos(f"MB{side}", "n", x_drain, "G", f"D{side}", f"D{side}", p["w_b"], p["l_b"],
                   "long for VT match, p-well on D in deep n-well")
         source_unit(sheet, p, f"B{side}", x_drain)
-        sheet.mos(f"M47{side}", "p", f"E{side}", x_gate, "VDDA", "VDDA", p["w_m"], p["l_m"], "L=2 for match, W/L for low V_SD at 150 uA")
-        sheet.mos(f"M47C{side}", "p", f"D{side}", "VCPO", f"E{side}", "VDDA", p["w_mc"], p["l_mc"], "wide, keeps V_SD of the loop device low")
+        sheet.mos(f"M47{side}", "p", f"E{side}", x_gate, "VDDA", "VDDA", p["w_m"], p["l_m"], "W/L 400 for low V_SD, L=1.5 for VDS loop margin")
+        sheet.mos(f"M47C{side}", "p", f"D{side}", "VCPO", f"E{side}", "VDDA", p["w_mc"], p["l_mc"], "W/L 600, small V_SD,sat for swing")
         sheet.mim(f"CC{side}", "VDDA", f"CZ{side}", p["w_cc"], "sets the loop crossover")
         sheet.res(f"RZ{side}", f"CZ{side}", x_drain, "VSSA", p["l_rz"], "zero for phase at ff_hot")
         target = "OUT" if side == "P" else "NM"
@@ -194,16 +194,16 @@ def gm(p):
         sheet.mos(f"MOC{side}", "p", target, "VCPO", f"F{side}", "VDDA", p["w_mc"], p["l_mc"], "cascode, as on the input")
 
     sheet.group("NMOS output mirror of side N")
-    sheet.mos("MND", "n", "NDM", "NM", "VSSA", "VSSA", p["w_nm"], p["l_nm"], "W/L 20 for swing, L=4 for match")
-    sheet.mos("MNDC", "n", "NM", "VCNO", "NDM", "VSSA", p["w_nmc"], p["l_nmc"], "wide, keeps the diode at low V_DS")
+    sheet.mos("MND", "n", "NDM", "NM", "VSSA", "VSSA", p["w_nm"], p["l_nm"], "W/L 80, low V_DS,sat for swing")
+    sheet.mos("MNDC", "n", "NM", "VCNO", "NDM", "VSSA", p["w_nmc"], p["l_nmc"], "W/L 160, small V_DS,sat for swing")
     sheet.mos("MNO", "n", "NOM", "NM", "VSSA", "VSSA", p["w_nm"], p["l_nm"], "1:1 copy, sinks from OUT")
     sheet.mos("MNOC", "n", "OUT", "VCNO", "NOM", "VSSA", p["w_nmc"], p["l_nmc"], "cascode, as on the diode")
 
     sheet.group("Wide-swing cascode gates")
-    sheet.mos("MQP", "p", "VCPO", "VCPO", "VDDA", "VDDA", p["w_qp"], p["l_qp"], "narrow diode, sets V_SD of the PMOS copies")
+    sheet.mos("MQP", "p", "VCPO", "VCPO", "VDDA", "VDDA", p["w_qp"], p["l_qp"], "sets V_SD of the PMOS copies near V_SD,sat")
     sheet.mos("MQPS", "n", "QPS", "VBN", "VSSA", "VSSA", 4, 2, "bias unit, 10 uA")
     sheet.mos("MQPC", "n", "VCPO", "VCN", "QPS", "VSSA", 4, 1, "bias unit cascode")
-    sheet.mos("MQN", "n", "VCNO", "VCNO", "VSSA", "VSSA", p["w_qn"], p["l_qn"], "narrow diode, sets V_DS of the NMOS mirror")
+    sheet.mos("MQN", "n", "VCNO", "VCNO", "VSSA", "VSSA", p["w_qn"], p["l_qn"], "sets V_DS of the NMOS mirror near V_DS,sat")
     sheet.mos("MQNS", "p", "QNS", "VBP", "VDDA", "VDDA", 8, 2, "bias unit, 10 uA")
     sheet.mos("MQNC", "p", "VCNO", "VCP", "QNS", "VDDA", 8, 1, "bias unit cascode")
 
