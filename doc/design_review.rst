@@ -48,7 +48,8 @@ keeps each failing case, how much it mattered, what changed, and the bench, row 
      - blocks thd
      - V_PN of 0.15 to 0.25 V peak, TI gates at least 0.35 V below VDDA. The replica cannot also give
        1.6 V of overdrive at ss -40 C, because the overdrive rises as KP falls and the two ss corners pull
-       apart; it gives 1.37 V there and 1.47 V at tt, and the THD rows hold with it.
+       apart; it gives 1.37 V there and 1.47 V at tt in the bias block bench, and the THD rows
+       hold with it.
      - thd bench, which prints ti_headroom_v
    * - R6
      - The gm stage needs about 0.8 mA, not 0.4 mA, which takes the circuit to 1.25 mA.
@@ -118,9 +119,9 @@ departure below was chosen for the design's sake, and no row was eased for it.
        least 61.7 degrees. The input resistance is under 1.1 ohm at every corner, so the lower crossover
        costs no row.
    * - VDS loop unity gain of at least 10 MHz
-     - 1.2 to 4.1 MHz at 12.5 uA and about 0.4 MHz at 1 uA. The loop is compensated by a capacitor and a
-       zero resistor at M_b's drain, which gives at least 66.9 degrees of margin, and the chain's -3 dB
-       bandwidth is still above 1.9 MHz at every corner.
+     - 2.0 to 2.7 MHz at 12.5 uA and 0.13 to 0.23 MHz at 1 uA. The loop is compensated by a capacitor
+       and a zero resistor at M_b's drain, which gives at least 70.7 degrees of margin, and the chain's
+       -3 dB bandwidth is still above 1.8 MHz at every corner.
    * - Trim DAC with a 16 uA NMOS sink of its own
      - The NMOS sink copies eight of the DAC's own PMOS units four times, so code 32 gives zero current
        at every corner instead of drifting by up to 1.5 uA.

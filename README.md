@@ -57,46 +57,48 @@ transconductance KP cancels between the two stages.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/boola.toml` on the schematic netlists
-(xschem leaf cells with junction areas and estimated wire loads, no layout extracted yet), at the four
-corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot
-(3.6 V, 105 C). Rows with mismatch give the worst of five fixed-seed samples. No figure comes from the
-model, which is not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run signoff/boola.toml`
+on the schematic netlists: xschem leaf cells with junction areas and estimated wire loads, no layout
+extracted yet), at the four corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
+ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). Rows with mismatch give the worst of five fixed-seed
+samples. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 1.012 | 0.922 | 1.085 | 1.091 |
-| thd at gain 0.5 (%) | at most 0.5 | 0.215 | 0.151 | 0.206 | 0.283 |
-| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.271 | | | |
-| thd_typical, stretch (%) | at most 0.25 | 0.215 | | | |
-| control_linearity (%) | at most 12 | 2.89 | 6.45 | 2.36 | 2.76 |
-| offset after calibration, 5 samples (uA) | at most 1.5 | 0.38 | 0.28 | 0.47 | 0.38 |
-| ripple at 1 MHz (uA/V) | at most 5 | 1.83 | 2.16 | 1.48 | 1.58 |
-| bandwidth (kHz) | at least 400, stretch 1000 | 2583 | 1992 | 2674 | 3549 |
+| gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 1.020 | 0.946 | 1.093 | 1.093 |
+| thd at gain 0.5 (%) | at most 0.5 | 0.224 | 0.182 | 0.231 | 0.289 |
+| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.248 | | | |
+| thd_typical, stretch (%) | at most 0.25 | 0.224 | | | |
+| control_linearity (%) | at most 12 | 1.57 | 1.96 | 1.22 | 2.55 |
+| offset after calibration, 5 samples (uA) | at most 1.5 | 0.37 | 0.46 | 0.47 | 0.44 |
+| ripple at 1 MHz (uA/V) | at most 5 | 1.85 | 2.15 | 1.57 | 1.62 |
+| bandwidth (kHz) | at least 400, stretch 1000 | 2118 | 1858 | 2069 | 2428 |
 | input_resistance at 1 kHz (ohm) | at most 10 | 0.55 | 0.46 | 0.84 | 0.76 |
-| power (mW) | at most 5, tt | 3.98 | | | |
+| power (mW) | at most 5, tt | 3.99 | | | |
 | ota_phase_margin, worst of 3 cases (deg) | at least 55 | 63.4 | 64.7 | 66.8 | 61.6 |
-| vds_phase_margin, worst of 4 cases (deg) | at least 55 | 76.7 | 81.7 | 72.4 | 66.7 |
-| startup after the ramp (us) | at most 20 | 0 | 0 | 0 | 0 |
+| vds_phase_margin, worst of 4 cases (deg) | at least 55 | 77.0 | 80.4 | 74.2 | 70.7 |
+| startup after the ramp (us) | at most 20 | 0 | 0.0001 | 0 | 0 |
 
-The chain settles within 8 to 10 us of the start of the 10 us supply ramp, so the start-up figure is
-zero at every corner. The same run reports these figures, which no row limits:
+The chain settles 7.8 to 10.0 us after the start of the 10 us supply ramp, so the start-up figure is
+about zero at every corner. The same run reports these figures, which no row limits:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| offset before trim, worst of 5 samples (uA) | 2.37 | 2.83 | 2.42 | 2.07 |
-| offset at gain 0.5 after calibration, worst of 5 (uA) | 1.85 | 2.96 | 1.35 | 1.29 |
-| ICTRL for gain 0.50 (uA) | 6.06 | 6.55 | 5.66 | 5.60 |
-| THD at gain 1, 100 uA peak (%) | 0.58 | 0.91 | 3.34 | 0.50 |
+| offset before trim, worst of 5 samples (uA) | 2.36 | 3.27 | 2.40 | 1.91 |
+| offset at gain 0.5 after calibration, worst of 5 (uA) | 1.47 | 2.60 | 1.38 | 1.23 |
+| trim codes found over 5 samples | 27 to 36 | 25 to 37 | 29 to 36 | 28 to 35 |
+| ICTRL for gain 0.50 (uA) | 6.05 | 6.53 | 5.65 | 5.60 |
+| THD at gain 1, 100 uA peak (%) | 0.17 | 0.16 | 0.45 | 0.20 |
 | TI gate headroom below VDDA (V) | 1.01 | 0.72 | 0.44 | 1.31 |
-| front-end share of the ripple (uA/V) | 0.51 | 0.47 | 0.81 | 0.58 |
-| core supply current (uA) | 725 | 893 | 671 | 600 |
+| front-end share of the ripple (uA/V) | 0.50 | 0.48 | 0.79 | 0.56 |
+| core supply current (uA) | 725 | 895 | 671 | 600 |
 
 At tt the blocks draw 87 uA (bias), 195 uA (conveyor), 165 uA (splitter), 725 uA (core) and 35 uA (trim
-DAC). The gain-1 THD at ss_hot shows that the output does not yet reach the compliance target of
-VDDA/2 +- 1.15 V at 3.0 V; this is listed as open.
+DAC). The offset at gain 0.5 is larger than at gain 1 because the drain loops' share of the offset moves
+with ICTRL, and calibration runs at gain 1 only. The gain-1 THD at ss_hot shows that the output loses
+about 1 % at the edges of VDDA/2 +- 1.15 V at 3.0 V; this is listed as open.
 
-The whole `signoff run` took 17 minutes on 8 cores.
+The whole of `.ci/run` took 22 minutes on 8 cores, 21.6 of them in `signoff run`.
 
 ## Calibration
 
@@ -121,10 +123,11 @@ every corner, and the offset is read 80 us after reset.
 The first cut follows the architecture except where simulation showed that its circuit could not work.
 M_b, which sets the gm devices' drain voltage, is one eighth of M_a and carries (I_0 - ICTRL) / 8,
 because its current also flows into the gm device and at ICTRL = 1 uA a full-size M_b would need more
-current than the gm device carries. The TI replica gives 1.37 to 1.83 V of overdrive instead of at least
-1.6 V, because the headroom limit at ss_hot forbids more, and the OTA and drain loops cross over lower than
-budgeted, with the margins and input resistance in the table above. doc/design_review.rst keeps each
-departure with its reason, and doc/failures.rst each failure met on the way.
+current than the gm device carries. The TI replica gives 1.37 to 1.83 V of overdrive
+(benches/blocks/bias.sp at the four corners) instead of at least 1.6 V, because the headroom limit at
+ss_hot forbids more, and the OTA and drain loops cross over lower than budgeted, with the margins and
+input resistance in the table above. The design review in doc/ keeps each departure with its reason, and
+the list of design failures there each failure met on the way.
 
 ## Use
 
