@@ -98,7 +98,7 @@ DAC). The offset at gain 0.5 is larger than at gain 1 because the drain loops' s
 with ICTRL, and calibration runs at gain 1 only. The gain-1 THD at ss_hot shows that the output loses
 about 1 % at the edges of VDDA/2 +- 1.15 V at 3.0 V; this is listed as open.
 
-The whole of `.ci/run` took 22 minutes on 8 cores, 21.6 of them in `signoff run`.
+The whole of `.ci/run` took 18 minutes on 8 cores, of which `signoff run` took 18.
 
 ## Calibration
 
@@ -136,6 +136,7 @@ the list of design failures there each failure met on the way.
 | `make` | netlists the schematics, builds the logic for d_cosim and runs the whole-chain demo at tt (gain, thd, cal) |
 | `make test` | runs the measurement scripts' own tests, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner |
+| `make schematics` | rewrites the generated schematics (boola_ti, boola_gm and boola_trim) from their scripts |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -147,6 +148,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | xschem | netlists of the leaf cells |
 | Icarus Verilog | boola_cal inside ngspice through d_cosim |
 | tclsh | the measurement scripts and their tests |
+| python3 | the scripts that write the boola_ti, boola_gm and boola_trim schematics |
 | `signoff` | the project's sign-off: corners, rows and pending list. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending |
 
 The SKY130 kit is expected in $PDK_ROOT (default /opt/pdk).
