@@ -98,7 +98,7 @@ DAC). The offset at gain 0.5 is larger than at gain 1 because the drain loops' s
 with ICTRL, and calibration runs at gain 1 only. The gain-1 THD at ss_hot shows that the output loses
 about 1 % at the edges of VDDA/2 +- 1.15 V at 3.0 V; this is listed as open.
 
-The whole of `.ci/run` took 18 minutes on 8 cores, of which `signoff run` took 18.
+The whole of `.ci/run` took 18 minutes on 8 cores, almost all of it in `signoff run`.
 
 ## Calibration
 
