@@ -70,7 +70,6 @@ resume
 meas tran out_half avg i(vload) from=109u to=110u
 meas tran step_half avg i(vload) from=114u to=115u
 meas tran out_untrimmed avg i(vload) from=119u to=120u
-let gain_full = $gain_full
 let gain_half = (step_half - out_half) / 10u
 let ictrl_half_ua = $ictrl_half * 1e6
 let half_gain_ua = abs(out_half) / gain_half * 1e6

@@ -111,3 +111,10 @@ Icarus runs once a session
    The cal bench ran operating points before its transient. An Icarus simulation cannot restart inside
    one ngspice session, so every analysis after the first had a co-simulator with no ports. The bench now
    does everything in one transient, paused to set each control current.
+
+Icarus time reversal with a digital clock
+   To save simulation time the cal bench was tried with the clock made inside XSPICE instead of an
+   analog source. ngspice then stepped past clock events, rejected the step and went back in time, which
+   the Icarus shim refuses, and two of five samples stopped with a time reversal error. The clock stays
+   an analog pulse through 500 ohm, whose edges are breakpoints, and the time saving came instead from a
+   100 ns step limit and the default tolerance outside the thd bench.

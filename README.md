@@ -118,6 +118,10 @@ The first settling step is 20 cycles so that a chain still starting up when rese
 decide the MSB. In the cal bench RST_N rises at the end of the supply ramp, CAL falls 57.5 us later at
 every corner, and the offset is read 80 us after reset.
 
+The search keeps the largest code that still leaves the output current negative, so the residual lies
+between -0.5 uA (one LSB) and zero. In the run above every one of the 20 samples ended within one code of
+the code that its own untrimmed offset calls for, with residuals of -0.01 to -0.51 uA.
+
 ## Where the design departs from the plan
 
 The first cut follows the architecture except where simulation showed that its circuit could not work.
