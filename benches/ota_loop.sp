@@ -7,7 +7,7 @@ BOOLA ota_loop: loop gain of the input conveyor, broken at the OTA's sense input
 xbias VDDA 0 IREF VBN VCN VBP VCP VREF VTIG VCAL boola_bias
 xccii VDDA 0 IIN SENSE VREF VBN VCN VBP VCP SG boola_ccii
 xsplit VDDA 0 SG VBN VCN VBP VCP ZP ZN boola_split
-xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC boola_core
+xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP boola_core
 xtrim VDDA 0 IIN VBN VCN VBP VCP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 boola_trim
 
 * loop break

@@ -17,7 +17,7 @@ xsplit vdda 0 sg vbn vcn vbp vcp zp zn boola_split
 
 * core on its own supply branch
 vdd_core vdda vddc 0
-xcore vddc 0 zp zn vtig ictrl vbn vcn vbp vcp out boola_core
+xcore vddc 0 zp zn vtig ictrl vbn vcn vbp vcp out xp xp boola_core
 
 * IREF and ICTRL with 100 MOhm to their pin levels
 iref_src 0 iref 10u
