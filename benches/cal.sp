@@ -1,7 +1,9 @@
 BOOLA cal: power-up, reset released at the end of the supply ramp, offset trimmed by boola_cal
 * Icarus can run only once in an ngspice session, so everything happens in one transient, paused between
 * steps to set the next control current: offset and gain at gain 1 after calibration, a two-step search
-* for gain 0.50 and the offset there, and last the untrimmed offset with boola_cal held in reset.
+* for gain 0.50 and the offset there, the offset at ICTRL = 1 uA (gain 0.08), and last the untrimmed offset
+* with boola_cal held in reset. Offsets are input referred and signed: positive when current flows out of
+* IOUT into the load.
 .param iin_dc=0 ictrl_dc=12.5u
 .param iin_ac=0 iin_amp=0 vdda_ac=0 ramp=1 ramp_time=10u cload=2p
 .include surround.spice
@@ -14,7 +16,7 @@ BOOLA cal: power-up, reset released at the end of the supply ramp, offset trimme
 .model to_pin dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=3n t_fall=3n)
 
 vclock DCLK 0 pulse(0 {vddd} 500n 3n 3n 497n 1u)
-vreset DRST 0 pwl(0 0 {ramp_time} 0 {ramp_time + 3n} {vddd} 115u {vddd} 115.003u 0)
+vreset DRST 0 pwl(0 0 {ramp_time} 0 {ramp_time + 3n} {vddd} 125u {vddd} 125.003u 0)
 rclock DCLK CLK 500
 rreset DRST RST_N 500
 cclock CLK 0 20f
@@ -35,7 +37,7 @@ rbusy DBUSY BUSY 1meg
 
 * gain test steps of 10 uA on the input
 istep QUIET IIN dc 0 pwl(0 0 90u 0 90.05u 10u 95u 10u 95.05u 0 100u 0 100.05u 10u 105u 10u 105.05u 0
-+ 110u 0 110.05u 10u 115u 10u 115.05u 0)
++ 110u 0 110.05u 10u 115u 10u 115.05u 0 120u 0 120.05u 10u 125u 10u 125.05u 0)
 
 .control
 set num_threads=1
@@ -43,11 +45,12 @@ save i(vload) v(vddd) v(busy) v(cal) v(strobe) v(trim5) v(trim4) v(trim3) v(trim
 
 * calibration at gain 1, then its gain from the first step
 stop when time > 95u
-tran 100n 120u uic
+tran 100n 130u uic
 meas tran out_trimmed avg i(vload) from=88u to=90u
 meas tran out_step avg i(vload) from=94u to=95u
 let gain_full = (out_step - out_trimmed) / 10u
-let offset_ua = abs(out_trimmed) / gain_full * 1e6
+let residual_ua = out_trimmed / gain_full * 1e6
+let offset_ua = abs(residual_ua)
 set gain_full = $&gain_full
 let ictrl_first = 12.5u * 0.5 / gain_full
 set ictrl_first = $&ictrl_first
@@ -62,18 +65,25 @@ meas tran step_first avg i(vload) from=104u to=105u
 let gain_first = (step_first - out_first) / 10u
 let ictrl_half = $ictrl_first * 0.5 / gain_first
 set ictrl_half = $&ictrl_half
-alter @ictrl[pwl] = [ 0 12.5u 95.1u 12.5u 95.2u $ictrl_first 105.1u $ictrl_first 105.2u $ictrl_half 115.1u $ictrl_half 115.2u 12.5u 1 12.5u ]
+alter @ictrl[pwl] = [ 0 12.5u 95.1u 12.5u 95.2u $ictrl_first 105.1u $ictrl_first 105.2u $ictrl_half 115.1u $ictrl_half 115.2u 1u 125.1u 1u 125.2u 12.5u 1 12.5u ]
 delete all
 resume
 
-* half gain, then reset: code 32 at gain 1
+* half gain, gain at 1 uA, then reset: code 32 at gain 1
 meas tran out_half avg i(vload) from=109u to=110u
 meas tran step_half avg i(vload) from=114u to=115u
-meas tran out_untrimmed avg i(vload) from=119u to=120u
+meas tran out_low avg i(vload) from=119u to=120u
+meas tran step_low avg i(vload) from=124u to=125u
+meas tran out_untrimmed avg i(vload) from=129u to=130u
 let gain_half = (step_half - out_half) / 10u
+let gain_low = (step_low - out_low) / 10u
 let ictrl_half_ua = $ictrl_half * 1e6
-let half_gain_ua = abs(out_half) / gain_half * 1e6
-let untrimmed_ua = abs(out_untrimmed) / gain_full * 1e6
+let half_gain_residual_ua = out_half / gain_half * 1e6
+let half_gain_ua = abs(half_gain_residual_ua)
+let low_gain_residual_ua = out_low / gain_low * 1e6
+let low_gain_ua = abs(low_gain_residual_ua)
+let untrimmed_residual_ua = out_untrimmed / gain_full * 1e6
+let untrimmed_ua = abs(untrimmed_residual_ua)
 
 * code found and end of calibration
 let logic_threshold = v(vddd) / 2
@@ -81,7 +91,8 @@ meas tran cal_end when v(cal)=logic_threshold fall=1
 let cal_end_us = cal_end * 1e6
 let trim_levels = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4) + 32 * v(trim5)) / v(vddd)
 meas tran trim_code find trim_levels at=88u
-print gain_full gain_half ictrl_half_ua cal_end_us trim_code
-print offset_ua half_gain_ua untrimmed_ua
+print gain_full gain_half gain_low ictrl_half_ua cal_end_us trim_code
+print offset_ua half_gain_ua low_gain_ua untrimmed_ua
+print residual_ua half_gain_residual_ua low_gain_residual_ua untrimmed_residual_ua
 .endc
 .end

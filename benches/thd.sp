@@ -38,6 +38,8 @@ alter @ictrl[pwl] = [ 0 $ictrl_value 1 $ictrl_value ]
 tran 100n 250u 0 50n
 wrdata thd_half.txt i(vload)
 
+* full scale at gain 1; the operating point takes the DC value and the transient the PWL, so set both
+alter ictrl dc = 12.5u
 alter @ictrl[pwl] = [ 0 12.5u 1 12.5u ]
 tran 100n 250u 0 50n
 wrdata thd_full.txt i(vload)
