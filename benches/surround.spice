@@ -26,18 +26,20 @@ vsup_cmp VDDA SUP_cmp dc 0 ac 0
 vdda VDDA 0 dc {vdd} ac {vdda_ac} pwl(0 {vdd * (1 - ramp)} {ramp_time} {vdd})
 vddd VDDD 0 dc {vddd} pwl(0 {vddd * (1 - ramp)} {ramp_time} {vddd})
 
-* input current from a 1 MOhm, 5 pF source returned to a quiet 1.65 V
-vquiet QUIET 0 1.65
+* input current from a 1 MOhm, 5 pF source returned to VREF, the level that the conveyor holds IIN at
+* A slow copy of the conveyor's own offset is added to QUIET, so that no DC flows in the 1 MOhm at the
+* operating point. A transient from zero starts that copy at zero, which leaves only the offset.
+evref VREF_COPY 0 xdut.VREF 0 1
+eoffset IIN_OFFSET 0 IIN VREF_COPY 1
+roffset IIN_OFFSET OFFSET_SLOW 1meg
+coffset OFFSET_SLOW 0 1u
+equiet QUIET VREF_COPY OFFSET_SLOW 0 1
 iin QUIET IIN dc {iin_dc} ac {iin_ac} sin({iin_dc} {iin_amp} 10k)
 rin_source IIN QUIET 1meg
 cin_source IIN QUIET 5p
 
-* bias and control currents into the pins, 100 MOhm sources
-vpin_level PINLEVEL 0 1.1
-iref 0 IREF 10u
-rref_source IREF PINLEVEL 100meg
-ictrl 0 ICTRL dc {ictrl_dc} pwl(0 {ictrl_dc} 1 {ictrl_dc})
-rctrl_source ICTRL PINLEVEL 100meg
+* bias and control currents into the pins
+.include references.spice
 
 * load: 10 kOhm to a quiet mid-supply, sensed by a 0 V source
 vmid MID 0 {vdd / 2}

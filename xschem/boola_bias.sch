@@ -15,7 +15,7 @@ C {devices/opin.sym} -400 -160 0 0 {name=p_VREF lab=VREF}
 C {devices/opin.sym} -400 -140 0 0 {name=p_VTIG lab=VTIG}
 C {devices/opin.sym} -400 -120 0 0 {name=p_VCAL lab=VCAL}
 T {Bias lines, VREF, VTIG and VCAL from IREF} -400 -360 0 0 0.4 0.4 {}
-T {IREF input stack and start-up} -20 -90 0 0 0.3 0.3 {}
+T {IREF input stack} -20 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNIC
 W=4
 L=1
@@ -52,24 +52,6 @@ C {devices/lab_pin.sym} 360 30 0 1 {name=l6 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l7 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=VSSA}
 T {unit, takes IREF 10 uA} 390 -12 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 0 0 0 {name=MNSU
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 700 30 0 1 {name=l10 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l11 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=VSSA}
-T {start-up, off once VCN is up} 730 -12 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1020 0 0 0 {name=CWI m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l13 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l14 sig_type=std_logic lab=VSSA}
@@ -446,10 +428,35 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1760 0 0 {name=CR4 model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1020 1730 0 1 {name=l110 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1020 1790 0 1 {name=l111 sig_type=std_logic lab=VSSA}
 T {pole near 300 kHz} 1110 1748 0 0 0.2 0.2 {}
-T {VTIG replica, 20 uA} -20 1890 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1980 0 0 {name=MP4A
-W=16
-L=4
+T {VTIG replica, 20 uA} -20 1870 0 0 0.3 0.3 {}
+N 20 1920 20 1950 {lab=VDDA}
+N 20 1920 220 1920 {lab=VDDA}
+N 220 1920 220 1950 {lab=VDDA}
+N 20 2010 20 2040 {lab=VF}
+N -40 2040 20 2040 {lab=VF}
+N -40 1980 -40 2040 {lab=VF}
+N -40 1980 -20 1980 {lab=VF}
+N 20 2040 20 2070 {lab=VF}
+N 20 2040 100 2040 {lab=VF}
+N 100 2040 160 2040 {lab=VF}
+N 160 1980 160 2040 {lab=VF}
+N 160 1980 180 1980 {lab=VF}
+N 20 2130 20 2160 {lab=N3}
+N 220 2010 220 2060 {lab=VTIG}
+N 220 2060 360 2060 {lab=VTIG}
+N 360 2060 420 2060 {lab=VTIG}
+N 420 2060 420 2070 {lab=VTIG}
+N 360 2060 360 2100 {lab=VTIG}
+N 360 2100 380 2100 {lab=VTIG}
+N 420 2060 560 2060 {lab=VTIG}
+N 560 2060 560 2070 {lab=VTIG}
+N 560 2060 660 2060 {lab=VTIG}
+C {devices/lab_pin.sym} 20 1920 0 0 {name=l112 sig_type=std_logic lab=VDDA}
+C {devices/lab_wire.sym} 100 2040 0 0 {name=l124 sig_type=std_logic lab=VF}
+C {devices/lab_wire.sym} 20 2160 0 0 {name=l125 sig_type=std_logic lab=N3}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1980 0 0 {name=MPF[3:0]
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -460,14 +467,44 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2010 0 1 {name=l112 sig_type=std_logic lab=VTIG}
-C {devices/lab_pin.sym} 20 1950 0 1 {name=l113 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -20 1980 0 0 {name=l114 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 1980 0 1 {name=l115 sig_type=std_logic lab=VDDA}
-T {10 uA, W/L of unit, no cascode} 50 1968 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 1980 0 0 {name=MP4B
-W=16
-L=4
+C {devices/lab_pin.sym} 20 1980 0 1 {name=l113 sig_type=std_logic lab=VDDA}
+T {four units at 10 uA: a quarter of the unit density, so half its Vdsat} -300 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2100 0 0 {name=MN3C
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l114 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 20 2100 0 1 {name=l115 sig_type=std_logic lab=VSSA}
+T {unit cascode} -160 2088 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2190 0 0 {name=MN3
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -20 2190 0 0 {name=l116 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 20 2190 0 1 {name=l117 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 20 2220 0 1 {name=l118 sig_type=std_logic lab=VSSA}
+T {unit, 10 uA for VF} -180 2178 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1980 0 0 {name=MP4[7:0]
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -478,12 +515,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 360 2010 0 1 {name=l116 sig_type=std_logic lab=VTIG}
-C {devices/lab_pin.sym} 360 1950 0 1 {name=l117 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 320 1980 0 0 {name=l118 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 360 1980 0 1 {name=l119 sig_type=std_logic lab=VDDA}
-T {10 uA, W/L of unit, no cascode} 390 1968 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 1980 0 0 {name=MNT
+C {devices/lab_pin.sym} 220 1980 0 1 {name=l119 sig_type=std_logic lab=VDDA}
+T {eight units on VF: 20 uA, L of the VBP unit} 250 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2100 0 0 {name=MNT
 W=0.42
 L=2
 nf=1
@@ -496,61 +530,116 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1950 0 1 {name=l120 sig_type=std_logic lab=VTIG}
-C {devices/lab_pin.sym} 700 2010 0 1 {name=l121 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 660 1980 0 0 {name=l122 sig_type=std_logic lab=VTIG}
-C {devices/lab_pin.sym} 700 1980 0 1 {name=l123 sig_type=std_logic lab=VSSA}
-T {TI replica, L of TI} 730 1968 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1980 0 0 {name=CT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1950 0 1 {name=l124 sig_type=std_logic lab=VTIG}
-C {devices/lab_pin.sym} 1020 2010 0 1 {name=l125 sig_type=std_logic lab=VSSA}
-T {VTIG decoupling} 1110 1968 0 0 0.2 0.2 {}
-T {VCAL divider, 49 kOhm Thevenin} -20 2110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2200 0 0 {name=RC1
+C {devices/lab_pin.sym} 420 2100 0 1 {name=l120 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 420 2130 0 1 {name=l121 sig_type=std_logic lab=VSSA}
+T {TI replica, L of TI} 450 2148 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 2100 0 0 {name=CT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 2130 0 1 {name=l122 sig_type=std_logic lab=VSSA}
+T {VTIG decoupling} 590 2148 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 2060 0 1 {name=l123 sig_type=std_logic lab=VTIG}
+T {VCAL divider, 49 kOhm Thevenin} -20 2410 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2500 0 0 {name=RC1
 W=0.35
 L=48.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 2170 0 1 {name=l126 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 0 2230 0 1 {name=l127 sig_type=std_logic lab=RC12}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l128 sig_type=std_logic lab=VSSA}
-T {49 kOhm segment} 50 2188 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 340 2200 0 0 {name=RC2
+C {devices/lab_pin.sym} 0 2470 0 1 {name=l126 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 0 2530 0 1 {name=l127 sig_type=std_logic lab=RC12}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l128 sig_type=std_logic lab=VSSA}
+T {49 kOhm segment} 50 2488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 340 2500 0 0 {name=RC2
 W=0.35
 L=48.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 340 2170 0 1 {name=l129 sig_type=std_logic lab=RC12}
-C {devices/lab_pin.sym} 340 2230 0 1 {name=l130 sig_type=std_logic lab=VCAL}
-C {devices/lab_pin.sym} 320 2200 0 0 {name=l131 sig_type=std_logic lab=VSSA}
-T {49 kOhm segment} 390 2188 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 680 2200 0 0 {name=RC3
+C {devices/lab_pin.sym} 340 2470 0 1 {name=l129 sig_type=std_logic lab=RC12}
+C {devices/lab_pin.sym} 340 2530 0 1 {name=l130 sig_type=std_logic lab=VCAL}
+C {devices/lab_pin.sym} 320 2500 0 0 {name=l131 sig_type=std_logic lab=VSSA}
+T {49 kOhm segment} 390 2488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 680 2500 0 0 {name=RC3
 W=0.35
 L=48.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 680 2170 0 1 {name=l132 sig_type=std_logic lab=VCAL}
-C {devices/lab_pin.sym} 680 2230 0 1 {name=l133 sig_type=std_logic lab=RC34}
-C {devices/lab_pin.sym} 660 2200 0 0 {name=l134 sig_type=std_logic lab=VSSA}
-T {49 kOhm segment} 730 2188 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 2200 0 0 {name=RC4
+C {devices/lab_pin.sym} 680 2470 0 1 {name=l132 sig_type=std_logic lab=VCAL}
+C {devices/lab_pin.sym} 680 2530 0 1 {name=l133 sig_type=std_logic lab=RC34}
+C {devices/lab_pin.sym} 660 2500 0 0 {name=l134 sig_type=std_logic lab=VSSA}
+T {49 kOhm segment} 730 2488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 2500 0 0 {name=RC4
 W=0.35
 L=48.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1020 2170 0 1 {name=l135 sig_type=std_logic lab=RC34}
-C {devices/lab_pin.sym} 1020 2230 0 1 {name=l136 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1000 2200 0 0 {name=l137 sig_type=std_logic lab=VSSA}
-T {49 kOhm segment} 1070 2188 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 2200 0 0 {name=CCA model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 2170 0 1 {name=l138 sig_type=std_logic lab=VCAL}
-C {devices/lab_pin.sym} 1360 2230 0 1 {name=l139 sig_type=std_logic lab=VSSA}
-T {VCAL decoupling} 1450 2188 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2200 0 0 {name=CCB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 2170 0 1 {name=l140 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1700 2230 0 1 {name=l141 sig_type=std_logic lab=VCAL}
-T {keeps VCAL at VDDA/2 in AC} 1790 2188 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 2470 0 1 {name=l135 sig_type=std_logic lab=RC34}
+C {devices/lab_pin.sym} 1020 2530 0 1 {name=l136 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1000 2500 0 0 {name=l137 sig_type=std_logic lab=VSSA}
+T {49 kOhm segment} 1070 2488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 2500 0 0 {name=CCA model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 2470 0 1 {name=l138 sig_type=std_logic lab=VCAL}
+C {devices/lab_pin.sym} 1360 2530 0 1 {name=l139 sig_type=std_logic lab=VSSA}
+T {VCAL decoupling} 1450 2488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2500 0 0 {name=CCB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 2470 0 1 {name=l140 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1700 2530 0 1 {name=l141 sig_type=std_logic lab=VCAL}
+T {keeps VCAL at VDDA/2 in AC} 1790 2488 0 0 0.2 0.2 {}
+T {Start-up} 2180 -150 0 0 0.3 0.3 {}
+T {needs nothing from the IREF pin: SU stays high until VBN is up} 2180 -120 0 0 0.2 0.2 {}
+N 2320 60 2320 100 {lab=SU}
+N 2320 60 2460 60 {lab=SU}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 -30 0 0 {name=MSUP[7:0]
+W=1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -60 0 1 {name=l142 sig_type=std_logic lab=VDDA,SUP[6:0]}
+C {devices/lab_pin.sym} 2280 -30 0 0 {name=l143 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l144 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 0 0 1 {name=l145 sig_type=std_logic lab=SUP[6:0],SU}
+T {always on, eight 1/20 in series: under 1 uA} 2420 -42 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2320 60 0 0 {name=l146 sig_type=std_logic lab=SU}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 130 0 0 {name=MSUS
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 2280 130 0 0 {name=l147 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2320 130 0 1 {name=l148 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2320 160 0 1 {name=l149 sig_type=std_logic lab=VSSA}
+T {quarter unit on VBN, sinks 2.5 uA when running} 2350 178 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 60 0 0 {name=MSUI
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 2500 30 0 1 {name=l150 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2500 60 0 1 {name=l151 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2500 90 0 1 {name=l152 sig_type=std_logic lab=VCN}
+T {follower into the VCN diode, about 10 uA} 2530 98 0 0 0.2 0.2 {}
