@@ -7,15 +7,14 @@ BOOLA startup: +50 uA in, supplies ramp in 10 us from zero, references with the 
 
 .control
 set num_threads=1
-save i(vload) i(viref_out) i(victrl_out) @m.xdut.xbias.xmsui.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmnc.msky130_fd_pr__nfet_g5v0d10v5[id]
+save i(vload) i(viref_out) i(victrl_out)
 
-* operating point: the output to settle to, delivered references, start-up injector
+* operating point: the output to settle to, and the currents that reach IREF and ICTRL
 op
 let settled_ua = i(vload) * 1e6
 let iref_ua = i(viref_out) * 1e6
 let ictrl_ua = i(victrl_out) * 1e6
-let injector_ratio = @m.xdut.xbias.xmsui.msky130_fd_pr__nfet_g5v0d10v5[id] / @m.xdut.xbias.xmnc.msky130_fd_pr__nfet_g5v0d10v5[id]
-print settled_ua iref_ua ictrl_ua injector_ratio
+print settled_ua iref_ua ictrl_ua
 set settled = $&settled_ua
 
 * A working chain gives about +50 uA out (gain 0.85 to 1.15). Anything else at the end of a run reads
@@ -29,9 +28,6 @@ let out_ua = i(vload) * 1e6
 let deviation = abs(out_ua - $settled) - 1
 let final_ramp_ua = out_ua[length(out_ua) - 1]
 let final_deviation = deviation[length(deviation) - 1]
-let injector_end = @m.xdut.xbias.xmsui.msky130_fd_pr__nfet_g5v0d10v5[id]
-let loop_end = @m.xdut.xbias.xmnc.msky130_fd_pr__nfet_g5v0d10v5[id]
-let injector_ratio_end = injector_end[length(injector_end) - 1] / loop_end[length(loop_end) - 1]
 let settle_ramp_us = 1000
 if final_deviation <= 0 & final_ramp_ua > $working_low & final_ramp_ua < $working_high
   meas tran last_ramp when deviation=0 cross=last
@@ -41,7 +37,7 @@ if final_deviation <= 0 & final_ramp_ua > $working_low & final_ramp_ua < $workin
   end
 end
 set settle_ramp = $&settle_ramp_us
-print final_ramp_ua injector_ratio_end settle_ramp_us
+print final_ramp_ua settle_ramp_us
 
 * references arriving 20 us after the end of the ramp
 alter @iref[pwl] = [ 0 0 30u 0 30.2u 10u 1 10u ]
