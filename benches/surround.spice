@@ -26,17 +26,20 @@ vsup_cmp VDDA SUP_cmp dc 0 ac 0
 vdda VDDA 0 dc {vdd} ac {vdda_ac} pwl(0 {vdd * (1 - ramp)} {ramp_time} {vdd})
 vddd VDDD 0 dc {vddd} pwl(0 {vddd * (1 - ramp)} {ramp_time} {vddd})
 
-* input current from a 1 MOhm, 5 pF source returned to VREF, the level that the conveyor holds IIN at
-* A slow copy of the conveyor's own offset is added to QUIET, so that no DC flows in the 1 MOhm at the
-* operating point. A transient from zero starts that copy at zero, which leaves only the offset.
+* input current from a 1 MOhm, 5 pF source
+* The 1 MOhm returns to VREF, the level that the conveyor holds IIN at, filtered so that no ripple rides
+* on it, plus a slow copy of the conveyor's own offset, so that no DC flows in it at the operating point.
+* A transient from zero starts that copy at zero and leaves only the offset, a few mV.
 evref VREF_COPY 0 xdut.VREF 0 1
-eoffset IIN_OFFSET 0 IIN VREF_COPY 1
-roffset IIN_OFFSET OFFSET_SLOW 1meg
+rvref VREF_COPY VREF_FILTERED 2k
+cvref VREF_FILTERED 0 1n
+eoffset OFFSET 0 IIN VREF_FILTERED 1
+roffset OFFSET OFFSET_SLOW 1meg
 coffset OFFSET_SLOW 0 1u
-equiet QUIET VREF_COPY OFFSET_SLOW 0 1
+bquiet QUIET 0 v = v(VREF_FILTERED) + v(OFFSET_SLOW)
 iin QUIET IIN dc {iin_dc} ac {iin_ac} sin({iin_dc} {iin_amp} 10k)
 rin_source IIN QUIET 1meg
-cin_source IIN QUIET 5p
+cin_source IIN 0 5p
 
 * bias and control currents into the pins
 .include references.spice

@@ -468,7 +468,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1980 0 1 {name=l113 sig_type=std_logic lab=VDDA}
-T {four units at 10 uA: a quarter of the unit density, so half its Vdsat} -300 1940 0 0 0.2 0.2 {}
+T {four units at 10 uA: half the unit's Vdsat} -310 2005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2100 0 0 {name=MN3C
 W=4
 L=1
@@ -642,4 +642,4 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2500 30 0 1 {name=l150 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2500 60 0 1 {name=l151 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2500 90 0 1 {name=l152 sig_type=std_logic lab=VCN}
-T {follower into the VCN diode, about 10 uA} 2530 98 0 0 0.2 0.2 {}
+T {follower into the VCN diode, about 10 uA} 2560 118 0 0 0.2 0.2 {}
