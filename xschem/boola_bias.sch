@@ -15,7 +15,31 @@ C {devices/opin.sym} -400 -160 0 0 {name=p_VREF lab=VREF}
 C {devices/opin.sym} -400 -140 0 0 {name=p_VTIG lab=VTIG}
 C {devices/opin.sym} -400 -120 0 0 {name=p_VCAL lab=VCAL}
 T {Bias lines, VREF, VTIG and VCAL from IREF} -400 -360 0 0 0.4 0.4 {}
-T {IREF input stack} -20 -90 0 0 0.3 0.3 {}
+T {IREF input stack and the sinks into the PMOS lines} -20 -130 0 0 0.3 0.3 {}
+N 20 -30 20 -50 {lab=IREF}
+N -120 -50 20 -50 {lab=IREF}
+N -200 -50 -120 -50 {lab=IREF}
+N -200 -50 -200 -30 {lab=IREF}
+N -120 -50 -120 150 {lab=IREF}
+N -120 150 -40 150 {lab=IREF}
+N -40 150 260 150 {lab=IREF}
+N 260 150 560 150 {lab=IREF}
+N -40 90 -40 150 {lab=IREF}
+N -40 90 -20 90 {lab=IREF}
+N 260 90 260 150 {lab=IREF}
+N 260 90 280 90 {lab=IREF}
+N 560 90 560 150 {lab=IREF}
+N 560 90 580 90 {lab=IREF}
+N 20 30 20 45 {lab=NI}
+N 20 45 20 60 {lab=NI}
+N 320 30 320 45 {lab=N1}
+N 320 45 320 60 {lab=N1}
+N 620 30 620 45 {lab=N2}
+N 620 45 620 60 {lab=N2}
+C {devices/lab_pin.sym} -120 -50 0 0 {name=l1 sig_type=std_logic lab=IREF}
+C {devices/lab_wire.sym} 20 45 0 0 {name=l2 sig_type=std_logic lab=NI}
+C {devices/lab_wire.sym} 320 45 0 0 {name=l15 sig_type=std_logic lab=N1}
+C {devices/lab_wire.sym} 620 45 0 0 {name=l23 sig_type=std_logic lab=N2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNIC
 W=4
 L=1
@@ -29,12 +53,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSSA}
-T {unit cascode, as VBN stack} 50 -12 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 340 0 0 0 {name=MNI
+T {unit cascode, as VBN stack} 50 -42 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 90 0 0 {name=MNI
 W=4
 L=2
 nf=1
@@ -47,17 +69,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 360 -30 0 1 {name=l5 sig_type=std_logic lab=NI}
-C {devices/lab_pin.sym} 360 30 0 1 {name=l6 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l7 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=VSSA}
-T {unit, takes IREF 10 uA} 390 -12 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 0 0 0 {name=CWI m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l13 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l14 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 1070 -12 0 0 0.2 0.2 {}
-T {Sinks from IREF into the PMOS lines} -20 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 220 0 0 {name=MN1C
+C {devices/lab_pin.sym} 20 90 0 1 {name=l8 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l6 sig_type=std_logic lab=VSSA}
+T {unit, takes IREF 10 uA} 50 118 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 0 0 0 {name=CWI m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -200 30 0 0 {name=l14 sig_type=std_logic lab=VSSA}
+T {wire load estimate} -360 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MN1C
 W=4
 L=1
 nf=1
@@ -70,12 +88,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l15 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l16 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l17 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l18 sig_type=std_logic lab=VSSA}
-T {unit cascode} 50 208 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 340 220 0 0 {name=MN1
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l17 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l18 sig_type=std_logic lab=VSSA}
+T {unit cascode} 350 -42 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 90 0 0 {name=MN1
 W=4
 L=2
 nf=1
@@ -88,12 +105,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 360 190 0 1 {name=l19 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 360 250 0 1 {name=l20 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 320 220 0 0 {name=l21 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 360 220 0 1 {name=l22 sig_type=std_logic lab=VSSA}
-T {unit, 10 uA for VBP} 390 208 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 220 0 0 {name=MN2C
+C {devices/lab_pin.sym} 320 90 0 1 {name=l22 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 320 120 0 1 {name=l20 sig_type=std_logic lab=VSSA}
+T {unit, 10 uA for VBP} 350 118 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MN2C
 W=4
 L=1
 nf=1
@@ -106,12 +121,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 700 190 0 1 {name=l23 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 700 250 0 1 {name=l24 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 660 220 0 0 {name=l25 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 700 220 0 1 {name=l26 sig_type=std_logic lab=VSSA}
-T {unit cascode} 730 208 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 220 0 0 {name=MN2
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l25 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l26 sig_type=std_logic lab=VSSA}
+T {unit cascode} 650 -42 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 90 0 0 {name=MN2
 W=4
 L=2
 nf=1
@@ -124,11 +138,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 190 0 1 {name=l27 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 1040 250 0 1 {name=l28 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1000 220 0 0 {name=l29 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1040 220 0 1 {name=l30 sig_type=std_logic lab=VSSA}
-T {unit, 10 uA for VCP} 1070 208 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 90 0 1 {name=l30 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 620 120 0 1 {name=l28 sig_type=std_logic lab=VSSA}
+T {unit, 10 uA for VCP} 650 118 0 0 0.2 0.2 {}
 T {PMOS lines} -20 350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 440 0 0 {name=MPBC
 W=8
