@@ -62,7 +62,6 @@ signoff: build
 clean:
 	rm -rf build
 
-# schematics written by script: boola_ti and boola_gm from their device table, and boola_trim
+# schematic written by script: boola_trim
 schematics:
-	python3 scripts/core_schematics.py
 	python3 scripts/trim_schematic.py > xschem/boola_trim.sch
