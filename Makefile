@@ -17,7 +17,7 @@ CORNER ?= tt
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build netlists demo sim test unit signoff schematics clean
+.PHONY: all build netlists demo sim test unit signoff schematics clean layout
 
 all: build demo
 
@@ -32,6 +32,20 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 $(VIEW): spice/boola.spice scripts/bench_view.tcl
 	tclsh scripts/bench_view.tcl $< $@ > /dev/null
+
+# boola_core for LVS: both cells and the level above, without the wire-load estimates, which the
+# extraction replaces
+CORE_LVS := build/core/boola_core.spice
+$(CORE_LVS): build/xschem/boola_ti.spice build/xschem/boola_gm.spice spice/boola_core.spice
+	@mkdir -p $(dir $@)
+	cat $^ | grep -v -i -E '^(cw|cwire_)' > $@
+
+# the drawn core, from the kit's device generators
+layout: $(CORE_LVS)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/boola_core.tcl < /dev/null > boola_core.log 2>&1 || { cat boola_core.log; exit 1; }
+	@test -s build/layout/boola_core.gds || { echo "magic wrote no boola_core.gds"; cat build/layout/boola_core.log; exit 1; }
 
 $(COSIM): rtl/boola_cal.sv tb/boola_cal_cosim.sv
 	@mkdir -p $(dir $@)
