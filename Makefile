@@ -42,6 +42,7 @@ $(CORE_LVS): build/xschem/boola_ti.spice build/xschem/boola_gm.spice spice/boola
 
 # the drawn core, from the kit's device generators
 layout: $(CORE_LVS)
+	rm -rf build/layout
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/boola_core.tcl < /dev/null > boola_core.log 2>&1 || { cat boola_core.log; exit 1; }

@@ -1,11 +1,13 @@
 # BOOLA core layout: boola_ti and boola_gm drawn from the kit's device generators
-# Run by `make layout` from build/layout; writes boola_core.gds there.
+# Run by `make layout` from build/layout; writes boola_core.gds there. One unit is 5 nm.
+#
+# The core is a stack of rows. Each row is one line of generator units on a common axis, with its gate
+# tracks (metal2) on the side of the gate contacts, its source and drain tracks on the other side, and
+# a tap strip outside each. Every net that has tracks in more than one row is joined by a metal3 spine
+# in the bay to the left of the rows.
 
 units internal
 snap internal
-
-# one unit is 5 nm
-proc um {value} { return [expr {round($value * 200)}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -19,17 +21,55 @@ proc via1 {x y} {
     rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
 proc via2 {x y} {
-    rect metal2 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
-    rect metal3 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    rect metal2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    rect metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    rect via2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
 }
 
-# a kit generator cell: one per device size, centred on its origin
+# A kit generator cell, centred on its origin. Its diffusion, contact columns and gate pads are read
+# back from the saved cell, whose coordinates are in internal units only under magscale 1 2.
 proc device {name type params} {
     load $name -silent
     set merged [dict merge [sky130::${type}_defaults] $params]
     sky130::${type}_draw [sky130::${type}_check $merged]
     save $name
+
+    set handle [open $name.mag r]
+    set text [read $handle]
+    close $handle
+    set scale [expr {[regexp {magscale 1 2} $text] ? 1 : 2}]
+    set layer ""
+    set diffusion {}
+    set columns {}
+    set metal {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        lassign [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]] x1 y1 x2 y2
+        switch -glob -- $layer {
+            mv?diff { lappend diffusion $y1 $y2 }
+            mv?diffc { lappend columns [expr {($x1 + $x2) / 2}] }
+            metal1 { lappend metal [list $x1 $y1 $x2 $y2] }
+        }
+    }
+    set bottom [tcl::mathfunc::min {*}$diffusion]
+    set top [tcl::mathfunc::max {*}$diffusion]
+    set pads {}
+    set pad_left 1e9
+    set pad_right -1e9
+    foreach shape $metal {
+        lassign $shape x1 y1 x2 y2
+        if {$y1 > $top} {
+            lappend pads $y1 $y2
+            set pad_left [expr {min($pad_left, $x1)}]
+            set pad_right [expr {max($pad_right, $x2)}]
+        }
+    }
+    set columns [lsort -integer -unique $columns]
+    set ::geometry($name) [dict create bottom $bottom top $top columns $columns \
+        pad_low [tcl::mathfunc::min {*}$pads] pad_high [tcl::mathfunc::max {*}$pads] \
+        pad_left $pad_left pad_right $pad_right \
+        half [expr {[lindex $columns end] + 29}]]
 }
 
 proc place {cell x y} {
@@ -37,113 +77,213 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent ll
 }
 
-# NMOS taps: a strip of substrate contact under li, viali and metal1
-proc substrate_tap {x1 y1 x2 y2} {
-    rect mvpsd $x1 $y1 $x2 $y2
+# tap strip with li, viali and metal1, under a metal2 track of its net
+proc tap {type x1 y1 x2 y2} {
+    set diffusion [expr {$type eq "p" ? "mvpsd" : "mvnsd"}]
+    set contact [expr {$type eq "p" ? "mvpsc" : "mvnsc"}]
+    rect $diffusion $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
-    rect mvpsc [expr {$x1 + 60}] [expr {$y1 + 50}] [expr {$x2 - 60}] [expr {$y2 - 50}]
+    rect $contact [expr {$x1 + 60}] [expr {$y1 + 50}] [expr {$x2 - 60}] [expr {$y2 - 50}]
     rect viali [expr {$x1 + 60}] [expr {$y1 + 50}] [expr {$x2 - 60}] [expr {$y2 - 50}]
+    set y [expr {($y1 + $y2) / 2}]
+    for {set x [expr {$x1 + 150}]} {$x < $x2 - 100} {incr x 2000} {
+        via1 $x $y
+    }
+}
+
+set track_pitch 150
+set track_clearance 300
+set gap 126
+
+# A row of units centred on y. Each unit is {cell gate net-of-each-column}; a cell named *dummy ties its
+# gate and columns to the body net. pads is top or bottom, the side of the gate contacts. type n or p
+# sets the taps; body is their net. Returns the y of the row's two outer edges.
+proc row {y pads type body units} {
+    global geometry track_pitch track_clearance gap tracks row_right
+
+    # units along x
+    set x 0
+    set previous 0
+    set placed {}
+    set height 0
+    foreach unit $units {
+        set cell [lindex $unit 0]
+        set half [dict get $geometry($cell) half]
+        if {$previous} { set x [expr {$x + $previous + $gap + $half}] }
+        set previous $half
+        lappend placed [list $x {*}$unit]
+        set extent [expr {max(abs([dict get $geometry($cell) pad_high]), abs([dict get $geometry($cell) bottom]))}]
+        set height [expr {max($height, $extent)}]
+    }
+    set left -500
+    set right [expr {$x + $previous + 500}]
+    set row_right [expr {max($row_right, $right)}]
+
+    # tracks: gate nets on the pad side, source and drain nets on the other, in order of use
+    set gate_nets {}
+    set column_nets {}
+    foreach unit $placed {
+        set rest [lassign $unit ux cell gate]
+        if {![string match *dummy $cell]} {
+            if {$gate ni $gate_nets} { lappend gate_nets $gate }
+        }
+        foreach net $rest {
+            if {$net ni $column_nets && !([string match *dummy $cell])} { lappend column_nets $net }
+        }
+        if {[string match *dummy $cell] && $body ni $column_nets} { lappend column_nets $body }
+    }
+    set sign [expr {$pads eq "top" ? 1 : -1}]
+    set track_y [dict create]
+    set index 0
+    foreach net $gate_nets {
+        dict set track_y gate,$net [expr {$y + $sign * ($height + $track_clearance + $index * $track_pitch)}]
+        incr index
+    }
+    set gate_edge [expr {$y + $sign * ($height + $track_clearance + $index * $track_pitch + 100)}]
+    set index 0
+    foreach net $column_nets {
+        dict set track_y column,$net [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch)}]
+        incr index
+    }
+    set column_edge [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch + 100)}]
+
+    foreach unit $placed {
+        set rest [lassign $unit ux cell gate]
+        set g $geometry($cell)
+        set bottom [expr {$y + [dict get $g bottom]}]
+        set top [expr {$y + [dict get $g top]}]
+        set pad_low [expr {$y + [dict get $g pad_low]}]
+        set pad_high [expr {$y + [dict get $g pad_high]}]
+        if {$pads eq "bottom"} {
+            # the cell is flipped upside down about the row's axis
+            lassign [list [expr {2 * $y - $top}] [expr {2 * $y - $bottom}] [expr {2 * $y - $pad_high}] [expr {2 * $y - $pad_low}]] bottom top pad_low pad_high
+            box values $ux $y $ux $y
+            getcell $cell child 0 0 parent ll v
+            box values $ux $y $ux $y
+        } else {
+            place $cell $ux $y
+        }
+        set columns [dict get $g columns]
+        set dummy [string match *dummy $cell]
+
+        # sources and drains to their tracks, away from the gate pads
+        foreach offset $columns net $rest {
+            if {$dummy} { set net $body }
+            set cx [expr {$ux + $offset}]
+            set ty [dict get $track_y column,$net]
+            if {$pads eq "top"} {
+                rect metal1 [expr {$cx - 23}] [expr {$ty - 32}] [expr {$cx + 23}] [expr {$bottom + 60}]
+            } else {
+                rect metal1 [expr {$cx - 23}] [expr {$top - 60}] [expr {$cx + 23}] [expr {$ty + 32}]
+            }
+            via1 $cx $ty
+        }
+
+        # gate pads joined; a dummy's gate onto its own columns
+        set strap_left [expr {$ux + [dict get $g pad_left]}]
+        set strap_right [expr {$ux + [dict get $g pad_right]}]
+        rect metal1 $strap_left $pad_low $strap_right $pad_high
+        if {$dummy} {
+            set first [expr {$ux + [lindex $columns 0] - 23}]
+            set last [expr {$ux + [lindex $columns end] + 23}]
+            if {$pads eq "top"} {
+                rect metal1 $first [expr {$top - 100}] $last $pad_high
+            } else {
+                rect metal1 $first $pad_low $last [expr {$bottom + 100}]
+            }
+            continue
+        }
+        set ty [dict get $track_y gate,$gate]
+        if {$pads eq "top"} {
+            rect metal1 [expr {$ux - 23}] $pad_low [expr {$ux + 23}] [expr {$ty + 32}]
+        } else {
+            rect metal1 [expr {$ux - 23}] [expr {$ty - 32}] [expr {$ux + 23}] $pad_high
+        }
+        via1 $ux $ty
+    }
+
+    # tracks, and tap strips outside them
+    dict for {key ty} $track_y {
+        set net [lindex [split $key ,] 1]
+        rect metal2 $left [expr {$ty - 32}] $right [expr {$ty + 32}]
+        lappend tracks($net) [list $ty $left]
+    }
+    foreach edge [list $gate_edge $column_edge] {
+        set outer [expr {$edge + ($edge > $y ? 170 : -170)}]
+        set y1 [expr {min($edge, $outer)}]
+        set y2 [expr {max($edge, $outer)}]
+        tap [expr {$type eq "n" ? "p" : "n"}] $left $y1 $right $y2
+        lappend tracks($body) [list [expr {($y1 + $y2) / 2}] $left]
+        rect metal2 $left [expr {($y1 + $y2) / 2 - 32}] $right [expr {($y1 + $y2) / 2 + 32}]
+    }
+    set low [expr {min($gate_edge, $column_edge) - 170}]
+    set high [expr {max($gate_edge, $column_edge) + 170}]
+    if {$type eq "p"} {
+        rect nwell [expr {$left - 200}] [expr {$low - 200}] [expr {$right + 200}] [expr {$high + 200}]
+    }
+    return [list $low $high]
+}
+
+# Spines: one metal3 column a net, left of the rows, with its tracks brought to it
+proc spines {order} {
+    global tracks spine_x
+    set x -1200
+    foreach net $order {
+        if {![info exists tracks($net)]} { error "no track for net $net" }
+        set spine_x($net) $x
+        set ys {}
+        foreach track $tracks($net) {
+            lassign $track ty left
+            rect metal2 [expr {$x - 40}] [expr {$ty - 32}] $left [expr {$ty + 32}]
+            via2 $x $ty
+            lappend ys $ty
+        }
+        # at least 0.24 um2 of metal3 where a spine has one track
+        rect metal3 [expr {$x - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 100}] [expr {$x + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 100}]
+        incr x -250
+    }
 }
 
 set port_number 0
-proc pin {net layer x1 y1 x2 y2} {
-    global port_number
+proc pin {net} {
+    global port_number tracks spine_x
     incr port_number
-    box values $x1 $y1 $x2 $y2
-    label $net c $layer
+    set ty [lindex $tracks($net) 0 0]
+    set x $spine_x($net)
+    box values [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+    label $net c metal3
     port make $port_number
 }
 
-# Device cells. Gate contacts on top only, so that source and drain leave downwards.
+# Device cells. Gate contacts on one side only, so that sources and drains leave on the other.
 device ti_unit sky130_fd_pr__nfet_g5v0d10v5 {w 0.75 l 2 nf 2 guard 0 botc 0}
 device ti_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 0.75 l 2 nf 1 guard 0 botc 0}
 device gm_unit sky130_fd_pr__nfet_g5v0d10v5 {w 11.9 l 2 nf 2 guard 0 botc 0}
 device gm_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 11.9 l 2 nf 1 guard 0 botc 0}
 
 load boola_core -silent
+set row_right 0
 
 # Matched row: the gm pair in two halves around the TI pair, each array in common centroid (P N N P)
 # with a dummy at each end, so that a gradient of KP falls alike on both stages.
-# cell, half width, half height, source/drain columns (offset net), gate net
-set kinds {
-    gmD {gm_dummy 258 1247 {-229 VSSA 229 VSSA} VSSA}
-    gmP {gm_unit 487 1247 {-458 VSSA 0 DP 458 VSSA} GP}
-    gmN {gm_unit 487 1247 {-458 VSSA 0 DN 458 VSSA} GN}
-    tiD {ti_dummy 258 132 {-229 VSSA 229 VSSA} VSSA}
-    tiP {ti_unit 487 132 {-458 VSSA 0 ZP 458 VSSA} VTIG}
-    tiN {ti_unit 487 132 {-458 VSSA 0 ZN 458 VSSA} VTIG}
-}
-set order {gmD gmP gmN tiD tiP tiN tiN tiP tiD gmN gmP gmD}
-set gap 126
-set row_half 1247
+set edges [row 0 top n VSSA {
+    {gm_dummy VSSA}
+    {gm_unit GP VSSA DP VSSA}
+    {gm_unit GN VSSA DN VSSA}
+    {ti_dummy VSSA}
+    {ti_unit VTIG VSSA ZP VSSA}
+    {ti_unit VTIG VSSA ZN VSSA}
+    {ti_unit VTIG VSSA ZN VSSA}
+    {ti_unit VTIG VSSA ZP VSSA}
+    {ti_dummy VSSA}
+    {gm_unit GN VSSA DN VSSA}
+    {gm_unit GP VSSA DP VSSA}
+    {gm_dummy VSSA}
+}]
 
-# tracks of the row: gates above, sources and drains below
-set upper {GP 1500 GN 1650 VTIG 1800}
-set lower {VSSA -1500 ZP -1650 ZN -1800 DP -1950 DN -2100}
-
-set x 0
-set previous 0
-set ti_gates {}
-foreach kind $order {
-    lassign [dict get $kinds $kind] cell half height columns gate
-    if {$previous} { set x [expr {$x + $previous + $gap + $half}] }
-    set previous $half
-    place $cell $x 0
-    set diffusion_bottom [expr {-$height + 26}]
-    set pad_low [expr {$height - 56}]
-    set pad_high [expr {$height - 10}]
-
-    # sources and drains down to their tracks
-    foreach {offset net} $columns {
-        set cx [expr {$x + $offset}]
-        set ty [dict get $lower $net]
-        rect metal1 [expr {$cx - 23}] [expr {$ty - 32}] [expr {$cx + 23}] [expr {$diffusion_bottom + 60}]
-        via1 $cx $ty
-    }
-
-    # gates: dummies onto their own diffusion, units up to their track
-    if {$gate eq "VSSA"} {
-        rect metal1 [expr {$x - 252}] [expr {$diffusion_bottom + 150}] [expr {$x + 252}] $pad_high
-        continue
-    }
-    rect metal1 [expr {$x - 425}] $pad_low [expr {$x + 425}] $pad_high
-    if {$gate eq "VTIG"} {
-        lappend ti_gates $x
-        continue
-    }
-    set ty [dict get $upper $gate]
-    rect metal1 [expr {$x - 23}] $pad_low [expr {$x + 23}] [expr {$ty + 32}]
-    via1 $x $ty
-}
-set left -$row_half
-set left [expr {-258}]
-set right [expr {$x + 258}]
-
-# TI gates: one strap over the pads, one riser to VTIG
-set ti_left [expr {[lindex $ti_gates 0] - 425}]
-set ti_right [expr {[lindex $ti_gates end] + 425}]
-rect metal1 $ti_left 76 $ti_right 122
-set centre [expr {($ti_left + $ti_right) / 2}]
-set ty [dict get $upper VTIG]
-rect metal1 [expr {$centre - 23}] 76 [expr {$centre + 23}] [expr {$ty + 32}]
-via1 $centre $ty
-
-foreach {net y} [concat $upper $lower] {
-    rect metal2 $left [expr {$y - 32}] $right [expr {$y + 32}]
-}
-
-# substrate taps above and below the row, tied to the VSSA track at both ends
-substrate_tap $left -2500 $right -2330
-substrate_tap $left 2000 $right 2170
-foreach tx [list [expr {$left + 200}] [expr {$right - 200}]] {
-    rect metal1 [expr {$tx - 32}] -2330 [expr {$tx + 32}] 2000
-    via1 $tx [dict get $lower VSSA]
-}
-
-foreach {net layer y} {VTIG metal2 1800 ZP metal2 -1650 ZN metal2 -1800 VSSA metal2 -1500 GP metal2 1500 GN metal2 1650 DP metal2 -1950 DN metal2 -2100} {
-    pin $net $layer $left [expr {$y - 32}] [expr {$left + 100}] [expr {$y + 32}]
-}
+spines {VSSA ZP ZN VTIG GP GN DP DN}
+foreach net {VSSA ZP ZN VTIG GP GN DP DN} { pin $net }
 
 save boola_core
 gds write boola_core.gds
