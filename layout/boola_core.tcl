@@ -93,13 +93,15 @@ proc tap {type x1 y1 x2 y2} {
 }
 
 set track_pitch 150
-set track_clearance 300
+set track_clearance 200
 set gap 126
 
-# A row of units centred on y. Each unit is {cell gate net-of-each-column}; a cell named *dummy ties its
-# gate and columns to the body net. pads is top or bottom, the side of the gate contacts. type n or p
-# sets the taps; body is their net. Returns the y of the row's two outer edges.
-proc row {y pads type body units} {
+# A row of units whose upper edge is at top. Each unit is {cell gate net-of-each-column}; a cell named
+# *dummy ties its gate and columns to the body net. pads is top or bottom, the side of the gate contacts,
+# or over: gate contacts on top and the source and drain tracks over the units' own diffusion, for
+# units tall enough to carry them. type n or p sets the taps; body is their net. Returns the y of the
+# row's two outer edges.
+proc row {top pads type body units} {
     global geometry track_pitch track_clearance gap tracks row_right
 
     # units along x
@@ -129,10 +131,16 @@ proc row {y pads type body units} {
             if {$gate ni $gate_nets} { lappend gate_nets $gate }
         }
         foreach net $rest {
-            if {$net ni $column_nets && !([string match *dummy $cell])} { lappend column_nets $net }
+            if {$net ni $column_nets && $net ne $body && !([string match *dummy $cell])} { lappend column_nets $net }
         }
-        if {[string match *dummy $cell] && $body ni $column_nets} { lappend column_nets $body }
     }
+    set over [expr {$pads eq "over"}]
+    if {$over} {
+        set pads top
+        lappend column_nets $body
+    }
+    set upper [llength [expr {$pads eq "top" ? $gate_nets : $column_nets}]]
+    set y [expr {$top - ($height + $track_clearance + $upper * $track_pitch + 270)}]
     set sign [expr {$pads eq "top" ? 1 : -1}]
     set track_y [dict create]
     set index 0
@@ -142,11 +150,25 @@ proc row {y pads type body units} {
     }
     set gate_edge [expr {$y + $sign * ($height + $track_clearance + $index * $track_pitch + 100)}]
     set index 0
+    set g $geometry([lindex $placed 0 1])
+    set middle [expr {$y + ([dict get $g bottom] + [dict get $g top]) / 2}]
     foreach net $column_nets {
-        dict set track_y column,$net [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch)}]
+        if {$over} {
+            set offset [expr {($index - ([llength $column_nets] - 1) / 2.0) * $track_pitch}]
+            dict set track_y column,$net [expr {round($middle + $offset)}]
+        } else {
+            dict set track_y column,$net [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch)}]
+        }
         incr index
     }
-    set column_edge [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch + 100)}]
+    if {$over} {
+        set column_edge [expr {$y - $sign * ($height + $track_clearance + 100)}]
+    } else {
+        set column_edge [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch + 100)}]
+
+        # columns on the body net go to the tap strip's own track
+        dict set track_y column,$body [expr {$column_edge - $sign * 85}]
+    }
 
     foreach unit $placed {
         set rest [lassign $unit ux cell gate]
@@ -172,7 +194,9 @@ proc row {y pads type body units} {
             if {$dummy} { set net $body }
             set cx [expr {$ux + $offset}]
             set ty [dict get $track_y column,$net]
-            if {$pads eq "top"} {
+            if {$over} {
+                # the track crosses the column itself
+            } elseif {$pads eq "top"} {
                 rect metal1 [expr {$cx - 23}] [expr {$ty - 32}] [expr {$cx + 23}] [expr {$bottom + 60}]
             } else {
                 rect metal1 [expr {$cx - 23}] [expr {$top - 60}] [expr {$cx + 23}] [expr {$ty + 32}]
@@ -261,6 +285,10 @@ device ti_unit sky130_fd_pr__nfet_g5v0d10v5 {w 0.75 l 2 nf 2 guard 0 botc 0}
 device ti_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 0.75 l 2 nf 1 guard 0 botc 0}
 device gm_unit sky130_fd_pr__nfet_g5v0d10v5 {w 11.9 l 2 nf 2 guard 0 botc 0}
 device gm_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 11.9 l 2 nf 1 guard 0 botc 0}
+device loop_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1.5 nf 5 guard 0 botc 0}
+device loop_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1.5 nf 1 guard 0 botc 0}
+device cascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1 nf 5 guard 0 botc 0}
+device cascode_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1 nf 1 guard 0 botc 0}
 
 load boola_core -silent
 set row_right 0
@@ -282,8 +310,36 @@ set edges [row 0 top n VSSA {
     {gm_dummy VSSA}
 }]
 
-spines {VSSA ZP ZN VTIG GP GN DP DN}
-foreach net {VSSA ZP ZN VTIG GP GN DP DN} { pin $net }
+# Drain loops: the loop devices M47P, M47N and their output copies MOP, MON, six units of 100 um each,
+# in a two-row common centroid (A B C D D C B A A B C D over D C B A A B C D D C B A), then their
+# cascodes in the same pattern.
+set spacing 800
+proc loop_unit {kind} {
+    set nets {A {XPG net1} B {XPG net3} C {XN net4} D {XN net6}}
+    lassign [dict get $nets $kind] gate drain
+    return [list loop_unit $gate VDDA $drain VDDA $drain VDDA $drain]
+}
+proc cascode_unit {kind} {
+    set nets {A {net1 DP} B {net3 OUT} C {net4 DN} D {net6 NM}}
+    lassign [dict get $nets $kind] source drain
+    return [list cascode_unit VCPO $source $drain $source $drain $source $drain]
+}
+foreach pattern {{A B C D D C B A A B C D} {D C B A A B C D D C B A}} {
+    set units [list {loop_dummy VDDA}]
+    foreach kind $pattern { lappend units [loop_unit $kind] }
+    lappend units {loop_dummy VDDA}
+    set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+}
+foreach pattern {{A B C D D C B A A B C D} {D C B A A B C D D C B A}} {
+    set units [list {cascode_dummy VDDA}]
+    foreach kind $pattern { lappend units [cascode_unit $kind] }
+    lappend units {cascode_dummy VDDA}
+    set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+}
+
+set nets {VSSA VDDA ZP ZN VTIG GP GN DP DN XPG XN net1 net3 net4 net6 VCPO OUT NM}
+spines $nets
+foreach net $nets { pin $net }
 
 save boola_core
 gds write boola_core.gds
