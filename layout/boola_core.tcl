@@ -289,6 +289,14 @@ device loop_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1.5 nf 5 guard 0 botc 0}
 device loop_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1.5 nf 1 guard 0 botc 0}
 device cascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1 nf 5 guard 0 botc 0}
 device cascode_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1 nf 1 guard 0 botc 0}
+device mirror_unit sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 2 nf 4 guard 0 botc 0}
+device mirror_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 2 nf 1 guard 0 botc 0}
+device ncascode_unit sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 1 nf 4 guard 0 botc 0}
+device ncascode_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 1 nf 1 guard 0 botc 0}
+device steer_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 16 nf 1 guard 0 botc 0}
+device steer_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 16 nf 1 guard 0 botc 0}
+device turn_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
+device turn_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
 
 load boola_core -silent
 set row_right 0
@@ -337,7 +345,41 @@ foreach pattern {{A B C D D C B A A B C D} {D C B A A B C D D C B A}} {
     set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
 }
 
-set nets {VSSA VDDA ZP ZN VTIG GP GN DP DN XPG XN net1 net3 net4 net6 VCPO OUT NM}
+# NMOS output mirror of side N and its cascodes, two units of 80 um a device (D O O D)
+proc mirror_row {top cell gate nets} {
+    set units [list [list ${cell}_dummy VSSA]]
+    foreach side {D O O D} {
+        lassign [dict get $nets $side] source drain
+        lappend units [list ${cell}_unit $gate $source $drain $source $drain $source]
+    }
+    lappend units [list ${cell}_dummy VSSA]
+    return [row $top over n VSSA $units]
+}
+set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] mirror NM {D {VSSA net8} O {VSSA net7}}]
+set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] ncascode VCNO {D {net8 NM} O {net7 OUT}}]
+
+# ICTRL steering: the diode MC and its copy MCA, eight units each, in common centroid over two rows,
+# with the one-unit copies MCXP and MCXN at the centres
+set steering {C {ICTRL ICTRL} A {ICTRL CA} P {ICTRL XP} N {ICTRL XN}}
+foreach pattern {{C A A C P C A A C} {A C C A N A C C A}} {
+    set units {{steer_dummy VSSA}}
+    foreach kind $pattern {
+        lassign [dict get $steering $kind] gate drain
+        lappend units [list steer_unit $gate $drain VSSA]
+    }
+    lappend units {steer_dummy VSSA}
+    set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units]
+}
+
+# ICTRL turned up: the PMOS diode MPD and its copy MPG into M_a, eight units each (D G G D)
+set units {{turn_dummy VDDA}}
+foreach kind {D G G D D G G D D G G D D G G D} {
+    lappend units [list turn_unit CA [expr {$kind eq "D" ? "CA" : "G"}] VDDA]
+}
+lappend units {turn_dummy VDDA}
+set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+
+set nets {VSSA VDDA ZP ZN VTIG GP GN DP DN XPG XN net1 net3 net4 net6 VCPO OUT NM net7 net8 VCNO ICTRL CA XP G}
 spines $nets
 foreach net $nets { pin $net }
 
