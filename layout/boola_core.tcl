@@ -33,6 +33,8 @@ proc device {name type params} {
     set merged [dict merge [sky130::${type}_defaults] $params]
     sky130::${type}_draw [sky130::${type}_check $merged]
     save $name
+    select top cell
+    lassign [box values] outer_left outer_bottom outer_right outer_top
 
     set handle [open $name.mag r]
     set text [read $handle]
@@ -54,22 +56,29 @@ proc device {name type params} {
     }
     set bottom [tcl::mathfunc::min {*}$diffusion]
     set top [tcl::mathfunc::max {*}$diffusion]
+    set columns [lsort -integer -unique $columns]
+
+    # gate pads: metal1 above the diffusion and between its outer columns, not a guard ring's
     set pads {}
     set pad_left 1e9
     set pad_right -1e9
     foreach shape $metal {
         lassign $shape x1 y1 x2 y2
-        if {$y1 > $top} {
+        if {$y1 > $top && $x1 > [lindex $columns 0] && $x2 < [lindex $columns end]} {
             lappend pads $y1 $y2
             set pad_left [expr {min($pad_left, $x1)}]
             set pad_right [expr {max($pad_right, $x2)}]
         }
     }
-    set columns [lsort -integer -unique $columns]
+    set half [expr {[lindex $columns end] + 29}]
+
+    # a guard ring's metal1 side, the leftmost metal1 of the cell
+    set ring_left 1e9
+    foreach shape $metal { set ring_left [expr {min($ring_left, [lindex $shape 0])}] }
     set ::geometry($name) [dict create bottom $bottom top $top columns $columns \
         pad_low [tcl::mathfunc::min {*}$pads] pad_high [tcl::mathfunc::max {*}$pads] \
-        pad_left $pad_left pad_right $pad_right \
-        half [expr {[lindex $columns end] + 29}]]
+        pad_left $pad_left pad_right $pad_right half $half \
+        outer $outer_right outer_y $outer_top ring [expr {$ring_left + 23}]]
 }
 
 proc place {cell x y} {
@@ -93,6 +102,7 @@ proc tap {type x1 y1 x2 y2} {
 }
 
 set track_pitch 150
+set iso_margin 1000
 set track_clearance 200
 set gap 126
 
@@ -101,7 +111,7 @@ set gap 126
 # or over: gate contacts on top and the source and drain tracks over the units' own diffusion, for
 # units tall enough to carry them. type n or p sets the taps; body is their net. Returns the y of the
 # row's two outer edges.
-proc row {top pads type body units} {
+proc row {top pads type body units {extra {}}} {
     global geometry track_pitch track_clearance gap tracks row_right
 
     # units along x
@@ -109,12 +119,17 @@ proc row {top pads type body units} {
     set previous 0
     set placed {}
     set height 0
+    set isolated {}
     foreach unit $units {
         set cell [lindex $unit 0]
         set half [dict get $geometry($cell) half]
+        if {[string match *_iso $cell]} {
+            set half [expr {[dict get $geometry($cell) outer] + $::iso_margin}]
+        }
         if {$previous} { set x [expr {$x + $previous + $gap + $half}] }
         set previous $half
         lappend placed [list $x {*}$unit]
+        if {[string match *_iso $cell]} { lappend isolated $x $cell }
         set extent [expr {max(abs([dict get $geometry($cell) pad_high]), abs([dict get $geometry($cell) bottom]))}]
         set height [expr {max($height, $extent)}]
     }
@@ -137,7 +152,7 @@ proc row {top pads type body units} {
     set over [expr {$pads eq "over"}]
     if {$over} {
         set pads top
-        lappend column_nets $body
+        lappend column_nets $body {*}$extra
     }
     set upper [llength [expr {$pads eq "top" ? $gate_nets : $column_nets}]]
     set y [expr {$top - ($height + $track_clearance + $upper * $track_pitch + 270)}]
@@ -227,6 +242,23 @@ proc row {top pads type body units} {
         via1 $ux $ty
     }
 
+    # M_b in its own p-well: deep n-well around it, its n-well ring on VDDA, its guard ring on its source
+    set blocked {}
+    foreach {ux cell} $isolated {
+        set g $geometry($cell)
+        set source [lindex [lsearch -inline -index 0 $placed $ux] end]
+        via1 [expr {$ux + [dict get $g ring]}] [dict get $track_y column,$source]
+        set x1 [expr {$ux - [dict get $g outer] - 200}]
+        set x2 [expr {$ux + [dict get $g outer] + 200}]
+        box values $x1 [expr {$y - [dict get $g outer_y] - 200}] $x2 [expr {$y + [dict get $g outer_y] + 200}]
+        sky130::mvdeep_nwell_draw
+        set ty [dict get $track_y column,VDDA]
+        rect viali [expr {$x1 - 23}] [expr {$ty - 100}] [expr {$x1 + 11}] [expr {$ty + 100}]
+        rect metal1 [expr {$x1 - 29}] [expr {$ty - 130}] [expr {$x1 + 17}] [expr {$ty + 130}]
+        via1 [expr {$x1 - 6}] $ty
+        lappend blocked [expr {$x1 - 510}] [expr {$x2 + 510}]
+    }
+
     # tracks, and tap strips outside them
     dict for {key ty} $track_y {
         set net [lindex [split $key ,] 1]
@@ -237,7 +269,11 @@ proc row {top pads type body units} {
         set outer [expr {$edge + ($edge > $y ? 170 : -170)}]
         set y1 [expr {min($edge, $outer)}]
         set y2 [expr {max($edge, $outer)}]
-        tap [expr {$type eq "n" ? "p" : "n"}] $left $y1 $right $y2
+        set from $left
+        foreach {x1 x2} [concat $blocked [list $right $right]] {
+            if {$x1 - $from > 400} { tap [expr {$type eq "n" ? "p" : "n"}] $from $y1 $x1 $y2 }
+            set from $x2
+        }
         lappend tracks($body) [list [expr {($y1 + $y2) / 2}] $left]
         rect metal2 $left [expr {($y1 + $y2) / 2 - 32}] $right [expr {($y1 + $y2) / 2 + 32}]
     }
@@ -297,6 +333,9 @@ device steer_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 16 nf 1 guard 0 botc 0}
 device steer_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 16 nf 1 guard 0 botc 0}
 device turn_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
 device turn_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
+device ma_unit sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 18 nf 1 guard 0 botc 0}
+device ma_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 18 nf 1 guard 0 botc 0}
+device mb_iso sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 18 nf 1 guard 1 botc 0 viagl 100}
 
 load boola_core -silent
 set row_right 0
@@ -378,6 +417,20 @@ foreach kind {D G G D D G G D D G G D D G G D} {
 }
 lappend units {turn_dummy VDDA}
 set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+
+# M_a, eight units, around the two M_b in their isolated p-wells; each M_b's body is its source,
+# the last column of its unit
+set units {{ma_dummy VSSA}}
+foreach kind {A A A A P N A A A A} {
+    switch $kind {
+        A { lappend units {ma_unit G G VSSA} }
+        P { lappend units {mb_iso G XP DP} }
+        N { lappend units {mb_iso G XN DN} }
+    }
+}
+lappend units {ma_dummy VSSA}
+# deep n-well keeps 4.5 um from every other n-well
+set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over n VSSA $units VDDA]
 
 set nets {VSSA VDDA ZP ZN VTIG GP GN DP DN XPG XN net1 net3 net4 net6 VCPO OUT NM net7 net8 VCNO ICTRL CA XP G}
 spines $nets
