@@ -336,6 +336,17 @@ device turn_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
 device ma_unit sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 18 nf 1 guard 0 botc 0}
 device ma_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 18 nf 1 guard 0 botc 0}
 device mb_iso sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 18 nf 1 guard 1 botc 0 viagl 100}
+device shift_unit sky130_fd_pr__pfet_g5v0d10v5 {w 12 l 1 nf 4 guard 0 botc 0}
+device shift_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 12 l 1 nf 1 guard 0 botc 0}
+device source_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 2 nf 1 guard 0 botc 0}
+device source_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 2 nf 1 guard 0 botc 0}
+device qp_unit sky130_fd_pr__pfet_g5v0d10v5 {w 7 l 2 nf 1 guard 0 botc 0}
+device pcascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 1 nf 1 guard 0 botc 0}
+device pcascode_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 1 nf 1 guard 0 botc 0}
+device qn_unit sky130_fd_pr__nfet_g5v0d10v5 {w 3 l 2 nf 1 guard 0 botc 0}
+device qs_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 2 nf 1 guard 0 botc 0}
+device qc_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 1 nf 1 guard 0 botc 0}
+device small_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 2 nf 1 guard 0 botc 0}
 
 load boola_core -silent
 set row_right 0
@@ -432,9 +443,45 @@ lappend units {ma_dummy VSSA}
 # deep n-well keeps 4.5 um from every other n-well
 set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over n VSSA $units VDDA]
 
-set nets {VSSA VDDA ZP ZN VTIG GP GN DP DN XPG XN net1 net3 net4 net6 VCPO OUT NM net7 net8 VCNO ICTRL CA XP G}
-spines $nets
-foreach net $nets { pin $net }
+# Level shifters: each side's source followers in an n-well of their own, on their source
+foreach side {P N} {
+    set units [list [list shift_dummy G$side]]
+    foreach finger {1 0} {
+        lappend units [list shift_unit Z$side VSSA G$side VSSA G$side VSSA]
+    }
+    lappend units [list shift_dummy G$side]
+    set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p G$side $units]
+}
+
+# PMOS bias units: the level shifters' 10 uA sources and the wide-swing cascode gates' feed
+set units {{source_dummy VDDA}}
+foreach net {FSP[1] FSN[1] FSP[0] FSN[0] net10} {
+    lappend units [list source_unit VBP $net VDDA]
+}
+lappend units {qp_unit VCPO VCPO VDDA} {source_dummy VDDA}
+set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p VDDA $units]
+
+set units {{pcascode_dummy VDDA}}
+foreach {drain source} {GP FSP[1] GN FSN[1] GP FSP[0] GN FSN[0] VCNO net10} {
+    lappend units [list pcascode_unit VCP $drain $source]
+}
+lappend units {pcascode_dummy VDDA}
+set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+
+# NMOS cascode-gate diode and the PMOS cascode gate's feed
+set units {{small_dummy VSSA} {qn_unit VCNO VCNO VSSA} {qs_unit VBN net9 VSSA} {qc_unit VCN VCPO net9} {small_dummy VSSA}}
+set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units]
+
+# ports of boola_core first, then every inner net that has tracks in more than one row
+set ports {VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG}
+set inner {}
+foreach net [lsort [array names tracks]] {
+    if {$net ni $ports && [llength $tracks($net)] > 1} { lappend inner $net }
+}
+spines [concat [lmap net $ports {expr {[info exists tracks($net)] ? $net : [continue]}}] $inner]
+foreach net $ports {
+    if {[info exists tracks($net)]} { pin $net }
+}
 
 save boola_core
 gds write boola_core.gds
