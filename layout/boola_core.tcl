@@ -20,6 +20,11 @@ proc via1 {x y} {
     rect metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
     rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
+proc via3 {x y} {
+    rect metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    rect metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    rect via3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+}
 proc via2 {x y} {
     rect metal2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
     rect metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
@@ -54,6 +59,7 @@ proc device {name type params} {
             metal1 { lappend metal [list $x1 $y1 $x2 $y2] }
         }
     }
+    if {$diffusion eq ""} return
     set bottom [tcl::mathfunc::min {*}$diffusion]
     set top [tcl::mathfunc::max {*}$diffusion]
     set columns [lsort -integer -unique $columns]
@@ -295,8 +301,10 @@ proc spines {order} {
         set ys {}
         foreach track $tracks($net) {
             lassign $track ty left
-            rect metal2 [expr {$x - 40}] [expr {$ty - 32}] $left [expr {$ty + 32}]
-            via2 $x $ty
+            if {$left > -1e8} {
+                rect metal2 [expr {$x - 40}] [expr {$ty - 32}] $left [expr {$ty + 32}]
+                via2 $x $ty
+            }
             lappend ys $ty
         }
         # at least 0.24 um2 of metal3 where a spine has one track
@@ -347,6 +355,8 @@ device qn_unit sky130_fd_pr__nfet_g5v0d10v5 {w 3 l 2 nf 1 guard 0 botc 0}
 device qs_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 2 nf 1 guard 0 botc 0}
 device qc_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 1 nf 1 guard 0 botc 0}
 device small_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 2 nf 1 guard 0 botc 0}
+device zero_resistor sky130_fd_pr__res_high_po_0p35 {l 40}
+device loop_capacitor sky130_fd_pr__cap_mim_m3_1 {w 6 l 6}
 
 load boola_core -silent
 set row_right 0
@@ -472,6 +482,31 @@ set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
 set units {{small_dummy VSSA} {qn_unit VCNO VCNO VSSA} {qs_unit VBN net9 VSSA} {qc_unit VCN VCPO net9} {small_dummy VSSA}}
 set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units]
 
+# Drain-loop compensation: the zero resistor from XP (XN) and the MIM capacitor to VDDA, below the
+# rows. The N side sits lower, so that no wire of one side crosses the other's terminals.
+set base [expr {[lindex $edges 0] - $spacing - 4800}]
+foreach side {P N} x_resistor {600 1400} x_capacitor {3500 5500} drop {0 1500} {
+    set y [expr {$base - $drop}]
+    place zero_resistor $x_resistor $y
+    place loop_capacitor $x_capacitor [expr {$y - 4200}]
+
+    # resistor's upper end to X, through the spine bay
+    via1 $x_resistor [expr {$y + 4200}]
+    lappend tracks(X$side) [list [expr {$y + 4200}] $x_resistor]
+
+    # lower end to the capacitor's bottom plate, by a metal3 tab left of it
+    set bottom_y [expr {$y - 4200}]
+    set tab [expr {$x_capacitor - 786 - 150}]
+    via1 $x_resistor $bottom_y
+    rect metal2 $x_resistor [expr {$bottom_y - 32}] $tab [expr {$bottom_y + 32}]
+    rect metal3 [expr {$tab - 50}] [expr {$bottom_y - 100}] [expr {$x_capacitor - 700}] [expr {$bottom_y + 100}]
+    via2 $tab $bottom_y
+
+    # top plate to VDDA in metal4 over everything else
+    lappend tracks(VDDA) [list $bottom_y -1e9]
+    set vdda_y($side) $bottom_y
+}
+
 # ports of boola_core first, then every inner net that has tracks in more than one row
 set ports {VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG}
 set inner {}
@@ -481,6 +516,11 @@ foreach net [lsort [array names tracks]] {
 spines [concat [lmap net $ports {expr {[info exists tracks($net)] ? $net : [continue]}}] $inner]
 foreach net $ports {
     if {[info exists tracks($net)]} { pin $net }
+}
+foreach side {P N} x_capacitor {3500 5500} {
+    set y $vdda_y($side)
+    rect metal4 [expr {$spine_x(VDDA) - 50}] [expr {$y - 100}] [expr {$x_capacitor - 200}] [expr {$y + 100}]
+    via3 $spine_x(VDDA) $y
 }
 
 save boola_core
