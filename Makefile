@@ -48,6 +48,10 @@ layout: $(CORE_LVS)
 		../../layout/boola_core.tcl < /dev/null > boola_core.log 2>&1 || { cat boola_core.log; exit 1; }
 	@test -s build/layout/boola_core.gds || { echo "magic wrote no boola_core.gds"; cat build/layout/boola_core.log; exit 1; }
 
+# picture of the drawn core for the documents (doc/layout.png is generated here and committed)
+doc/layout.png: layout/layout_png.py layout
+	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_core.gds $@
+
 $(COSIM): rtl/boola_cal.sv tb/boola_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
