@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# a Python with the klayout module, for the layout picture
+PYTHON_EXE ?= python3
 SHELL := /bin/bash
 
 CELLS := boola_bias boola_ccii boola_split boola_ti boola_gm boola_trim boola_cmp boola_lsup boola_calsw
