@@ -93,7 +93,7 @@ proc place {cell x y} {
 }
 
 # tap strip with li, viali and metal1, under a metal2 track of its net
-proc tap {type x1 y1 x2 y2} {
+proc tap {type x1 y1 x2 y2 {avoid {}}} {
     set diffusion [expr {$type eq "p" ? "mvpsd" : "mvnsd"}]
     set contact [expr {$type eq "p" ? "mvpsc" : "mvnsc"}]
     rect $diffusion $x1 $y1 $x2 $y2
@@ -103,7 +103,12 @@ proc tap {type x1 y1 x2 y2} {
     rect viali [expr {$x1 + 60}] [expr {$y1 + 50}] [expr {$x2 - 60}] [expr {$y2 - 50}]
     set y [expr {($y1 + $y2) / 2}]
     for {set x [expr {$x1 + 150}]} {$x < $x2 - 100} {incr x 2000} {
-        via1 $x $y
+        # clear of the vias that columns already put on this strip
+        set clear 1
+        foreach other $avoid {
+            if {abs($other - $x) < 120} { set clear 0 }
+        }
+        if {$clear} { via1 $x $y }
     }
 }
 
@@ -132,7 +137,8 @@ proc row {top pads type body units {extra {}}} {
         if {[string match *_iso $cell]} {
             set half [expr {[dict get $geometry($cell) outer] + $::iso_margin}]
         }
-        if {$previous} { set x [expr {$x + $previous + $gap + $half}] }
+        # the first unit's left edge at x = 0
+        set x [expr {$previous ? $x + $previous + $gap + $half : $half}]
         set previous $half
         lappend placed [list $x {*}$unit]
         if {[string match *_iso $cell]} { lappend isolated $x $cell }
@@ -223,6 +229,7 @@ proc row {top pads type body units {extra {}}} {
                 rect metal1 [expr {$cx - 23}] [expr {$top - 60}] [expr {$cx + 23}] [expr {$ty + 32}]
             }
             via1 $cx $ty
+            lappend via_x($ty) $cx
         }
 
         # gate pads joined; a dummy's gate onto its own columns
@@ -277,7 +284,9 @@ proc row {top pads type body units {extra {}}} {
         set y2 [expr {max($edge, $outer)}]
         set from $left
         foreach {x1 x2} [concat $blocked [list $right $right]] {
-            if {$x1 - $from > 400} { tap [expr {$type eq "n" ? "p" : "n"}] $from $y1 $x1 $y2 }
+            set strip [expr {($y1 + $y2) / 2}]
+            set avoid [expr {[info exists via_x($strip)] ? $via_x($strip) : {}}]
+            if {$x1 - $from > 400} { tap [expr {$type eq "n" ? "p" : "n"}] $from $y1 $x1 $y2 $avoid }
             set from $x2
         }
         lappend tracks($body) [list [expr {($y1 + $y2) / 2}] $left]
@@ -337,13 +346,15 @@ device mirror_unit sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 2 nf 4 guard 0 botc 0}
 device mirror_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 2 nf 1 guard 0 botc 0}
 device ncascode_unit sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 1 nf 4 guard 0 botc 0}
 device ncascode_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 1 nf 1 guard 0 botc 0}
-device steer_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 16 nf 1 guard 0 botc 0}
-device steer_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 16 nf 1 guard 0 botc 0}
+device steer_unit sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 20 nf 1 guard 0 botc 0}
+device steer_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 20 nf 1 guard 0 botc 0}
 device turn_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
 device turn_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
-device ma_unit sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 18 nf 1 guard 0 botc 0}
-device ma_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 18 nf 1 guard 0 botc 0}
-device mb_iso sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 18 nf 1 guard 1 botc 0 viagl 100}
+device ma_unit sky130_fd_pr__nfet_g5v0d10v5 {w 13.5 l 20 nf 1 guard 0 botc 0}
+device ma_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 13.5 l 20 nf 1 guard 0 botc 0}
+device mb_iso sky130_fd_pr__nfet_g5v0d10v5 {w 13.5 l 20 nf 1 guard 1 botc 0 viagl 100}
+device feed_unit sky130_fd_pr__pfet_g5v0d10v5 {w 18.67 l 12 nf 3 guard 0 botc 0}
+device feed_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 18.67 l 12 nf 1 guard 0 botc 0}
 device shift_unit sky130_fd_pr__pfet_g5v0d10v5 {w 12 l 1 nf 4 guard 0 botc 0}
 device shift_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 12 l 1 nf 1 guard 0 botc 0}
 device source_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 2 nf 1 guard 0 botc 0}
@@ -418,14 +429,20 @@ proc mirror_row {top cell gate nets} {
 set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] mirror NM {D {VSSA net8} O {VSSA net7}}]
 set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] ncascode VCNO {D {net8 NM} O {net7 OUT}}]
 
-# ICTRL steering: the diode MC and its copy MCA, eight units each, in common centroid over two rows,
-# with the one-unit copies MCXP and MCXN at the centres
-set steering {C {ICTRL ICTRL} A {ICTRL CA} P {ICTRL XP} N {ICTRL XN}}
+# ICTRL steering: the diode MC and its copy MCA, eight two-device stacks each, in common centroid over
+# two rows, with the one-stack copies MCXP and MCXN at the centres. A stack is its upper device (drain
+# on the named net) beside its lower one, joined by its own middle net.
+set steering {C {ICTRL CK} A {CA CAK} P {XP XPK} N {XN XNK}}
+set count {C 0 A 0}
 foreach pattern {{C A A C P C A A C} {A C C A N A C C A}} {
     set units {{steer_dummy VSSA}}
     foreach kind $pattern {
-        lassign [dict get $steering $kind] gate drain
-        lappend units [list steer_unit $gate $drain VSSA]
+        lassign [dict get $steering $kind] drain middle
+        if {[dict exists $count $kind]} {
+            set middle "$middle\[[dict get $count $kind]\]"
+            dict incr count $kind
+        }
+        lappend units [list steer_unit ICTRL $drain $middle] [list steer_unit ICTRL $middle VSSA]
     }
     lappend units {steer_dummy VSSA}
     set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units]
@@ -452,6 +469,36 @@ foreach kind {A A A A P N A A A A} {
 lappend units {ma_dummy VSSA}
 # deep n-well keeps 4.5 um from every other n-well
 set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over n VSSA $units VDDA]
+
+# Current feeds of M_a (I_0 / 8 each, eight stacks) and of M_b (one stack a side): two series devices
+# a stack, in common centroid over two rows, with the P side's stack over the N side's at the centre.
+# Their cascodes follow in the same pattern.
+set feeds {}
+set k 0
+foreach pattern {{S S P S S} {S S N S S}} {
+    set units {{feed_dummy VDDA}}
+    set cascodes {{pcascode_dummy VDDA}}
+    foreach kind $pattern {
+        switch $kind {
+            S {
+                set middle "SK\[$k\]"
+                set top "SM\[$k\]"
+                set drain G
+                incr k
+            }
+            P { lassign {BPJ BPM XP} middle top drain }
+            N { lassign {BNJ BNM XN} middle top drain }
+        }
+        lappend units [list feed_unit VBP $middle VDDA $middle VDDA] [list feed_unit VBP $top $middle $top $middle]
+        lappend cascodes [list pcascode_unit VCP $drain $top]
+    }
+    lappend units {feed_dummy VDDA}
+    lappend cascodes {pcascode_dummy VDDA}
+    lappend feeds $units $cascodes
+}
+foreach units $feeds {
+    set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p VDDA $units]
+}
 
 # Level shifters: each side's source followers in an n-well of their own, on their source
 foreach side {P N} {
