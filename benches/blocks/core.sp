@@ -1,78 +1,110 @@
-* boola_core testbench: gain, control law, offset, supply, distortion and bandwidth
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/boola_bias.spice
-.include ../../build/xschem/boola_ccii.spice
-.include ../../build/xschem/boola_split.spice
-.include ../../build/xschem/boola_ti.spice
-.include ../../build/xschem/boola_gm.spice
-.include ../../spice/boola_core.spice
-.param vdd=3.3
-.temp 27
-.options reltol=1e-4 abstol=1e-12
+BOOLA core block: gain, control law, offset by share, supply current and bandwidth
+* The front end drives the core as in the chain. The untrimmed offset is printed whole and split into the
+* drain loops' share and the output mirrors' share, each referred to the input at gain 1.
 
-vdd_a vdda 0 {vdd}
-xbias vdda 0 iref vbn vcn vbp vcp vref vtig vcal boola_bias
-xccii vdda 0 iin iin vref vbn vcn vbp vcp sg boola_ccii
-xsplit vdda 0 sg vbn vcn vbp vcp zp zn boola_split
+xbias VDDA 0 IREF VBN VCN VBP VCP VREF VTIG VCAL boola_bias
+xccii VDDA 0 IIN IIN VREF VBN VCN VBP VCP SG boola_ccii
+xsplit VDDA 0 SG VBN VCN VBP VCP ZP ZN boola_split
 
 * core on its own supply branch
-vdd_core vdda vddc 0
-xcore vddc 0 zp zn vtig ictrl vbn vcn vbp vcp out xp xp boola_core
+.include ../../spice/boola_core.spice
+vsup_core VDDA VDDC 0
+xcore VDDC 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XP boola_core
 
-* IREF and ICTRL with 100 MOhm to their pin levels
-iref_src 0 iref 10u
-vref_lvl iref_lvl 0 1.1
-rref iref iref_lvl 100meg
-ictrl_src 0 ictrl dc 12.5u
-rctrl ictrl iref_lvl 100meg
+* wire loads of the top between the blocks
+cwire_iin IIN 0 50f
+cwire_sg SG 0 30f
+cwire_zp ZP 0 20f
+cwire_zn ZN 0 20f
+cwire_out OUT 0 40f
+
+* supplies, IREF and ICTRL through 100 MOhm from their pin levels
+vdda VDDA 0 {vdd}
+vpin_level PINLEVEL 0 1.1
+iref 0 IREF 10u
+rref_source IREF PINLEVEL 100meg
+ictrl 0 ICTRL dc 12.5u
+rctrl_source ICTRL PINLEVEL 100meg
 
 * IIN from a current source with 1 MOhm and 5 pF to a quiet 1.65 V
-iin_src 0 iin dc 0 ac 1 sin(0 100u 10k)
-vquiet quiet 0 1.65
-rin_src iin quiet 1meg
-cin_src iin quiet 5p
+vquiet QUIET 0 1.65
+iin QUIET IIN dc 0 ac 1
+rin_source IIN QUIET 1meg
+cin_source IIN QUIET 5p
 
 * load, i(vload) is the current out of OUT
-vmid mid 0 {vdd / 2}
-vload load mid 0
-rload out load 10k
-cload out 0 2p
+vmid MID 0 {vdd / 2}
+vload OUT LOAD 0
+rload LOAD MID 10k
+cload LOAD 0 2p
+
+.options reltol=1e-4 abstol=1e-12
 
 .control
 set num_threads=1
 
 * operating point at full scale, zero input
 op
-let idd_core_ua = 1e6 * i(vdd_core)
-let offset_ua = 1e6 * i(vload)
-let vds_gm = v(xcore.xgm.dp)
-let vov_gm = v(xcore.xgm.gp) - @m.xcore.xgm.xm1p1.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vov_ti = v(vtig) - @m.xcore.xti.xmtp1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let idd_core_ua = 1e6 * i(vsup_core)
 let tig_headroom = v(vdda) - v(vtig)
-let id_gm_ua = 2e6 * @m.xcore.xgm.xm1p1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let id_loop_ua = 1e6 * @m.xcore.xgm.xm47p.msky130_fd_pr__pfet_g5v0d10v5[id]
+let vds_gm = v(xcore.xgm.dp)
 let vov_mb = v(xcore.xgm.g) - v(xcore.xgm.dp) - @m.xcore.xgm.xmbp.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let v_zp = v(zp)
+let ib_p = abs(@m.xcore.xgm.xmbp.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ib_n = abs(@m.xcore.xgm.xmbn.msky130_fd_pr__nfet_g5v0d10v5[id])
+let loop_p = abs(@m.xcore.xgm.xm47p.msky130_fd_pr__pfet_g5v0d10v5[id])
+let loop_n = abs(@m.xcore.xgm.xm47n.msky130_fd_pr__pfet_g5v0d10v5[id])
+let copy_p = abs(@m.xcore.xgm.xmop.msky130_fd_pr__pfet_g5v0d10v5[id])
+let sink = abs(@m.xcore.xgm.xmno.msky130_fd_pr__nfet_g5v0d10v5[id])
+let id_gm_ua = 1e6 * (loop_p + ib_p)
+let id_loop_ua = 1e6 * loop_p
+let ib_ua = 1e6 * ib_p
 echo "idd_core_ua = $&idd_core_ua"
-echo "offset_ua = $&offset_ua"
+echo "tig_headroom = $&tig_headroom"
 echo "vds_gm = $&vds_gm"
-echo "vov_gm = $&vov_gm"
+echo "vov_mb = $&vov_mb"
 echo "id_gm_ua = $&id_gm_ua"
 echo "id_loop_ua = $&id_loop_ua"
-echo "vov_mb = $&vov_mb"
-echo "v_zp = $&v_zp"
-echo "vov_ti = $&vov_ti"
-echo "tig_headroom = $&tig_headroom"
+echo "ib_ua = $&ib_ua"
 
-* DC gain at the six control points, slope over IIN +/-10 uA
-save all @m.xcore.xgm.xm47p.msky130_fd_pr__pfet_g5v0d10v5[id]
+* Shares of the output offset. The drain loops give the gm devices' conductance times the P-N difference
+* of their drain voltages, less the P-N difference of the M_b currents that flow into those drains. The
+* output mirrors give the copy errors of MOP on side P and of the NMOS mirror on side N.
+let offset_out = i(vload)
+set offset_out = "$&offset_out"
+let vds_gm_n = v(xcore.xgm.dn)
+set vds_p = "$&vds_gm"
+set vds_n = "$&vds_gm_n"
+set gm_current_p = "$&id_gm_ua"
+let gm_current = 1e6 * (loop_n + ib_n)
+set gm_current_n = "$&gm_current"
+let loop_part = ib_p - ib_n
+set ib_difference = "$&loop_part"
+let mirror_part = (copy_p - loop_p) - (sink - loop_n)
+set mirror_out = "$&mirror_part"
+
+* The gm devices' gates do not move with ICTRL, so a small step of ICTRL moves only their drain voltage
+* and gives their drain conductance.
+alter ictrl dc = 13.5u
+op
+let step_p = 1e6 * abs(@m.xcore.xgm.xm47p.msky130_fd_pr__pfet_g5v0d10v5[id]) + 1e6 * abs(@m.xcore.xgm.xmbp.msky130_fd_pr__nfet_g5v0d10v5[id]) - $gm_current_p
+let step_n = 1e6 * abs(@m.xcore.xgm.xm47n.msky130_fd_pr__pfet_g5v0d10v5[id]) + 1e6 * abs(@m.xcore.xgm.xmbn.msky130_fd_pr__nfet_g5v0d10v5[id]) - $gm_current_n
+let gds_p = 1e-6 * step_p / (v(xcore.xgm.dp) - $vds_p)
+let gds_n = 1e-6 * step_n / (v(xcore.xgm.dn) - $vds_n)
+let gds_gm_us = 1e6 * (gds_p + gds_n) / 2
+echo "gds_gm_us = $&gds_gm_us"
+let loop_out = 1e-6 * gds_gm_us * ($vds_p - $vds_n) - $ib_difference
+set loop_out = "$&loop_out"
+alter ictrl dc = 12.5u
+
+* DC gain at the six control points, slope over IIN +-10 uA
+set sweeps = ( )
 foreach level 1u 2.5u 5u 7.5u 10u 12.5u
-  alter ictrl_src dc = $level
-  dc iin_src -100u 100u 10u
+  alter ictrl dc = $level
+  dc iin -10u 10u 10u
+  set sweeps = ( $sweeps $curplot )
 end
 let ictrl_ua = vector(6)
 let gain = vector(6)
-let loop_min_ua = vector(6)
 let ictrl_ua[0] = 1
 let ictrl_ua[1] = 2.5
 let ictrl_ua[2] = 5
@@ -80,19 +112,24 @@ let ictrl_ua[3] = 7.5
 let ictrl_ua[4] = 10
 let ictrl_ua[5] = 12.5
 let point = 0
-foreach sweep dc1 dc2 dc3 dc4 dc5 dc6
-  let gain[point] = ({$sweep}.vload#branch[11] - {$sweep}.vload#branch[9]) / 20u
-  let loop_min_ua[point] = 1e6 * vecmin({$sweep}.@m.xcore.xgm.xm47p.msky130_fd_pr__pfet_g5v0d10v5[id])
+foreach sweep $sweeps
+  let gain[point] = ({$sweep}.vload#branch[2] - {$sweep}.vload#branch[0]) / 20u
   let point = point + 1
 end
 let gain_12p5 = gain[5]
 let gain_7p5 = gain[3]
 let gain_1 = gain[0]
-let vds_1_mv = 1000 * dc1.v(xcore.xgm.dp)[10]
 echo "gain_12p5 = $&gain_12p5"
 echo "gain_7p5 = $&gain_7p5"
 echo "gain_1 = $&gain_1"
-echo "vds_1_mv = $&vds_1_mv"
+
+* untrimmed offset at gain 1 referred to the input, whole and by share
+let offset_ua = 1e6 * $offset_out / gain_12p5
+let loop_offset_ua = 1e6 * $loop_out / gain_12p5
+let mirror_offset_ua = 1e6 * $mirror_out / gain_12p5
+echo "offset_ua = $&offset_ua"
+echo "loop_offset_ua = $&loop_offset_ua"
+echo "mirror_offset_ua = $&mirror_offset_ua"
 
 * least-squares line through the control points
 let sx = (6 * mean(ictrl_ua))
@@ -105,19 +142,21 @@ let line = intercept + slope_per_ua * ictrl_ua
 let deviation_pct = 100 * abs(gain - line) / line
 let linearity_pct = vecmax(deviation_pct)
 echo "linearity_pct = $&linearity_pct"
-print ictrl_ua gain deviation_pct loop_min_ua
-
-* the loop device stays on at 1 uA over the full input swing
-let loop_min_1_ua = loop_min_ua[0]
-echo "loop_min_1_ua = $&loop_min_1_ua"
-* control level for half gain, from the line
+print ictrl_ua gain deviation_pct
 let ictrl_half_ua = (0.5 - intercept) / slope_per_ua
 echo "ictrl_half_ua = $&ictrl_half_ua"
-let ictrl_half = 1e-6 * ictrl_half_ua
-set half = "$&ictrl_half"
+
+* the loop device stays on at 1 uA over the full input range
+save all @m.xcore.xgm.xm47p.msky130_fd_pr__pfet_g5v0d10v5[id]
+alter ictrl dc = 1u
+dc iin -100u 100u 20u
+let loop_min_1_ua = 1e6 * vecmin(abs(@m.xcore.xgm.xm47p.msky130_fd_pr__pfet_g5v0d10v5[id]))
+let vds_1_mv = 1000 * v(xcore.xgm.dp)[5]
+echo "loop_min_1_ua = $&loop_min_1_ua"
+echo "vds_1_mv = $&vds_1_mv"
 
 * bandwidth at full scale into 10 kOhm and 2 pF
-alter ictrl_src dc = 12.5u
+alter ictrl dc = 12.5u
 ac dec 20 1k 200meg
 let response = mag(i(vload))
 let band_ref = response[0]
@@ -125,33 +164,5 @@ let band_edge = band_ref / sqrt(2)
 meas ac f3db when response = band_edge fall = 1
 let bandwidth_mhz = f3db / 1e6
 echo "bandwidth_mhz = $&bandwidth_mhz"
-
-* distortion at half gain, 100 uA peak at 10 kHz
-alter ictrl_src dc = $half
-tran 0.1u 200u 0 0.1u
-linearize i(vload)
-let samples = length(time)
-let first = samples - 1001
-let last = samples - 2
-let wave = i(vload)[$&first,$&last]
-let phase = 2 * pi * 10k * time[$&first,$&last]
-let harmonic = 1
-let power = 0
-let fundamental = 0
-while harmonic < 10
-  let re = mean(wave * cos(harmonic * phase))
-  let im = mean(wave * sin(harmonic * phase))
-  let amplitude = 2 * sqrt(re * re + im * im)
-  if harmonic = 1
-    let fundamental = amplitude
-  else
-    let power = power + amplitude * amplitude
-  end
-  let harmonic = harmonic + 1
-end
-let thd_pct = 100 * sqrt(power) / fundamental
-let gain_tran = fundamental / 100u
-echo "thd_pct = $&thd_pct"
-echo "gain_tran = $&gain_tran"
 .endc
 .end

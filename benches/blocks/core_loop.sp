@@ -1,78 +1,82 @@
-* boola_gm VDS loop of side P: loop gain through a probe between XP and XPG
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/boola_bias.spice
-.include ../../build/xschem/boola_ccii.spice
-.include ../../build/xschem/boola_split.spice
-.include ../../build/xschem/boola_ti.spice
-.include ../../build/xschem/boola_gm.spice
-.param vdd=3.3
-.temp 27
+BOOLA core_loop: loop gain of the P side's drain regulation, opened at the core's XP and XPG
+* Middlebrook's two injections, a series voltage and then a shunt current, are combined so that neither
+* side's impedance skews the result. pm_deg is the worst of the four bias cases.
 
-vdd_a vdda 0 {vdd}
-xbias vdda 0 iref vbn vcn vbp vcp vref vtig vcal boola_bias
-xccii vdda 0 iin iin vref vbn vcn vbp vcp sg boola_ccii
-xsplit vdda 0 sg vbn vcn vbp vcp zp zn boola_split
+xbias VDDA 0 IREF VBN VCN VBP VCP VREF VTIG VCAL boola_bias
+xccii VDDA 0 IIN IIN VREF VBN VCN VBP VCP SG boola_ccii
+xsplit VDDA 0 SG VBN VCN VBP VCP ZP ZN boola_split
+.include ../../spice/boola_core.spice
+xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG boola_core
 
-* the two core cells with the wire loads of boola_core
-xti 0 zp zn vtig boola_ti
-xgm vdda 0 zp zn ictrl vbn vcn vbp vcp out xp xpg boola_gm
-cwire_zp zp 0 15f
-cwire_zn zn 0 15f
-cwire_vtig vtig 0 20f
-cwire_xp xp 0 5f
+* wire loads of the top between the blocks
+cwire_iin IIN 0 50f
+cwire_sg SG 0 30f
+cwire_zp ZP 0 20f
+cwire_zn ZN 0 20f
+cwire_out OUT 0 40f
 
-* probe, voltage in series toward the gates, current into XP
-vprobe xpg xp dc 0 ac 1
-iprobe 0 xp dc 0 ac 0
+* loop break
+vbreak XPG XP dc 0 ac 1
+iinject 0 XPG dc 0 ac 0
 
-iref_src 0 iref 10u
-vref_lvl iref_lvl 0 1.1
-rref iref iref_lvl 100meg
-ictrl_src 0 ictrl dc 12.5u
-rctrl ictrl iref_lvl 100meg
-iin_src 0 iin dc 0
-vquiet quiet 0 1.65
-rin_src iin quiet 1meg
-cin_src iin quiet 5p
-vmid mid 0 {vdd / 2}
-rload out mid 10k
-cload out 0 2p
+* supplies, IREF and ICTRL through 100 MOhm from their pin levels
+vdda VDDA 0 {vdd}
+vpin_level PINLEVEL 0 1.1
+iref 0 IREF 10u
+rref_source IREF PINLEVEL 100meg
+ictrl 0 ICTRL dc 12.5u
+rctrl_source ICTRL PINLEVEL 100meg
+
+* IIN from a current source with 1 MOhm and 5 pF to a quiet 1.65 V
+vquiet QUIET 0 1.65
+iin QUIET IIN dc 0
+rin_source IIN QUIET 1meg
+cin_source IIN QUIET 5p
+
+* load: 10 kOhm and 2 pF to a quiet mid-supply
+vmid MID 0 {vdd / 2}
+rload OUT MID 10k
+cload OUT 0 2p
 
 .control
 set num_threads=1
-save xp vprobe#branch
+save v(xp) v(xpg) i(vbreak)
 
-* voltage and current injection at each bias case, margin at unity gain
+* (control, input): the smallest and largest loop gain at both ends of the input range
+set worst = 180
 set levels = ( 1u 1u 12.5u 12.5u )
 set inputs = ( -100u 100u -100u 100u )
-set k = 0
-foreach tag ictrl1_neg ictrl1_pos ictrl12p5_neg ictrl12p5_pos
-  let next = $k + 1
-  set k = "$&next"
-  alter ictrl_src dc = $levels[$k]
-  alter iin_src dc = $inputs[$k]
-  alter vprobe ac = 1
-  alter iprobe ac = 0
-  ac dec 20 1k 1g
-  set first = $curplot
-  alter vprobe ac = 0
-  alter iprobe ac = 1
-  ac dec 20 1k 1g
-  let a1 = {$first}.vprobe#branch
-  let b1 = {$first}.xp
-  let c1 = vprobe#branch
-  let d1 = xp
-  let loop = -1 / (1 - 1 / (2 * (a1 * d1 - b1 * c1) - b1 - c1))
-  let loop_mag = mag(loop)
+set index = 0
+foreach case ictrl1_neg ictrl1_pos ictrl12p5_neg ictrl12p5_pos
+  let next = $index + 1
+  set index = "$&next"
+  alter ictrl dc = $levels[$index]
+  alter iin dc = $inputs[$index]
+  alter vbreak acmag = 1
+  alter iinject acmag = 0
+  ac dec 40 100 1g
+  set voltage_plot = $curplot
+  alter vbreak acmag = 0
+  alter iinject acmag = 1
+  ac dec 40 100 1g
+  let voltage_ratio = -{$voltage_plot}.v(xp) / {$voltage_plot}.v(xpg)
+  let forward = -i(vbreak)
+  let current_ratio = -forward / (forward + 1)
+  let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+  let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
-  meas ac ugf when loop_mag = 1 fall = 1
-  meas ac phase_ugf find loop_phase at = ugf
-  let pm = 180 + phase_ugf
-  let dc_gain_db = db(loop_mag[0])
-  let ugf_mhz = ugf / 1e6
-  echo "pm_{$tag} = $&pm"
-  echo "ugf_mhz_{$tag} = $&ugf_mhz"
-  echo "loop_gain_db_{$tag} = $&dc_gain_db"
+  meas ac unity when loop_db=0 fall=1
+  meas ac phase_unity find loop_phase at=unity
+  let margin = 180 + phase_unity
+  let unity_mhz = unity / 1e6
+  let dc_gain_db = loop_db[0]
+  echo "pm_{$case} = $&margin"
+  echo "ugf_mhz_{$case} = $&unity_mhz"
+  echo "loop_gain_db_{$case} = $&dc_gain_db"
+  if margin < $worst
+    set worst = "$&margin"
+  end
 end
+echo "pm_deg = $worst"
 .endc
 .end
