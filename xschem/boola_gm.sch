@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Level shifters, triode gm pair, drain loops and output mirrors} -1000 -1220 0 0 0.7 0.7 {}
-T {Branch currents at tt, 3.3 V, ICTRL = 12.5 uA, zero input} -1000 -1150 0 0 0.35 0.35 {}
-T {Side P} -1800 -1120 0 0 0.5 0.5 {}
-T {Side N} 1650 -1120 0 0 0.5 0.5 {}
-T {The P side's loop is opened at XP / XPG for the loop bench; boola_core joins them} -1000 -1110 0 0 0.3 0.3 {}
+T {Level shifters, triode gm pair, drain loops and output mirrors} -1000 -1380 0 0 0.7 0.7 {}
+T {Branch currents at tt, 3.3 V, ICTRL = 12.5 uA, zero input} -1000 -1310 0 0 0.35 0.35 {}
+T {The P side's loop is opened at XP / XPG for the loop bench, and boola_core joins them.} -1000 -1270 0 0 0.3 0.3 {}
+T {Side P} -1800 -1280 0 0 0.5 0.5 {}
+T {Side N} 1650 -1280 0 0 0.5 0.5 {}
 
 T {Level shifter} -1820 -900 0 0 0.35 0.35 {}
 T {2 x 10 uA} -1690 -660 0 0 0.3 0.3 {}
@@ -18,44 +18,53 @@ T {own well, W sets V_OV
 of the gm pair} -1950 -530 0 0 0.2 0.2 {}
 
 T {Drain loop} -1420 -900 0 0 0.35 0.35 {}
-T {148 uA} -1390 -760 0 0 0.3 0.3 {}
+T {144 uA} -1390 -760 0 0 0.3 0.3 {}
 T {loop device, W/L 400 for
 low V_SD, L = 1.5 for margin} -1550 -860 0 0 0.2 0.2 {}
 T {W/L 600, small
 V_SD,sat for swing} -1550 -690 0 0 0.2 0.2 {}
-T {151 uA} -1390 -450 0 0 0.3 0.3 {}
+T {148 uA} -1390 -420 0 0 0.3 0.3 {}
 T {gm pair, L as the TI,
-W sets full-scale gain} -1540 -250 0 0 0.2 0.2 {}
+W sets full-scale gain} -1540 -210 0 0 0.2 0.2 {}
 
-T {I_0 / 8 = 5 uA: six strings of six,
-bias-unit L for corner tracking} -1050 -1070 0 0 0.2 0.2 {}
+T {I_0 / 8 = 5 uA, one source unit:
+two of L = 12 in series for match} -1050 -1180 0 0 0.2 0.2 {}
+T {5 uA} -1240 -1050 0 0 0.3 0.3 {}
 T {cascode, unit density} -1050 -920 0 0 0.2 0.2 {}
 T {M_b, one unit of M_a: (I_0 - ICTRL) / 8 = 3.4 uA
-long for VT match, p-well on DP in deep n-well} -1060 -470 0 0 0.2 0.2 {}
-T {ICTRL / 8, one unit
-of the ICTRL diode} -1330 -530 0 0 0.2 0.2 {}
+L = 20, the longest the kit models, for VT match,
+isolated p-well on DP} -1000 -480 0 0 0.2 0.2 {}
+T {ICTRL / 8 = 1.6 uA,
+one ICTRL diode unit} -1370 -440 0 0 0.2 0.2 {}
 T {CC sets the loop crossover,
 RZ a zero for margin at ff_hot} -985 -545 0 0 0.2 0.2 {}
 
 T {Output copy} -860 -900 0 0 0.35 0.35 {}
 T {1:1 copy of the loop device} -720 -810 0 0 0.2 0.2 {}
 T {cascode, as on the loop device} -720 -710 0 0 0.2 0.2 {}
-T {148 uA} -790 -640 0 0 0.3 0.3 {}
+T {144 uA} -790 -640 0 0 0.3 0.3 {}
 
 T {Output mirror, 1:1} -140 -380 0 0 0.35 0.35 {}
 T {W/L 160, small V_DS,sat for swing} -160 -340 0 0 0.2 0.2 {}
 T {W/L 80, low V_DS,sat for swing} -160 -130 0 0 0.2 0.2 {}
 T {OUT = copy P - copy N} -560 -230 0 0 0.25 0.25 {}
 
-T {V_DS reference: M_a carries I_0 + ICTRL = 52.5 uA} -600 -20 0 0 0.35 0.35 {}
-T {I_0 = 8 x 5 uA, eight units
-of six strings of six} -620 60 0 0 0.2 0.2 {}
-T {cascodes, unit density} -620 170 0 0 0.2 0.2 {}
-T {M_a, eight units of M_b, 8 x 12 / 18} -280 520 0 0 0.2 0.2 {}
+T {V_DS reference: M_a carries I_0 + ICTRL = 52.5 uA} -820 -120 0 0 0.35 0.35 {}
+T {Source units' own bias: two
+units take 10 uA from an NMOS
+bias unit, so that I_0 follows
+IREF and not the long units'
+corner shift} -820 20 0 0 0.2 0.2 {}
+T {bias unit and cascode, 10 uA} -820 360 0 0 0.2 0.2 {}
+T {I_0 = 8 x 5 uA, eight
+source units as the feeds} -170 80 0 0 0.2 0.2 {}
+T {cascodes, unit density} -170 210 0 0 0.2 0.2 {}
+T {M_a, eight units of M_b} -300 520 0 0 0.2 0.2 {}
 T {ICTRL turned up into G, 8:8} 200 -20 0 0 0.3 0.3 {}
 T {long, the turn needs no speed} 480 30 0 0 0.2 0.2 {}
-T {W/L 1/4, long for match
-at low current, 8:8 to CA} 480 300 0 0 0.2 0.2 {}
+T {ICTRL diode, units of two
+12 / 20 in series for match
+at low current, 8:8 to CA} 480 320 0 0 0.2 0.2 {}
 T {12.5 uA} 410 200 0 0 0.3 0.3 {}
 
 T {Wide-swing cascode gates} 620 -20 0 0 0.35 0.35 {}
@@ -66,7 +75,7 @@ mirror near V_DS,sat} 990 250 0 0 0.2 0.2 {}
 T {bias units, 10 uA} 560 290 0 0 0.2 0.2 {}
 T {bias units, 10 uA} 990 50 0 0 0.2 0.2 {}
 
-T {Wire load estimates} -640 600 0 0 0.35 0.35 {}
+T {Wire load estimates} -640 700 0 0 0.35 0.35 {}
 
 N -1820 -560 -1740 -560 {lab=ZP}
 N -1700 -770 -1700 -750 {lab=FSP[1:0]}
@@ -74,24 +83,28 @@ N -1700 -750 -1700 -730 {lab=FSP[1:0]}
 N -1700 -670 -1700 -630 {lab=GP}
 N -1700 -630 -1700 -590 {lab=GP}
 N -1700 -630 -1560 -630 {lab=GP}
-N -1560 -630 -1560 -300 {lab=GP}
-N -1560 -300 -1440 -300 {lab=GP}
+N -1560 -630 -1560 -260 {lab=GP}
+N -1560 -260 -1440 -260 {lab=GP}
 N -1400 -770 -1400 -730 {lab=EP}
-N -1400 -670 -1400 -350 {lab=DP}
-N -1400 -350 -1400 -330 {lab=DP}
+N -1400 -670 -1400 -320 {lab=DP}
+N -1400 -320 -1400 -290 {lab=DP}
+N -1100 -1050 -1100 -1030 {lab=BPJ}
+N -1100 -970 -1100 -950 {lab=BPM}
+N -1100 -950 -1100 -930 {lab=BPM}
 N -1100 -870 -1100 -850 {lab=XP}
 N -1100 -850 -1100 -600 {lab=XP}
 N -1100 -600 -1100 -560 {lab=XP}
-N -1100 -560 -1100 -430 {lab=XP}
+N -1100 -560 -1100 -470 {lab=XP}
 N -1100 -850 -1040 -850 {lab=XP}
 N -1360 -800 -1140 -800 {lab=XPG}
 N -1060 -800 -840 -800 {lab=XPG}
-N -1100 -370 -1100 -350 {lab=DP}
-N -1100 -350 -1400 -350 {lab=DP}
-N -1060 -400 -1020 -400 {lab=G}
-N -1020 -400 -1020 -60 {lab=G}
+N -1100 -410 -1100 -320 {lab=DP}
+N -1240 -540 -1240 -520 {lab=XPK}
+N -1100 -320 -1400 -320 {lab=DP}
+N -1060 -440 -1020 -440 {lab=G}
+N -1020 -440 -1020 -60 {lab=G}
 N -1020 -60 0 -60 {lab=G}
-N -1100 -600 -1200 -600 {lab=XP}
+N -1100 -600 -1240 -600 {lab=XP}
 N -1100 -560 -1000 -560 {lab=XP}
 N -1000 -620 -1000 -650 {lab=CZP}
 N -800 -770 -800 -730 {lab=FP}
@@ -106,23 +119,27 @@ N 1700 -750 1700 -730 {lab=FSN[1:0]}
 N 1700 -670 1700 -630 {lab=GN}
 N 1700 -630 1700 -590 {lab=GN}
 N 1700 -630 1560 -630 {lab=GN}
-N 1560 -630 1560 -300 {lab=GN}
-N 1560 -300 1440 -300 {lab=GN}
+N 1560 -630 1560 -260 {lab=GN}
+N 1560 -260 1440 -260 {lab=GN}
 N 1400 -770 1400 -730 {lab=EN}
-N 1400 -670 1400 -350 {lab=DN}
-N 1400 -350 1400 -330 {lab=DN}
+N 1400 -670 1400 -320 {lab=DN}
+N 1400 -320 1400 -290 {lab=DN}
+N 1100 -1050 1100 -1030 {lab=BNJ}
+N 1100 -970 1100 -950 {lab=BNM}
+N 1100 -950 1100 -930 {lab=BNM}
 N 1100 -870 1100 -800 {lab=XN}
 N 1100 -800 1100 -600 {lab=XN}
 N 1100 -600 1100 -560 {lab=XN}
-N 1100 -560 1100 -430 {lab=XN}
+N 1100 -560 1100 -470 {lab=XN}
 N 1360 -800 1100 -800 {lab=XN}
 N 1100 -800 840 -800 {lab=XN}
-N 1100 -370 1100 -350 {lab=DN}
-N 1100 -350 1400 -350 {lab=DN}
-N 1060 -400 1020 -400 {lab=G}
-N 1020 -400 1020 -60 {lab=G}
+N 1100 -410 1100 -320 {lab=DN}
+N 1240 -540 1240 -520 {lab=XNK}
+N 1100 -320 1400 -320 {lab=DN}
+N 1060 -440 1020 -440 {lab=G}
+N 1020 -440 1020 -60 {lab=G}
 N 1020 -60 0 -60 {lab=G}
-N 1100 -600 1200 -600 {lab=XN}
+N 1100 -600 1240 -600 {lab=XN}
 N 1100 -560 1000 -560 {lab=XN}
 N 1000 -620 1000 -650 {lab=CZN}
 N 800 -770 800 -730 {lab=FN}
@@ -144,8 +161,24 @@ N 0 300 0 400 {lab=G}
 N 0 400 0 430 {lab=G}
 N -40 460 -40 400 {lab=G}
 N -40 400 0 400 {lab=G}
-N -280 190 -280 200 {lab=G}
-N -280 200 0 200 {lab=G}
+N -280 70 -280 80 {lab=SK[8:1]}
+N -280 80 -280 90 {lab=SK[8:1]}
+N -280 150 -280 170 {lab=SM[8:1]}
+N -280 170 -280 190 {lab=SM[8:1]}
+N -280 250 -280 280 {lab=G}
+N -280 280 0 280 {lab=G}
+N -500 70 -500 80 {lab=RK[2:1]}
+N -500 80 -500 90 {lab=RK[2:1]}
+N -500 150 -500 170 {lab=RM[2:1]}
+N -500 170 -500 190 {lab=RM[2:1]}
+N -500 250 -500 275 {lab=VBL}
+N -500 275 -500 300 {lab=VBL}
+N -540 40 -620 40 {lab=VBL}
+N -540 120 -620 120 {lab=VBL}
+N -620 40 -620 120 {lab=VBL}
+N -620 120 -620 275 {lab=VBL}
+N -620 275 -500 275 {lab=VBL}
+N -500 360 -500 390 {lab=RSK}
 N 200 70 200 100 {lab=G}
 N 200 100 0 100 {lab=G}
 N 240 40 300 40 {lab=CA}
@@ -154,13 +187,20 @@ N 400 70 400 100 {lab=CA}
 N 400 100 300 100 {lab=CA}
 N 300 100 300 40 {lab=CA}
 N 400 100 400 180 {lab=CA}
-N 400 180 400 270 {lab=CA}
-N 260 300 310 300 {lab=ICTRL}
-N 310 300 360 300 {lab=ICTRL}
-N 220 270 220 240 {lab=ICTRL}
+N 400 180 400 260 {lab=CA}
+N 260 290 310 290 {lab=ICTRL}
+N 310 290 360 290 {lab=ICTRL}
+N 260 370 310 370 {lab=ICTRL}
+N 310 370 360 370 {lab=ICTRL}
+N 310 290 310 370 {lab=ICTRL}
+N 220 260 220 240 {lab=ICTRL}
 N 220 240 310 240 {lab=ICTRL}
-N 310 240 310 300 {lab=ICTRL}
+N 310 240 310 290 {lab=ICTRL}
 N 220 240 140 240 {lab=ICTRL}
+N 220 320 220 330 {lab=CK[7:0]}
+N 220 330 220 340 {lab=CK[7:0]}
+N 400 320 400 330 {lab=CAK[7:0]}
+N 400 330 400 340 {lab=CAK[7:0]}
 
 N 700 70 700 100 {lab=VCPO}
 N 700 100 700 130 {lab=VCPO}
@@ -266,7 +306,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} -1360 -700 0 1 {name=l11 sig_type=std_logic lab=VCPO}
 C {devices/lab_pin.sym} -1400 -700 0 0 {name=l12 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1420 -300 0 0 {name=M1P[1:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1420 -260 0 0 {name=M1P[1:0]
 W=23.8
 L=2
 nf=1
@@ -279,12 +319,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} -1400 -270 0 1 {name=l13 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -1400 -300 0 1 {name=l14 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -1400 -230 0 1 {name=l13 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -1400 -260 0 1 {name=l14 sig_type=std_logic lab=VSSA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1080 -1000 0 1 {name=MBPS[35:0]
-W=4
-L=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1080 -1080 0 1 {name=MBPS1
+W=56
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -295,9 +335,24 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} -1100 -1030 0 0 {name=l15 sig_type=std_logic lab=BPS[29:0],VDDA*6}
-C {devices/lab_pin.sym} -1100 -970 0 0 {name=l16 sig_type=std_logic lab=BPM*6,BPS[29:0]}
-C {devices/lab_pin.sym} -1060 -1000 0 1 {name=l17 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -1100 -1110 0 0 {name=l15 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -1060 -1080 0 1 {name=l151 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} -1100 -1080 0 0 {name=l152 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -1100 -1040 0 0 {name=l153 sig_type=std_logic lab=BPJ}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1080 -1000 0 1 {name=MBPS2
+W=56
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -1060 -1000 0 1 {name=l17 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} -1100 -1000 0 0 {name=l18 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1080 -900 0 1 {name=MBPC
 W=8
@@ -312,13 +367,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} -1100 -930 0 0 {name=l19 sig_type=std_logic lab=BPM}
+C {devices/lab_pin.sym} -1100 -950 0 0 {name=l19 sig_type=std_logic lab=BPM}
 C {devices/lab_pin.sym} -1060 -900 0 1 {name=l20 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} -1100 -900 0 0 {name=l21 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -1060 -800 0 1 {name=l22 sig_type=std_logic lab=XPG}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1080 -400 0 1 {name=MBP
-W=12
-L=18
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1080 -440 0 1 {name=MBP
+W=13.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -329,12 +384,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} -1100 -400 0 0 {name=l23 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} -1400 -350 0 0 {name=l135 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} -1100 -440 0 0 {name=l23 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} -1400 -320 0 0 {name=l135 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -1700 -630 0 0 {name=l136 sig_type=std_logic lab=GP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1220 -570 0 0 {name=MCXP
-W=4
-L=16
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1260 -570 0 0 {name=MCXP1
+W=12
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -345,9 +400,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} -1240 -570 0 0 {name=l24 sig_type=std_logic lab=ICTRL}
-C {devices/lab_pin.sym} -1200 -540 0 1 {name=l25 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -1200 -570 0 1 {name=l26 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -1280 -570 0 0 {name=l24 sig_type=std_logic lab=ICTRL}
+C {devices/lab_pin.sym} -1240 -530 0 1 {name=l25 sig_type=std_logic lab=XPK}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1260 -490 0 0 {name=MCXP2
+W=12
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -1280 -490 0 0 {name=l145 sig_type=std_logic lab=ICTRL}
+C {devices/lab_pin.sym} -1240 -460 0 1 {name=l146 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -1240 -490 0 1 {name=l147 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -1240 -570 0 1 {name=l26 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} -1000 -590 0 0 {name=RZP
 W=0.35
 L=40
@@ -467,7 +538,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -700 0 0 {name=l43 sig_type=std_logic lab=VCPO}
 C {devices/lab_pin.sym} 1400 -700 0 1 {name=l44 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1420 -300 0 1 {name=M1N[1:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1420 -260 0 1 {name=M1N[1:0]
 W=23.8
 L=2
 nf=1
@@ -480,12 +551,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -270 0 0 {name=l45 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1400 -300 0 0 {name=l46 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1400 -230 0 0 {name=l45 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1400 -260 0 0 {name=l46 sig_type=std_logic lab=VSSA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -1000 0 0 {name=MBNS[35:0]
-W=4
-L=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -1080 0 0 {name=MBNS1
+W=56
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -496,9 +567,24 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -1030 0 1 {name=l47 sig_type=std_logic lab=BNS[29:0],VDDA*6}
-C {devices/lab_pin.sym} 1100 -970 0 1 {name=l48 sig_type=std_logic lab=BNM*6,BNS[29:0]}
-C {devices/lab_pin.sym} 1060 -1000 0 0 {name=l49 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1100 -1110 0 1 {name=l47 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1060 -1080 0 0 {name=l154 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 1100 -1080 0 1 {name=l155 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1100 -1040 0 1 {name=l156 sig_type=std_logic lab=BNJ}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -1000 0 0 {name=MBNS2
+W=56
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -1000 0 0 {name=l49 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1100 -1000 0 1 {name=l50 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -900 0 0 {name=MBNC
 W=8
@@ -513,13 +599,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -930 0 1 {name=l51 sig_type=std_logic lab=BNM}
+C {devices/lab_pin.sym} 1100 -950 0 1 {name=l51 sig_type=std_logic lab=BNM}
 C {devices/lab_pin.sym} 1060 -900 0 0 {name=l52 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1100 -900 0 1 {name=l53 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1100 -870 0 1 {name=l54 sig_type=std_logic lab=XN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -400 0 0 {name=MBN
-W=12
-L=18
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -440 0 0 {name=MBN
+W=13.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -530,12 +616,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -400 0 1 {name=l55 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1400 -350 0 1 {name=l137 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1100 -440 0 1 {name=l55 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1400 -320 0 1 {name=l137 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 1700 -630 0 1 {name=l138 sig_type=std_logic lab=GN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -570 0 1 {name=MCXN
-W=4
-L=16
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -570 0 1 {name=MCXN1
+W=12
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -546,9 +632,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -570 0 1 {name=l56 sig_type=std_logic lab=ICTRL}
-C {devices/lab_pin.sym} 1200 -540 0 0 {name=l57 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1200 -570 0 0 {name=l58 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1280 -570 0 1 {name=l56 sig_type=std_logic lab=ICTRL}
+C {devices/lab_pin.sym} 1240 -530 0 0 {name=l57 sig_type=std_logic lab=XNK}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -490 0 1 {name=MCXN2
+W=12
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -490 0 1 {name=l148 sig_type=std_logic lab=ICTRL}
+C {devices/lab_pin.sym} 1240 -460 0 0 {name=l149 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1240 -490 0 0 {name=l150 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1240 -570 0 0 {name=l58 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1000 -590 0 1 {name=RZN
 W=0.35
 L=40
@@ -652,9 +754,9 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 200 -150 0 1 {name=l72 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 200 -180 0 1 {name=l73 sig_type=std_logic lab=VSSA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 40 0 0 {name=MS[287:0]
-W=4
-L=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 40 0 0 {name=MR1[2:1]
+W=56
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -665,11 +767,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} -280 10 0 1 {name=l74 sig_type=std_logic lab=SN[239:0],VDDA*48}
-C {devices/lab_pin.sym} -280 70 0 1 {name=l75 sig_type=std_logic lab=6*SM[8:1],SN[239:0]}
-C {devices/lab_pin.sym} -320 40 0 0 {name=l76 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} -280 40 0 1 {name=l77 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 160 0 0 {name=MSC[8:1]
+C {devices/lab_pin.sym} -500 10 0 1 {name=l164 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -500 40 0 1 {name=l165 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -500 80 0 1 {name=l166 sig_type=std_logic lab=RK[2:1]}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 120 0 0 {name=MR2[2:1]
+W=56
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -500 120 0 1 {name=l167 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -500 170 0 1 {name=l168 sig_type=std_logic lab=RM[2:1]}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 220 0 0 {name=MRC[2:1]
 W=8
 L=1
 nf=1
@@ -682,12 +798,91 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} -280 130 0 1 {name=l78 sig_type=std_logic lab=SM[8:1]}
-C {devices/lab_pin.sym} -320 160 0 0 {name=l79 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} -280 160 0 1 {name=l80 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -540 220 0 0 {name=l169 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -500 220 0 1 {name=l170 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -500 275 0 1 {name=l171 sig_type=std_logic lab=VBL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -520 330 0 0 {name=MRN
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -540 330 0 0 {name=l172 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -500 330 0 1 {name=l173 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -520 420 0 0 {name=MRS
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -540 420 0 0 {name=l174 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} -500 450 0 1 {name=l175 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -500 420 0 1 {name=l176 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 40 0 0 {name=MS1[8:1]
+W=56
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -280 10 0 1 {name=l74 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -320 40 0 0 {name=l76 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} -280 40 0 1 {name=l77 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -280 80 0 1 {name=l157 sig_type=std_logic lab=SK[8:1]}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 120 0 0 {name=MS2[8:1]
+W=56
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -320 120 0 0 {name=l158 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} -280 120 0 1 {name=l159 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 220 0 0 {name=MSC[8:1]
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -280 170 0 1 {name=l78 sig_type=std_logic lab=SM[8:1]}
+C {devices/lab_pin.sym} -320 220 0 0 {name=l79 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -280 220 0 1 {name=l80 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 460 0 0 {name=MA[7:0]
-W=12
-L=18
+W=13.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -733,9 +928,9 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 400 10 0 1 {name=l86 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 400 40 0 1 {name=l87 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 400 180 0 1 {name=l88 sig_type=std_logic lab=CA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 300 0 0 {name=MCA[7:0]
-W=4
-L=16
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 290 0 0 {name=MCA1[7:0]
+W=12
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -746,11 +941,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 400 330 0 1 {name=l89 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 400 300 0 1 {name=l90 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 300 0 1 {name=MC[7:0]
-W=4
-L=16
+C {devices/lab_pin.sym} 400 290 0 1 {name=l90 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 400 330 0 1 {name=l160 sig_type=std_logic lab=CAK[7:0]}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 370 0 0 {name=MCA2[7:0]
+W=12
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -761,8 +956,38 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l91 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l92 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 400 400 0 1 {name=l89 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 400 370 0 1 {name=l161 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 290 0 1 {name=MC1[7:0]
+W=12
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 290 0 0 {name=l92 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l162 sig_type=std_logic lab=CK[7:0]}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 370 0 1 {name=MC2[7:0]
+W=12
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l91 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l163 sig_type=std_logic lab=VSSA}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 40 0 0 {name=MQP
 W=7
@@ -859,42 +1084,42 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 900 290 0 1 {name=l107 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 900 260 0 1 {name=l108 sig_type=std_logic lab=VSSA}
 
-C {devices/capa.sym} -600 680 0 0 {name=CWG m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -600 650 0 1 {name=l109 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} -600 710 0 1 {name=l110 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -500 680 0 0 {name=CWXP m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -500 650 0 1 {name=l111 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} -500 710 0 1 {name=l112 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -400 680 0 0 {name=CWXN m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -400 650 0 1 {name=l113 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} -400 710 0 1 {name=l114 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -300 680 0 0 {name=CWDP m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -300 650 0 1 {name=l115 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} -300 710 0 1 {name=l116 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -200 680 0 0 {name=CWDN m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -200 650 0 1 {name=l117 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} -200 710 0 1 {name=l118 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -100 680 0 0 {name=CWGP m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -100 650 0 1 {name=l119 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} -100 710 0 1 {name=l120 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 0 680 0 0 {name=CWGN m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 650 0 1 {name=l121 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 0 710 0 1 {name=l122 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 100 680 0 0 {name=CWCA m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 650 0 1 {name=l123 sig_type=std_logic lab=CA}
-C {devices/lab_pin.sym} 100 710 0 1 {name=l124 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 200 680 0 0 {name=CWICTRL m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 650 0 1 {name=l125 sig_type=std_logic lab=ICTRL}
-C {devices/lab_pin.sym} 200 710 0 1 {name=l126 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 300 680 0 0 {name=CWNM m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 650 0 1 {name=l127 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} 300 710 0 1 {name=l128 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 400 680 0 0 {name=CWOUT m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 650 0 1 {name=l129 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 400 710 0 1 {name=l130 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 500 680 0 0 {name=CWVCPO m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 650 0 1 {name=l131 sig_type=std_logic lab=VCPO}
-C {devices/lab_pin.sym} 500 710 0 1 {name=l132 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 600 680 0 0 {name=CWVCNO m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 600 650 0 1 {name=l133 sig_type=std_logic lab=VCNO}
-C {devices/lab_pin.sym} 600 710 0 1 {name=l134 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} -600 780 0 0 {name=CWG m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -600 750 0 1 {name=l109 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} -600 810 0 1 {name=l110 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} -500 780 0 0 {name=CWXP m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -500 750 0 1 {name=l111 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} -500 810 0 1 {name=l112 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} -400 780 0 0 {name=CWXN m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -400 750 0 1 {name=l113 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} -400 810 0 1 {name=l114 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} -300 780 0 0 {name=CWDP m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -300 750 0 1 {name=l115 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} -300 810 0 1 {name=l116 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} -200 780 0 0 {name=CWDN m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -200 750 0 1 {name=l117 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} -200 810 0 1 {name=l118 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} -100 780 0 0 {name=CWGP m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -100 750 0 1 {name=l119 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} -100 810 0 1 {name=l120 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 0 780 0 0 {name=CWGN m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 0 750 0 1 {name=l121 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 0 810 0 1 {name=l122 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 100 780 0 0 {name=CWCA m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 100 750 0 1 {name=l123 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 100 810 0 1 {name=l124 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 200 780 0 0 {name=CWICTRL m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 200 750 0 1 {name=l125 sig_type=std_logic lab=ICTRL}
+C {devices/lab_pin.sym} 200 810 0 1 {name=l126 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 300 780 0 0 {name=CWNM m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 300 750 0 1 {name=l127 sig_type=std_logic lab=NM}
+C {devices/lab_pin.sym} 300 810 0 1 {name=l128 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 400 780 0 0 {name=CWOUT m=1 value=30f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 400 750 0 1 {name=l129 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 400 810 0 1 {name=l130 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 500 780 0 0 {name=CWVCPO m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 500 750 0 1 {name=l131 sig_type=std_logic lab=VCPO}
+C {devices/lab_pin.sym} 500 810 0 1 {name=l132 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 600 780 0 0 {name=CWVCNO m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 600 750 0 1 {name=l133 sig_type=std_logic lab=VCNO}
+C {devices/lab_pin.sym} 600 810 0 1 {name=l134 sig_type=std_logic lab=VSSA}
