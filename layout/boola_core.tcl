@@ -470,12 +470,14 @@ lappend units {ma_dummy VSSA}
 # deep n-well keeps 4.5 um from every other n-well
 set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over n VSSA $units VDDA]
 
-# Current feeds of M_a (I_0 / 8 each, eight stacks) and of M_b (one stack a side): two series devices
-# a stack, in common centroid over two rows, with the P side's stack over the N side's at the centre.
-# Their cascodes follow in the same pattern.
+# Current feeds of M_a (I_0 / 8 each, eight stacks) and of M_b (one stack a side), and the two stacks
+# of their gate line's diode VBL: two series devices a stack, in common centroid over two rows, with
+# the P side's stack over the N side's at the centre and the diode's stacks at opposite ends. Their
+# cascodes follow in the same pattern.
 set feeds {}
 set k 0
-foreach pattern {{S S P S S} {S S N S S}} {
+set r 1
+foreach pattern {{R S S P S S} {S S N S S R}} {
     set units {{feed_dummy VDDA}}
     set cascodes {{pcascode_dummy VDDA}}
     foreach kind $pattern {
@@ -486,10 +488,16 @@ foreach pattern {{S S P S S} {S S N S S}} {
                 set drain G
                 incr k
             }
+            R {
+                set middle "RK\[$r\]"
+                set top "RM\[$r\]"
+                set drain VBL
+                incr r
+            }
             P { lassign {BPJ BPM XP} middle top drain }
             N { lassign {BNJ BNM XN} middle top drain }
         }
-        lappend units [list feed_unit VBP $middle VDDA $middle VDDA] [list feed_unit VBP $top $middle $top $middle]
+        lappend units [list feed_unit VBL $middle VDDA $middle VDDA] [list feed_unit VBL $top $middle $top $middle]
         lappend cascodes [list pcascode_unit VCP $drain $top]
     }
     lappend units {feed_dummy VDDA}
@@ -512,22 +520,23 @@ foreach side {P N} {
 
 # PMOS bias units: the level shifters' 10 uA sources and the wide-swing cascode gates' feed
 set units {{source_dummy VDDA}}
-foreach net {FSP[1] FSN[1] FSP[0] FSN[0] net10} {
+foreach net {FSP[1] FSN[1] FSP[0] FSN[0] net11} {
     lappend units [list source_unit VBP $net VDDA]
 }
 lappend units {qp_unit VCPO VCPO VDDA} {source_dummy VDDA}
 set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p VDDA $units]
 
 set units {{pcascode_dummy VDDA}}
-foreach {drain source} {GP FSP[1] GN FSN[1] GP FSP[0] GN FSN[0] VCNO net10} {
+foreach {drain source} {GP FSP[1] GN FSN[1] GP FSP[0] GN FSN[0] VCNO net11} {
     lappend units [list pcascode_unit VCP $drain $source]
 }
 lappend units {pcascode_dummy VDDA}
 set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
 
-# NMOS cascode-gate diode and the PMOS cascode gate's feed
-set units {{small_dummy VSSA} {qn_unit VCNO VCNO VSSA} {qs_unit VBN net9 VSSA} {qc_unit VCN VCPO net9} {small_dummy VSSA}}
-set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units]
+# NMOS cascode-gate diode, and the 10 uA sinks of the PMOS cascode gate and of VBL
+set units {{small_dummy VSSA} {qn_unit VCNO VCNO VSSA} {qs_unit VBN net10 VSSA} {qc_unit VCN VCPO net10}
+    {qs_unit VBN net9 VSSA} {qc_unit VCN VBL net9} {small_dummy VSSA}}
+set edges [row [expr {[lindex $edges 0] - $spacing}] top n VSSA $units]
 
 # Drain-loop compensation: the zero resistor from XP (XN) and the MIM capacitor to VDDA, below the
 # rows. The N side sits lower, so that no wire of one side crosses the other's terminals.
