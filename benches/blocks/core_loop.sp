@@ -2,6 +2,11 @@ BOOLA core_loop: loop gain of the P side's drain regulation, opened at the core'
 * Middlebrook's two injections, a series voltage and then a shunt current, are combined so that neither
 * side's impedance skews the result. pm_deg is the worst of the four bias cases.
 
+* The bias, conveyor and splitter come in as schematics. Where they are listed cells of the
+* configuration (the block benches), signoff drops these copies and supplies its own.
+.include ../../build/xschem/boola_bias.spice
+.include ../../build/xschem/boola_ccii.spice
+.include ../../build/xschem/boola_split.spice
 xbias VDDA 0 IREF VBN VCN VBP VCP VREF VTIG VCAL boola_bias
 xccii VDDA 0 IIN IIN VREF VBN VCN VBP VCP SG boola_ccii
 xsplit VDDA 0 SG VBN VCN VBP VCP ZP ZN boola_split
