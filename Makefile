@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# a Python with the klayout module, for the layout picture
+PYTHON_EXE ?= python3
 SHELL := /bin/bash
 
 CELLS := boola_bias boola_ccii boola_split boola_ti boola_gm boola_trim boola_cmp boola_lsup boola_calsw
@@ -17,11 +19,11 @@ CORNER ?= tt
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build netlists demo sim test unit signoff schematics clean
+.PHONY: all build netlists demo sim test unit signoff schematics clean layout
 
 all: build demo
 
-build: netlists $(COSIM) $(VIEW)
+build: netlists $(COSIM) $(VIEW) layout
 
 netlists: $(NETLISTS)
 
@@ -32,6 +34,24 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 $(VIEW): spice/boola.spice scripts/bench_view.tcl
 	tclsh scripts/bench_view.tcl $< $@ > /dev/null
+
+# boola_core for LVS: both cells and the level above
+CORE_LVS := build/core/boola_core.spice
+$(CORE_LVS): build/xschem/boola_ti.spice build/xschem/boola_gm.spice spice/boola_core.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
+
+# the drawn core, from the kit's device generators
+layout: $(CORE_LVS)
+	rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/boola_core.tcl < /dev/null > boola_core.log 2>&1 || { cat boola_core.log; exit 1; }
+	@test -s build/layout/boola_core.gds || { echo "magic wrote no boola_core.gds"; cat build/layout/boola_core.log; exit 1; }
+
+# picture of the drawn core for the documents (doc/layout.png is generated here and committed)
+doc/layout.png: layout/layout_png.py layout
+	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_core.gds $@
 
 $(COSIM): rtl/boola_cal.sv tb/boola_cal_cosim.sv
 	@mkdir -p $(dir $@)
@@ -62,7 +82,6 @@ signoff: build
 clean:
 	rm -rf build
 
-# schematics written by script: boola_ti and boola_gm from their device table, and boola_trim
+# schematic written by script: boola_trim
 schematics:
-	python3 scripts/core_schematics.py
 	python3 scripts/trim_schematic.py > xschem/boola_trim.sch

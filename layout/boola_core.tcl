@@ -1,0 +1,584 @@
+# BOOLA core layout: boola_ti and boola_gm drawn from the kit's device generators
+# Run by `make layout` from build/layout; writes boola_core.gds there. One unit is 5 nm.
+#
+# The core is a stack of rows. Each row is one line of generator units on a common axis, with its gate
+# tracks (metal2) on the side of the gate contacts, its source and drain tracks on the other side, and
+# a tap strip outside each. Every net that has tracks in more than one row is joined by a metal3 spine
+# in the bay to the left of the rows.
+
+units internal
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# contact areas of at least 0.26 um, or Magic writes no cut
+proc via1 {x y} {
+    rect metal1 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    rect metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    rect metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    rect via3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    rect metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    rect via2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+}
+
+# A kit generator cell, centred on its origin. Its diffusion, contact columns and gate pads are read
+# back from the saved cell, whose coordinates are in internal units only under magscale 1 2.
+proc device {name type params} {
+    load $name -silent
+    set merged [dict merge [sky130::${type}_defaults] $params]
+    sky130::${type}_draw [sky130::${type}_check $merged]
+    save $name
+    select top cell
+    lassign [box values] outer_left outer_bottom outer_right outer_top
+
+    set handle [open $name.mag r]
+    set text [read $handle]
+    close $handle
+    set scale [expr {[regexp {magscale 1 2} $text] ? 1 : 2}]
+    set layer ""
+    set diffusion {}
+    set columns {}
+    set metal {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        lassign [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]] x1 y1 x2 y2
+        switch -glob -- $layer {
+            mv?diff { lappend diffusion $y1 $y2 }
+            mv?diffc { lappend columns [expr {($x1 + $x2) / 2}] }
+            metal1 { lappend metal [list $x1 $y1 $x2 $y2] }
+        }
+    }
+    if {$diffusion eq ""} return
+    set bottom [tcl::mathfunc::min {*}$diffusion]
+    set top [tcl::mathfunc::max {*}$diffusion]
+    set columns [lsort -integer -unique $columns]
+
+    # gate pads: metal1 above the diffusion and between its outer columns, not a guard ring's
+    set pads {}
+    set pad_left 1e9
+    set pad_right -1e9
+    foreach shape $metal {
+        lassign $shape x1 y1 x2 y2
+        if {$y1 > $top && $x1 > [lindex $columns 0] && $x2 < [lindex $columns end]} {
+            lappend pads $y1 $y2
+            set pad_left [expr {min($pad_left, $x1)}]
+            set pad_right [expr {max($pad_right, $x2)}]
+        }
+    }
+    set half [expr {[lindex $columns end] + 29}]
+
+    # a guard ring's metal1 side, the leftmost metal1 of the cell
+    set ring_left 1e9
+    foreach shape $metal { set ring_left [expr {min($ring_left, [lindex $shape 0])}] }
+    set ::geometry($name) [dict create bottom $bottom top $top columns $columns \
+        pad_low [tcl::mathfunc::min {*}$pads] pad_high [tcl::mathfunc::max {*}$pads] \
+        pad_left $pad_left pad_right $pad_right half $half \
+        outer $outer_right outer_y $outer_top ring [expr {$ring_left + 23}]]
+}
+
+proc place {cell x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent ll
+}
+
+# tap strip with li, viali and metal1, under a metal2 track of its net
+proc tap {type x1 y1 x2 y2 {avoid {}}} {
+    set diffusion [expr {$type eq "p" ? "mvpsd" : "mvnsd"}]
+    set contact [expr {$type eq "p" ? "mvpsc" : "mvnsc"}]
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 60}] [expr {$y1 + 50}] [expr {$x2 - 60}] [expr {$y2 - 50}]
+    rect viali [expr {$x1 + 60}] [expr {$y1 + 50}] [expr {$x2 - 60}] [expr {$y2 - 50}]
+    set y [expr {($y1 + $y2) / 2}]
+    for {set x [expr {$x1 + 150}]} {$x < $x2 - 100} {incr x 2000} {
+        # clear of the vias that columns already put on this strip
+        set clear 1
+        foreach other $avoid {
+            if {abs($other - $x) < 120} { set clear 0 }
+        }
+        if {$clear} { via1 $x $y }
+    }
+}
+
+set track_pitch 150
+set iso_margin 1000
+set track_clearance 200
+set gap 126
+
+# A row of units whose upper edge is at top. Each unit is {cell gate net-of-each-column}; a cell named
+# *dummy ties its gate and columns to the body net. pads is top or bottom, the side of the gate contacts,
+# or over: gate contacts on top and the source and drain tracks over the units' own diffusion, for
+# units tall enough to carry them. type n or p sets the taps; body is their net. Returns the y of the
+# row's two outer edges.
+proc row {top pads type body units {extra {}}} {
+    global geometry track_pitch track_clearance gap tracks row_right
+
+    # units along x
+    set x 0
+    set previous 0
+    set placed {}
+    set height 0
+    set isolated {}
+    foreach unit $units {
+        set cell [lindex $unit 0]
+        set half [dict get $geometry($cell) half]
+        if {[string match *_iso $cell]} {
+            set half [expr {[dict get $geometry($cell) outer] + $::iso_margin}]
+        }
+        # the first unit's left edge at x = 0
+        set x [expr {$previous ? $x + $previous + $gap + $half : $half}]
+        set previous $half
+        lappend placed [list $x {*}$unit]
+        if {[string match *_iso $cell]} { lappend isolated $x $cell }
+        set extent [expr {max(abs([dict get $geometry($cell) pad_high]), abs([dict get $geometry($cell) bottom]))}]
+        set height [expr {max($height, $extent)}]
+    }
+    set left -500
+    set right [expr {$x + $previous + 500}]
+    set row_right [expr {max($row_right, $right)}]
+
+    # tracks: gate nets on the pad side, source and drain nets on the other, in order of use
+    set gate_nets {}
+    set column_nets {}
+    foreach unit $placed {
+        set rest [lassign $unit ux cell gate]
+        if {![string match *dummy $cell]} {
+            if {$gate ni $gate_nets} { lappend gate_nets $gate }
+        }
+        foreach net $rest {
+            if {$net ni $column_nets && $net ne $body && !([string match *dummy $cell])} { lappend column_nets $net }
+        }
+    }
+    set over [expr {$pads eq "over"}]
+    if {$over} {
+        set pads top
+        lappend column_nets $body {*}$extra
+    }
+    set upper [llength [expr {$pads eq "top" ? $gate_nets : $column_nets}]]
+    set y [expr {$top - ($height + $track_clearance + $upper * $track_pitch + 270)}]
+    set sign [expr {$pads eq "top" ? 1 : -1}]
+    set track_y [dict create]
+    set index 0
+    foreach net $gate_nets {
+        dict set track_y gate,$net [expr {$y + $sign * ($height + $track_clearance + $index * $track_pitch)}]
+        incr index
+    }
+    set gate_edge [expr {$y + $sign * ($height + $track_clearance + $index * $track_pitch + 100)}]
+    set index 0
+    set g $geometry([lindex $placed 0 1])
+    set middle [expr {$y + ([dict get $g bottom] + [dict get $g top]) / 2}]
+    foreach net $column_nets {
+        if {$over} {
+            set offset [expr {($index - ([llength $column_nets] - 1) / 2.0) * $track_pitch}]
+            dict set track_y column,$net [expr {round($middle + $offset)}]
+        } else {
+            dict set track_y column,$net [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch)}]
+        }
+        incr index
+    }
+    if {$over} {
+        set column_edge [expr {$y - $sign * ($height + $track_clearance + 100)}]
+    } else {
+        set column_edge [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch + 100)}]
+
+        # columns on the body net go to the tap strip's own track
+        dict set track_y column,$body [expr {$column_edge - $sign * 85}]
+    }
+
+    foreach unit $placed {
+        set rest [lassign $unit ux cell gate]
+        set g $geometry($cell)
+        set bottom [expr {$y + [dict get $g bottom]}]
+        set top [expr {$y + [dict get $g top]}]
+        set pad_low [expr {$y + [dict get $g pad_low]}]
+        set pad_high [expr {$y + [dict get $g pad_high]}]
+        if {$pads eq "bottom"} {
+            # the cell is flipped upside down about the row's axis
+            lassign [list [expr {2 * $y - $top}] [expr {2 * $y - $bottom}] [expr {2 * $y - $pad_high}] [expr {2 * $y - $pad_low}]] bottom top pad_low pad_high
+            box values $ux $y $ux $y
+            getcell $cell child 0 0 parent ll v
+            box values $ux $y $ux $y
+        } else {
+            place $cell $ux $y
+        }
+        set columns [dict get $g columns]
+        set dummy [string match *dummy $cell]
+
+        # sources and drains to their tracks, away from the gate pads
+        foreach offset $columns net $rest {
+            if {$dummy} { set net $body }
+            set cx [expr {$ux + $offset}]
+            set ty [dict get $track_y column,$net]
+            if {$over} {
+                # the track crosses the column itself
+            } elseif {$pads eq "top"} {
+                rect metal1 [expr {$cx - 23}] [expr {$ty - 32}] [expr {$cx + 23}] [expr {$bottom + 60}]
+            } else {
+                rect metal1 [expr {$cx - 23}] [expr {$top - 60}] [expr {$cx + 23}] [expr {$ty + 32}]
+            }
+            via1 $cx $ty
+            lappend via_x($ty) $cx
+        }
+
+        # gate pads joined; a dummy's gate onto its own columns
+        set strap_left [expr {$ux + [dict get $g pad_left]}]
+        set strap_right [expr {$ux + [dict get $g pad_right]}]
+        rect metal1 $strap_left $pad_low $strap_right $pad_high
+        if {$dummy} {
+            set first [expr {$ux + [lindex $columns 0] - 23}]
+            set last [expr {$ux + [lindex $columns end] + 23}]
+            if {$pads eq "top"} {
+                rect metal1 $first [expr {$top - 100}] $last $pad_high
+            } else {
+                rect metal1 $first $pad_low $last [expr {$bottom + 100}]
+            }
+            continue
+        }
+        set ty [dict get $track_y gate,$gate]
+        if {$pads eq "top"} {
+            rect metal1 [expr {$ux - 23}] $pad_low [expr {$ux + 23}] [expr {$ty + 32}]
+        } else {
+            rect metal1 [expr {$ux - 23}] [expr {$ty - 32}] [expr {$ux + 23}] $pad_high
+        }
+        via1 $ux $ty
+    }
+
+    # M_b in its own p-well: deep n-well around it, its n-well ring on VDDA, its guard ring on its source
+    set blocked {}
+    foreach {ux cell} $isolated {
+        set g $geometry($cell)
+        set source [lindex [lsearch -inline -index 0 $placed $ux] end]
+        via1 [expr {$ux + [dict get $g ring]}] [dict get $track_y column,$source]
+        set x1 [expr {$ux - [dict get $g outer] - 200}]
+        set x2 [expr {$ux + [dict get $g outer] + 200}]
+        box values $x1 [expr {$y - [dict get $g outer_y] - 200}] $x2 [expr {$y + [dict get $g outer_y] + 200}]
+        sky130::mvdeep_nwell_draw
+        set ty [dict get $track_y column,VDDA]
+        rect viali [expr {$x1 - 23}] [expr {$ty - 100}] [expr {$x1 + 11}] [expr {$ty + 100}]
+        rect metal1 [expr {$x1 - 29}] [expr {$ty - 130}] [expr {$x1 + 17}] [expr {$ty + 130}]
+        via1 [expr {$x1 - 6}] $ty
+        lappend blocked [expr {$x1 - 510}] [expr {$x2 + 510}]
+    }
+
+    # tracks, and tap strips outside them
+    dict for {key ty} $track_y {
+        set net [lindex [split $key ,] 1]
+        rect metal2 $left [expr {$ty - 32}] $right [expr {$ty + 32}]
+        lappend tracks($net) [list $ty $left]
+    }
+    foreach edge [list $gate_edge $column_edge] {
+        set outer [expr {$edge + ($edge > $y ? 170 : -170)}]
+        set y1 [expr {min($edge, $outer)}]
+        set y2 [expr {max($edge, $outer)}]
+        set from $left
+        foreach {x1 x2} [concat $blocked [list $right $right]] {
+            set strip [expr {($y1 + $y2) / 2}]
+            set avoid [expr {[info exists via_x($strip)] ? $via_x($strip) : {}}]
+            if {$x1 - $from > 400} { tap [expr {$type eq "n" ? "p" : "n"}] $from $y1 $x1 $y2 $avoid }
+            set from $x2
+        }
+        lappend tracks($body) [list [expr {($y1 + $y2) / 2}] $left]
+        rect metal2 $left [expr {($y1 + $y2) / 2 - 32}] $right [expr {($y1 + $y2) / 2 + 32}]
+    }
+    set low [expr {min($gate_edge, $column_edge) - 170}]
+    set high [expr {max($gate_edge, $column_edge) + 170}]
+    if {$type eq "p"} {
+        rect nwell [expr {$left - 200}] [expr {$low - 200}] [expr {$right + 200}] [expr {$high + 200}]
+    }
+    return [list $low $high]
+}
+
+# Spines: one metal3 column a net, left of the rows, with its tracks brought to it
+proc spines {order} {
+    global tracks spine_x
+    set x -1200
+    foreach net $order {
+        if {![info exists tracks($net)]} { error "no track for net $net" }
+        set spine_x($net) $x
+        set ys {}
+        foreach track $tracks($net) {
+            lassign $track ty left
+            if {$left > -1e8} {
+                rect metal2 [expr {$x - 40}] [expr {$ty - 32}] $left [expr {$ty + 32}]
+                via2 $x $ty
+            }
+            lappend ys $ty
+        }
+        # at least 0.24 um2 of metal3 where a spine has one track
+        rect metal3 [expr {$x - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 100}] [expr {$x + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 100}]
+        incr x -250
+    }
+}
+
+set port_number 0
+proc pin {net} {
+    global port_number tracks spine_x
+    incr port_number
+    set ty [lindex $tracks($net) 0 0]
+    set x $spine_x($net)
+    box values [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+    label $net c metal3
+    port make $port_number
+}
+
+# Device cells. Gate contacts on one side only, so that sources and drains leave on the other.
+device ti_unit sky130_fd_pr__nfet_g5v0d10v5 {w 0.75 l 2 nf 2 guard 0 botc 0}
+device ti_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 0.75 l 2 nf 1 guard 0 botc 0}
+device gm_unit sky130_fd_pr__nfet_g5v0d10v5 {w 11.9 l 2 nf 2 guard 0 botc 0}
+device gm_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 11.9 l 2 nf 1 guard 0 botc 0}
+device loop_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1.5 nf 5 guard 0 botc 0}
+device loop_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1.5 nf 1 guard 0 botc 0}
+device cascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1 nf 5 guard 0 botc 0}
+device cascode_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1 nf 1 guard 0 botc 0}
+device mirror_unit sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 2 nf 4 guard 0 botc 0}
+device mirror_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 2 nf 1 guard 0 botc 0}
+device ncascode_unit sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 1 nf 4 guard 0 botc 0}
+device ncascode_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 1 nf 1 guard 0 botc 0}
+device steer_unit sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 20 nf 1 guard 0 botc 0}
+device steer_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 20 nf 1 guard 0 botc 0}
+device turn_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
+device turn_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
+device ma_unit sky130_fd_pr__nfet_g5v0d10v5 {w 13.5 l 20 nf 1 guard 0 botc 0}
+device ma_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 13.5 l 20 nf 1 guard 0 botc 0}
+device mb_iso sky130_fd_pr__nfet_g5v0d10v5 {w 13.5 l 20 nf 1 guard 1 botc 0 viagl 100}
+device feed_unit sky130_fd_pr__pfet_g5v0d10v5 {w 18.67 l 12 nf 3 guard 0 botc 0}
+device feed_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 18.67 l 12 nf 1 guard 0 botc 0}
+device shift_unit sky130_fd_pr__pfet_g5v0d10v5 {w 12 l 1 nf 4 guard 0 botc 0}
+device shift_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 12 l 1 nf 1 guard 0 botc 0}
+device source_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 2 nf 1 guard 0 botc 0}
+device source_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 2 nf 1 guard 0 botc 0}
+device qp_unit sky130_fd_pr__pfet_g5v0d10v5 {w 7 l 2 nf 1 guard 0 botc 0}
+device pcascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 1 nf 1 guard 0 botc 0}
+device pcascode_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 1 nf 1 guard 0 botc 0}
+device qn_unit sky130_fd_pr__nfet_g5v0d10v5 {w 3 l 2 nf 1 guard 0 botc 0}
+device qs_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 2 nf 1 guard 0 botc 0}
+device qc_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 1 nf 1 guard 0 botc 0}
+device small_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 2 nf 1 guard 0 botc 0}
+device zero_resistor sky130_fd_pr__res_high_po_0p35 {l 40}
+device loop_capacitor sky130_fd_pr__cap_mim_m3_1 {w 6 l 6}
+
+load boola_core -silent
+set row_right 0
+
+# Matched row: the gm pair in two halves around the TI pair, each array in common centroid (P N N P)
+# with a dummy at each end, so that a gradient of KP falls alike on both stages.
+set edges [row 0 top n VSSA {
+    {gm_dummy VSSA}
+    {gm_unit GP VSSA DP VSSA}
+    {gm_unit GN VSSA DN VSSA}
+    {ti_dummy VSSA}
+    {ti_unit VTIG VSSA ZP VSSA}
+    {ti_unit VTIG VSSA ZN VSSA}
+    {ti_unit VTIG VSSA ZN VSSA}
+    {ti_unit VTIG VSSA ZP VSSA}
+    {ti_dummy VSSA}
+    {gm_unit GN VSSA DN VSSA}
+    {gm_unit GP VSSA DP VSSA}
+    {gm_dummy VSSA}
+}]
+
+# Drain loops: the loop devices M47P, M47N and their output copies MOP, MON, six units of 100 um each,
+# in a two-row common centroid (A B C D D C B A A B C D over D C B A A B C D D C B A), then their
+# cascodes in the same pattern.
+set spacing 800
+proc loop_unit {kind} {
+    set nets {A {XPG net1} B {XPG net3} C {XN net4} D {XN net6}}
+    lassign [dict get $nets $kind] gate drain
+    return [list loop_unit $gate VDDA $drain VDDA $drain VDDA $drain]
+}
+proc cascode_unit {kind} {
+    set nets {A {net1 DP} B {net3 OUT} C {net4 DN} D {net6 NM}}
+    lassign [dict get $nets $kind] source drain
+    return [list cascode_unit VCPO $source $drain $source $drain $source $drain]
+}
+foreach pattern {{A B C D D C B A A B C D} {D C B A A B C D D C B A}} {
+    set units [list {loop_dummy VDDA}]
+    foreach kind $pattern { lappend units [loop_unit $kind] }
+    lappend units {loop_dummy VDDA}
+    set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+}
+foreach pattern {{A B C D D C B A A B C D} {D C B A A B C D D C B A}} {
+    set units [list {cascode_dummy VDDA}]
+    foreach kind $pattern { lappend units [cascode_unit $kind] }
+    lappend units {cascode_dummy VDDA}
+    set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+}
+
+# NMOS output mirror of side N and its cascodes, two units of 80 um a device (D O O D)
+proc mirror_row {top cell gate nets} {
+    set units [list [list ${cell}_dummy VSSA]]
+    foreach side {D O O D} {
+        lassign [dict get $nets $side] source drain
+        lappend units [list ${cell}_unit $gate $source $drain $source $drain $source]
+    }
+    lappend units [list ${cell}_dummy VSSA]
+    return [row $top over n VSSA $units]
+}
+set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] mirror NM {D {VSSA net8} O {VSSA net7}}]
+set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] ncascode VCNO {D {net8 NM} O {net7 OUT}}]
+
+# ICTRL steering: the diode MC and its copy MCA, eight two-device stacks each, in common centroid over
+# two rows, with the one-stack copies MCXP and MCXN at the centres. A stack is its upper device (drain
+# on the named net) beside its lower one, joined by its own middle net.
+set steering {C {ICTRL CK} A {CA CAK} P {XP XPK} N {XN XNK}}
+set count {C 0 A 0}
+foreach pattern {{C A A C P C A A C} {A C C A N A C C A}} {
+    set units {{steer_dummy VSSA}}
+    foreach kind $pattern {
+        lassign [dict get $steering $kind] drain middle
+        if {[dict exists $count $kind]} {
+            set middle "$middle\[[dict get $count $kind]\]"
+            dict incr count $kind
+        }
+        lappend units [list steer_unit ICTRL $drain $middle] [list steer_unit ICTRL $middle VSSA]
+    }
+    lappend units {steer_dummy VSSA}
+    set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units]
+}
+
+# ICTRL turned up: the PMOS diode MPD and its copy MPG into M_a, eight units each (D G G D)
+set units {{turn_dummy VDDA}}
+foreach kind {D G G D D G G D D G G D D G G D} {
+    lappend units [list turn_unit CA [expr {$kind eq "D" ? "CA" : "G"}] VDDA]
+}
+lappend units {turn_dummy VDDA}
+set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+
+# M_a, eight units, around the two M_b in their isolated p-wells; each M_b's body is its source,
+# the last column of its unit
+set units {{ma_dummy VSSA}}
+foreach kind {A A A A P N A A A A} {
+    switch $kind {
+        A { lappend units {ma_unit G G VSSA} }
+        P { lappend units {mb_iso G XP DP} }
+        N { lappend units {mb_iso G XN DN} }
+    }
+}
+lappend units {ma_dummy VSSA}
+# deep n-well keeps 4.5 um from every other n-well
+set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over n VSSA $units VDDA]
+
+# Current feeds of M_a (I_0 / 8 each, eight stacks) and of M_b (one stack a side), and the two stacks
+# of their gate line's diode VBL: two series devices a stack, in common centroid over two rows, with
+# the P side's stack over the N side's at the centre and the diode's stacks at opposite ends. Their
+# cascodes follow in the same pattern.
+set feeds {}
+set k 0
+set r 1
+foreach pattern {{R S S P S S} {S S N S S R}} {
+    set units {{feed_dummy VDDA}}
+    set cascodes {{pcascode_dummy VDDA}}
+    foreach kind $pattern {
+        switch $kind {
+            S {
+                set middle "SK\[$k\]"
+                set top "SM\[$k\]"
+                set drain G
+                incr k
+            }
+            R {
+                set middle "RK\[$r\]"
+                set top "RM\[$r\]"
+                set drain VBL
+                incr r
+            }
+            P { lassign {BPJ BPM XP} middle top drain }
+            N { lassign {BNJ BNM XN} middle top drain }
+        }
+        lappend units [list feed_unit VBL $middle VDDA $middle VDDA] [list feed_unit VBL $top $middle $top $middle]
+        lappend cascodes [list pcascode_unit VCP $drain $top]
+    }
+    lappend units {feed_dummy VDDA}
+    lappend cascodes {pcascode_dummy VDDA}
+    lappend feeds $units $cascodes
+}
+foreach units $feeds {
+    set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p VDDA $units]
+}
+
+# Level shifters: each side's source followers in an n-well of their own, on their source
+foreach side {P N} {
+    set units [list [list shift_dummy G$side]]
+    foreach finger {1 0} {
+        lappend units [list shift_unit Z$side VSSA G$side VSSA G$side VSSA]
+    }
+    lappend units [list shift_dummy G$side]
+    set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p G$side $units]
+}
+
+# PMOS bias units: the level shifters' 10 uA sources and the wide-swing cascode gates' feed
+set units {{source_dummy VDDA}}
+foreach net {FSP[1] FSN[1] FSP[0] FSN[0] net11} {
+    lappend units [list source_unit VBP $net VDDA]
+}
+lappend units {qp_unit VCPO VCPO VDDA} {source_dummy VDDA}
+set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p VDDA $units]
+
+set units {{pcascode_dummy VDDA}}
+foreach {drain source} {GP FSP[1] GN FSN[1] GP FSP[0] GN FSN[0] VCNO net11} {
+    lappend units [list pcascode_unit VCP $drain $source]
+}
+lappend units {pcascode_dummy VDDA}
+set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+
+# NMOS cascode-gate diode, and the 10 uA sinks of the PMOS cascode gate and of VBL
+set units {{small_dummy VSSA} {qn_unit VCNO VCNO VSSA} {qs_unit VBN net10 VSSA} {qc_unit VCN VCPO net10}
+    {qs_unit VBN net9 VSSA} {qc_unit VCN VBL net9} {small_dummy VSSA}}
+set edges [row [expr {[lindex $edges 0] - $spacing}] top n VSSA $units]
+
+# Drain-loop compensation: the zero resistor from XP (XN) and the MIM capacitor to VDDA, below the
+# rows. The N side sits lower, so that no wire of one side crosses the other's terminals.
+set base [expr {[lindex $edges 0] - $spacing - 4800}]
+foreach side {P N} x_resistor {600 1400} x_capacitor {3500 5500} drop {0 1500} {
+    set y [expr {$base - $drop}]
+    place zero_resistor $x_resistor $y
+    place loop_capacitor $x_capacitor [expr {$y - 4200}]
+
+    # resistor's upper end to X, through the spine bay
+    via1 $x_resistor [expr {$y + 4200}]
+    lappend tracks(X$side) [list [expr {$y + 4200}] $x_resistor]
+
+    # lower end to the capacitor's bottom plate, by a metal3 tab left of it
+    set bottom_y [expr {$y - 4200}]
+    set tab [expr {$x_capacitor - 786 - 150}]
+    via1 $x_resistor $bottom_y
+    rect metal2 $x_resistor [expr {$bottom_y - 32}] $tab [expr {$bottom_y + 32}]
+    rect metal3 [expr {$tab - 50}] [expr {$bottom_y - 100}] [expr {$x_capacitor - 700}] [expr {$bottom_y + 100}]
+    via2 $tab $bottom_y
+
+    # top plate to VDDA in metal4 over everything else
+    lappend tracks(VDDA) [list $bottom_y -1e9]
+    set vdda_y($side) $bottom_y
+}
+
+# ports of boola_core first, then every inner net that has tracks in more than one row
+set ports {VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG}
+set inner {}
+foreach net [lsort [array names tracks]] {
+    if {$net ni $ports && [llength $tracks($net)] > 1} { lappend inner $net }
+}
+spines [concat [lmap net $ports {expr {[info exists tracks($net)] ? $net : [continue]}}] $inner]
+foreach net $ports {
+    if {[info exists tracks($net)]} { pin $net }
+}
+foreach side {P N} x_capacitor {3500 5500} {
+    set y $vdda_y($side)
+    rect metal4 [expr {$spine_x(VDDA) - 50}] [expr {$y - 100}] [expr {$x_capacitor - 200}] [expr {$y + 100}]
+    via3 $spine_x(VDDA) $y
+}
+
+save boola_core
+gds write boola_core.gds
+quit -noprompt
