@@ -95,6 +95,88 @@ keeps each failing case, how much it mattered, what changed, and the bench, row 
        The cal bench starts from the supply ramp with reset released at its end.
      - cal bench (row offset)
 
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists, benches and run logs and by simulating cases of the
+reviewers' own. The failing cases below were simulated or read in the files, and each has been repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - No leaf schematic had a wire, and boola_ti and boola_gm were written by a script from a table of
+       sizes, so nobody could read a pair, loop or mirror in them.
+     - style, blocks the review of the core before its layout
+     - Both cells are drawn in xschem with the signal path wired, the two halves mirrored and repeated
+       units as vector instances; the script and its table are gone. Before any other change the gain,
+       THD and drain-loop margin at tt agreed with the script's netlists within 0.5 %, and the sorted
+       device lists were equal. The other leaf cells are still label grids (pending row
+       schematics_drawn).
+     - gain, thd and vds_loop at tt
+   * - V2
+     - An offset calibrated at gain 1 read 2.60 uA at gain 0.5 (ss -40 C), because the drain loops' offset
+       is an output current and the trim corrects it at the input; at gain 0.08 the same sample reads
+       eleven times the gain-0.5 figure. The drain loops gave 1.45 uA of untrimmed sigma against their
+       1.2 uA budget.
+     - reported only; matters to the user
+     - DRAIN_LOOP_FIX
+     - cal bench (low_gain_ua beside half_gain_ua); core block bench with 30 samples
+   * - V3
+     - The conveyor's loop was shown with 5 pF of source capacitance only, while the application may
+       hang more on IIN.
+     - condition of use
+     - The ota_loop bench also prints the worst margin at 8 pF (pm_cmax_deg), the largest source
+       capacitance that keeps 55 degrees at every corner. The worst case,
+       +100 uA with code 63 at ff 105 C, gave 61.1 degrees at 5 pF, 56.2 at 8 pF and 52.9 at 10 pF
+       (schematic, ota_loop run once a corner with the source capacitance stepped from 7 to 15 pF).
+     - ota_loop (pm_cmax_deg)
+   * - V4
+     - The block benches loaded the kit through a fixed path at tt, so they could not follow PDK_ROOT
+       or run at another corner.
+     - blocks the crossings
+     - The block benches run through signoff sim from their own configuration,
+       benches/blocks/blocks.toml, which also holds the crossings as corners.
+     - make crossings
+   * - V5
+     - The bias loop had a zero-current state that it left only through a device from the IREF pin to
+       VCN. With the pin held below 2.2 V at ss -40 C the chain started 31 us after the ramp, and below
+       2.0 V it never started.
+     - blocks startup and offset with a real reference
+     - A start-up path from VDDA: an always-on string of eight long PMOS pulls a sense node high, which
+       lifts VCN through a follower until a quarter bias unit on VBN pulls the sense node down. It no
+       longer depends on the IREF pin, and it injects nothing once the bias runs.
+     - startup at every corner; fault no_bias_startup
+   * - V6
+     - The startup bench judged the output against its own operating point, which at ss 105 C with the
+       pin limited was itself the dead state, and so read 14.8 us on a chain that never started. The
+       benches' ideal IREF pulled the pin past 1.2 V while VDDA was 3 mV.
+     - a check that could pass a dead chain
+     - IREF and ICTRL come from cascoded PMOS mirrors on VDDA in every chain bench
+       (benches/references.spice). settle_us reads 1000 unless the final output is the working one,
+       42.5 to 57.5 uA for 50 uA in, and a second case brings the references 20 us after VDDA.
+     - startup; fault no_bias_startup reads 1000
+   * - V7
+     - rin ran at its best case only; the input source returned to a fixed 1.65 V and pushed up to
+       0.38 uA into IIN; the loop decks left out the top's wire loads; the full-scale THD transient
+       started with an ICTRL step; the residual's sign was not printed; two files named different runs;
+       the TI replica's feed sat 61 mV above saturation at ss 105 C and moved the replica current by
+       13 % between the ss corners.
+     - small
+     - rin runs the conveyor's three (input, code) cases and prints the worst. The input source returns
+       to a filtered copy of VREF plus the conveyor's own offset. ota_loop and vds_loop open their loops
+       inside the top's own netlist (the bench view brings SENSE, XP and XPG out). The thd bench sets
+       both the DC value and the PWL of ICTRL. The cal bench prints signed residuals. The replica is fed
+       by eight 8/2 units on a diode of its own, which leaves 0.22 V of margin over saturation at
+       ss 105 C and moves the replica current by 1.2 % between the ss corners.
+     - rin, ota_loop, vds_loop, thd, cal and the bias block bench
+
 Where the design departs from the plan
 --------------------------------------
 

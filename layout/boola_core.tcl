@@ -253,6 +253,7 @@ proc row {top pads type body units {extra {}}} {
             rect metal1 [expr {$ux - 23}] [expr {$ty - 32}] [expr {$ux + 23}] $pad_high
         }
         via1 $ux $ty
+        lappend via_x($ty) $ux
     }
 
     # M_b in its own p-well: deep n-well around it, its n-well ring on VDDA, its guard ring on its source
@@ -261,6 +262,7 @@ proc row {top pads type body units {extra {}}} {
         set g $geometry($cell)
         set source [lindex [lsearch -inline -index 0 $placed $ux] end]
         via1 [expr {$ux + [dict get $g ring]}] [dict get $track_y column,$source]
+        lappend via_x([dict get $track_y column,$source]) [expr {$ux + [dict get $g ring]}]
         set x1 [expr {$ux - [dict get $g outer] - 200}]
         set x2 [expr {$ux + [dict get $g outer] + 200}]
         box values $x1 [expr {$y - [dict get $g outer_y] - 200}] $x2 [expr {$y + [dict get $g outer_y] + 200}]
@@ -269,13 +271,16 @@ proc row {top pads type body units {extra {}}} {
         rect viali [expr {$x1 - 23}] [expr {$ty - 100}] [expr {$x1 + 11}] [expr {$ty + 100}]
         rect metal1 [expr {$x1 - 29}] [expr {$ty - 130}] [expr {$x1 + 17}] [expr {$ty + 130}]
         via1 [expr {$x1 - 6}] $ty
+        lappend via_x($ty) [expr {$x1 - 6}]
         lappend blocked [expr {$x1 - 510}] [expr {$x2 + 510}]
     }
 
     # tracks, and tap strips outside them
+    # each track ends just past its last via, to keep its coupling to its neighbours small
     dict for {key ty} $track_y {
         set net [lindex [split $key ,] 1]
-        rect metal2 $left [expr {$ty - 32}] $right [expr {$ty + 32}]
+        set end [expr {[info exists via_x($ty)] ? [tcl::mathfunc::max {*}$via_x($ty)] + 100 : $right}]
+        rect metal2 $left [expr {$ty - 32}] $end [expr {$ty + 32}]
         lappend tracks($net) [list $ty $left]
     }
     foreach edge [list $gate_edge $column_edge] {
@@ -430,11 +435,12 @@ set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] mirror NM {D {VSSA n
 set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] ncascode VCNO {D {net8 NM} O {net7 OUT}}]
 
 # ICTRL steering: the diode MC and its copy MCA, eight two-device stacks each, in common centroid over
-# two rows, with the one-stack copies MCXP and MCXN at the centres. A stack is its upper device (drain
+# two rows, with the one-stack copies MCXP and MCXN at the rows' starts, next to the spines, so that
+# the drain-loop nodes XP and XN run no farther than they must. A stack is its upper device (drain
 # on the named net) beside its lower one, joined by its own middle net.
 set steering {C {ICTRL CK} A {CA CAK} P {XP XPK} N {XN XNK}}
 set count {C 0 A 0}
-foreach pattern {{C A A C P C A A C} {A C C A N A C C A}} {
+foreach pattern {{P C A A C C A A C} {N A C C A A C C A}} {
     set units {{steer_dummy VSSA}}
     foreach kind $pattern {
         lassign [dict get $steering $kind] drain middle
@@ -569,7 +575,12 @@ set inner {}
 foreach net [lsort [array names tracks]] {
     if {$net ni $ports && [llength $tracks($net)] > 1} { lappend inner $net }
 }
-spines [concat [lmap net $ports {expr {[info exists tracks($net)] ? $net : [continue]}}] $inner]
+# The drain loops' gate nodes must follow VDDA, so their spines sit between VDDA and VBL, which does.
+set order {VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT VDDA XPG XP XN VBL}
+foreach net $inner {
+    if {$net ni $order} { lappend order $net }
+}
+spines [lmap net $order {expr {[info exists tracks($net)] ? $net : [continue]}}]
 foreach net $ports {
     if {[info exists tracks($net)]} { pin $net }
 }
