@@ -126,7 +126,11 @@ reviewers' own. The failing cases below were simulated or read in the files, and
        eleven times the gain-0.5 figure. The drain loops gave 1.45 uA of untrimmed sigma against their
        1.2 uA budget.
      - reported only; matters to the user
-     - DRAIN_LOOP_FIX
+     - The feeds of M_a and M_b are stacks of two 56/12 PMOS on a local diode line, M_a and M_b are
+       13.5/20, and the ICTRL path is made of stacks of two 12/20. The drain loops give 0.88 uA of
+       sigma over 30 samples at tt (core block bench). The layout puts M_a around the two M_b, and
+       their feeds, in common centroid. The offset at gain 0.08 stays large, because it is the drain
+       loops' output offset divided by the gain; the cal bench prints it for the datasheet.
      - cal bench (low_gain_ua beside half_gain_ua); core block bench with 30 samples
    * - V3
      - The conveyor's loop was shown with 5 pF of source capacitance only, while the application may

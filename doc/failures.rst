@@ -45,10 +45,32 @@ Drain regulation starved at low control current
    at every corner.
 
 Drain-loop offset above its budget
-   Sixteen mismatch samples of the whole chain give 2.0 uA of untrimmed offset sigma, of which about
-   1.45 uA comes from the drain loops against a budget of 1.2 uA. The main term is the I_0 / 8 feed of
-   M_b, whose error the subtraction of ICTRL / 8 scales by I_0 / I_b. The trim range still covers more
-   than 5 sigma of the whole, so calibration is not at risk. Larger source units are the planned fix.
+   Sixteen mismatch samples of the whole chain gave 2.0 uA of untrimmed offset sigma, of which about
+   1.45 uA came from the drain loops against a budget of 1.2 uA (a one-device sensitivity run put
+   0.88 uA on M_b's feed, 0.47 uA on M_b and 0.38 uA on the ICTRL / 8 copy). The feeds and the ICTRL
+   units are now stacks of two long devices, M_b and M_a are 13.5/20, and the core block bench gives
+   0.88 uA for the drain loops over 30 samples at tt.
+
+M_b as a stack
+   Splitting M_b into two L = 20 um devices in series cut the drain loop's margin from 77 to 50 degrees
+   at ICTRL = 12.5 uA and -100 uA, because the node between them puts a pole near the 2.3 MHz crossover.
+   M_b stays one device, and the longer stacks sit in the feeds and the ICTRL path, outside the loop.
+   The kit's 5 V models stop at L = 20.2 um, which is why every longer device is two in series.
+
+Long feeds off the wrong gate line
+   The long feed units first took their gate from VBP, whose diode is an L = 2 um device, and the two
+   lengths drift apart over corners: I_0 rose about 5 % at ss -40 C and the gain fell to 0.908. The
+   feeds now have a local diode of two feed units, VBL, fed by a 10 uA NMOS bias unit, and the gain
+   there is 0.926.
+
+Supply ripple of the extracted core
+   With the core drawn and extracted, the chain's ripple at 1 MHz rose from 0.43 to 4.7 uA/V at tt.
+   The gates of the drain loops' PMOS devices, XP and XN, picked up ground capacitance along metal2
+   tracks that ran the full width of the steering and feed rows, so they followed VDDA only to within
+   27 mV/V instead of 4, and the two sides stopped cancelling. Ending each track at its last via, putting
+   MCXP and MCXN at the start of their rows and placing the XP, XPG and XN spines between VDDA and VBL
+   brought it to 3.5 uA/V at tt but left 5.1 at ss -40 C, so the chain still simulates the core's
+   schematic (pending row ripple_extracted).
 
 Output swing at 3.0 V
    The output mirrors' cascode gates came from narrow diodes, and the mirrors and cascodes were small, so
@@ -58,6 +80,22 @@ Output swing at 3.0 V
    NMOS mirror from 80/4 to 160/2 with 160/1 cascodes, and the cascode-gate diodes were widened to match.
    The output now reaches VDDA/2 +- 1.10 V with under 1 % loss, and the gain-1 full-scale THD is 0.16 to
    0.20 % except at ss 105 C, where 0.45 % remains because the full +- 1.15 V still costs about 1 %.
+
+Bias
+----
+
+Start-up only from a high IREF pin
+   The bias loop left its zero-current state only through a device from the IREF pin to VCN, so with
+   a real reference whose pin cannot rise far the chain started late or never. The start-up now comes
+   from VDDA: a string of eight long PMOS pulls a sense node high, which lifts VCN through a follower
+   until a quarter bias unit on VBN pulls the node down. The string is eight devices because the 5 V
+   models stop at L = 20 um.
+
+TI replica feed
+   The replica's feed, 16/4 against an 8/2 reference, sat 61 mV above saturation at ss 105 C and moved
+   the replica current by 13 % between the ss corners. Changing it to 8/2 on VBP alone left 14 mV of
+   margin. It is now eight 8/2 units on a diode of four of its own, fed by a 10 uA unit stack, with
+   0.22 V of margin at ss 105 C and 1.2 % between the ss corners.
 
 Trim DAC and calibration path
 -----------------------------
@@ -118,3 +156,22 @@ Icarus time reversal with a digital clock
    the Icarus shim refuses, and two of five samples stopped with a time reversal error. The clock stays
    an analog pulse through 500 ohm, whose edges are breakpoints, and the time saving came instead from a
    100 ns step limit and the default tolerance outside the thd bench.
+
+A VCVS that drove VREF
+   The first return of the input source to the pin's level was a controlled source between QUIET and
+   xdut.VREF, which drove VREF itself to -5 V and gave 95 uA out. QUIET is now a source to ground that
+   copies a filtered VREF.
+
+Ripple through the input source
+   Returning the source to unfiltered VREF put VREF's ripple onto IIN through the 5 pF, and the ripple
+   at ss 105 C rose from 1.45 to 1.79 uA/V. The copy of VREF is filtered and the 5 pF returns to ground,
+   which gives 1.54 uA/V.
+
+A probe that a fault turned into a crash
+   The startup bench read the start-up devices by name, so with the start-up removed ngspice stopped on
+   a missing device, and a crash is no catch. The probes moved to the bias block bench.
+
+Parameters of vector instances
+   ngspice cannot read a parameter of a device named with brackets (@m.xmp4[0]...), so the benches probe
+   single devices, or a probe unit placed beside a vector.
+
