@@ -1,10 +1,4 @@
-* boola_calsw testbench: pin switch drop over the output swing, calibration path and leakage
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/boola_calsw.spice
-.include ../../build/xschem/boola_lsup.spice
-.include ../../build/xschem/boola_bias.spice
-.param vdd=3.3 vddd=1.8
-.temp 27
+BOOLA block calsw: pin switch drop over the output swing, calibration path and leakage
 .csparam vlogic={vddd}
 
 vdd_a vdda 0 {vdd}

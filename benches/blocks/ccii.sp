@@ -1,10 +1,4 @@
-* boola_ccii and boola_split: input resistance, supply ripple, currents and start-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/boola_bias.spice
-.include ../../build/xschem/boola_ccii.spice
-.include ../../build/xschem/boola_split.spice
-.param vdd=3.3
-.temp 27
+BOOLA block ccii: input resistance, supply ripple, currents and start-up of the conveyor and splitter
 .param iin_dc=0
 
 * supply, split per block for the currents

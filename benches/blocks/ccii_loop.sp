@@ -1,10 +1,4 @@
-* boola_ccii loop gain, opened between IIN and SENSE
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/boola_bias.spice
-.include ../../build/xschem/boola_ccii.spice
-.include ../../build/xschem/boola_split.spice
-.param vdd=3.3
-.temp 27
+BOOLA block ccii_loop: conveyor loop gain, opened between IIN and SENSE
 .param iin_dc=0 itrim_dc=0
 
 * front end, with two 5 kOhm resistors standing in for the TI loads

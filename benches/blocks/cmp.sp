@@ -1,10 +1,4 @@
-* boola_cmp testbench: decisions at 20 and 100 mV under a 1 MHz strobe, delay, kickback and idle current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/boola_cmp.spice
-.include ../../build/xschem/boola_lsup.spice
-.include ../../build/xschem/boola_bias.spice
-.param vdd=3.3 vddd=1.8
-.temp 27
+BOOLA block cmp: decisions at 20 and 100 mV under a 1 MHz strobe, delay, kickback and idle current
 .csparam vlogic={vddd}
 .csparam vanalog={vdd}
 

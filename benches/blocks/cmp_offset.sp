@@ -1,10 +1,4 @@
-* boola_cmp offset: slow ramp on the RCAL node under a 1 MHz strobe, trip point at the pins
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/boola_cmp.spice
-.include ../../build/xschem/boola_lsup.spice
-.include ../../build/xschem/boola_bias.spice
-.param vdd=3.3 vddd=1.8
-.temp 27
+BOOLA block cmp_offset: slow ramp on the RCAL node under a 1 MHz strobe, trip point at the pins
 .csparam vlogic={vddd}
 
 vdd_a vdda 0 {vdd}

@@ -1,10 +1,4 @@
-* boola_split branch currents over the input and trim range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/boola_bias.spice
-.include ../../build/xschem/boola_ccii.spice
-.include ../../build/xschem/boola_split.spice
-.param vdd=3.3
-.temp 27
+BOOLA block split: splitter branch currents over the input and trim range
 
 vdda VDDA 0 {vdd}
 iref 0 IREF 10u

@@ -1,10 +1,4 @@
-* boola_ccii and boola_split untrimmed offset over fixed-seed mismatch samples
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.include ../../build/xschem/boola_bias.spice
-.include ../../build/xschem/boola_ccii.spice
-.include ../../build/xschem/boola_split.spice
-.param vdd=3.3
-.temp 27
+BOOLA block split_offset: untrimmed offset of the conveyor and splitter, one mismatch sample
 
 vdda VDDA 0 {vdd}
 iref 0 IREF 10u
@@ -20,26 +14,8 @@ rin_source IIN QUIET 1meg
 
 .control
 set num_threads=1
-let samples = 30
-let offsets = vector(samples)
-let seed = 1
-
-* Each pass reseeds and re-reads the deck, so every device gets a fresh mismatch draw.
-while seed le samples
-  setseed $&seed
-  mc_source
-  op
-  let offsets[seed - 1] = 2e6 * (v(zp) - v(zn)) / 5k
-  let seed = seed + 1
-end
-
-let mean_ua = mean(offsets)
-let sigma_ua = sqrt(mean((offsets - mean_ua) ^ 2) * samples / (samples - 1))
-let worst_ua = vecmax(abs(offsets))
-print offsets
-echo "samples = $&samples"
-echo "offset_mean_ua = $&mean_ua"
-echo "offset_sigma_ua = $&sigma_ua"
-echo "offset_worst_ua = $&worst_ua"
+op
+let offset_ua = 2e6 * (v(zp) - v(zn)) / 5k
+echo "offset_ua = $&offset_ua"
 .endc
 .end

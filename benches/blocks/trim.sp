@@ -1,10 +1,4 @@
-* boola_trim testbench: output current over the code range, MSB step, VDDA ripple and supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/boola_trim.spice
-.include ../../build/xschem/boola_lsup.spice
-.include ../../build/xschem/boola_bias.spice
-.param vdd=3.3 vddd=1.8
-.temp 27
+BOOLA block trim: DAC current over the code range, MSB step, VDDA ripple and supply current
 .csparam vlogic={vddd}
 
 * supplies, the DAC on its own VDDA source so that its current can be read
