@@ -17,7 +17,7 @@ CORNER ?= tt
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build netlists demo sim test unit signoff schematics clean
+.PHONY: all build netlists demo sim test unit signoff schematics clean crossings mismatch
 
 all: build demo
 
@@ -61,6 +61,14 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the specification's ranges, written to doc/crossings.rst
+crossings: build
+	tclsh scripts/crossings.tcl
+
+# 30 mismatch samples of the whole chain at tt, written to doc/mismatch.rst
+mismatch: build
+	tclsh scripts/mismatch.tcl
 
 # schematics written by script: boola_ti and boola_gm from their device table, and boola_trim
 schematics:
