@@ -11,30 +11,63 @@ set document doc/mismatch.rst
 # offsets that codes 0 and 63 cancel, input referred (uA)
 set reach_high 16.0
 set reach_low -15.5
-set sigma_budget 3.0
+set sigma_budget 3
 set calibrated_limit 1.5
 
-# the run, its output echoed and kept
+# With --report-only the page is written again from the last run in build/mismatch, which keeps its
+# output, exit status and source revision beside it.
+set report_only [expr {$argv eq "--report-only"}]
+if {!$report_only && [llength $argv] > 0} {
+    puts stderr "usage: tclsh scripts/mismatch.tcl ?--report-only?"
+    exit 2
+}
 set command [list signoff sim $config offset cal --corner tt -j 2 --out $work]
-puts "running: $command"
-set pipe [open "|$command 2>@1" r]
-set output {}
-while {[gets $pipe line] >= 0} {
-    puts $line
-    lappend output $line
-}
-set status 0
-if {[catch {close $pipe} message options]} {
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        puts stderr "signoff sim could not run: $message"
-        exit 1
+
+if {$report_only} {
+    foreach name {sim.log status revision} {
+        if {![file exists $work/$name]} {
+            puts stderr "no finished run in $work: $name is missing"
+            exit 1
+        }
     }
-    set status [lindex $code 2]
+    set handle [open $work/sim.log]
+    set output [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set handle [open $work/status]
+    set status [string trim [read $handle]]
+    close $handle
+    set handle [open $work/revision]
+    set revision [string trim [read $handle]]
+    close $handle
+} else {
+    # the sources as they are when the run starts
+    set revision [string trim [exec git rev-parse --short HEAD]]
+    if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
+        append revision " with uncommitted changes"
+    }
+
+    puts "running: $command"
+    set pipe [open "|$command 2>@1" r]
+    set output {}
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        lappend output $line
+    }
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            puts stderr "signoff sim could not run: $message"
+            exit 1
+        }
+        set status [lindex $code 2]
+    }
+    foreach {name content} [list sim.log [join $output \n] status $status revision $revision] {
+        set handle [open $work/$name w]
+        puts $handle $content
+        close $handle
+    }
 }
-set handle [open $work/sim.log w]
-puts $handle [join $output \n]
-close $handle
 
 # figures printed by a deck as "name = number"
 proc read_figures {path} {
@@ -56,8 +89,11 @@ set statistics {}
 set verdicts {}
 foreach line $output {
     if {[string match "row *" $line]} {lappend verdicts [string trim $line]}
+    # A row without a limit leads with its first sample, so take the greatest of its values.
     if {[regexp {^row ([A-Za-z0-9_]+), [^:]*: ([-+0-9.eE]+) } $line -> row value]} {
+        regexp {values from [-+0-9.eE]+ to ([-+0-9.eE]+)} $line -> value
         dict set statistics $row $value
+        regexp {^row [A-Za-z0-9_]+, (met|missed)} $line -> judged($row)
     }
 }
 set problems {}
@@ -117,10 +153,6 @@ if {$mean ne "" && $sigma ne "" && $sigma > 0} {
 }
 
 # the document
-set revision [string trim [exec git rev-parse --short HEAD]]
-if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
-    append revision " with uncommitted changes"
-}
 set simulator [lindex [regexp -inline {ngspice-[0-9A-Za-z.+-]+} [exec ngspice -v]] 0]
 
 set text {}
@@ -153,18 +185,29 @@ lappend text {}
 lappend text {   * - Figure}
 lappend text {     - Value}
 lappend text {     - Bar}
+lappend text {     - Result}
+proc reach_verdict {value} {
+    if {$value eq ""} {return "not measured"}
+    return [expr {$value >= 5 ? "met" : "missed"}]
+}
+proc row_verdict {row} {
+    global judged
+    if {![info exists judged($row)]} {return "not measured"}
+    return $judged($row)
+}
 set summary [list \
-    [list "Untrimmed offset, mean (uA)" [format_value $mean 3] "reported only"] \
-    [list "Untrimmed offset, sigma (uA)" [format_value $sigma 3] "at most $sigma_budget (the architecture's offset budget)"] \
-    [list "Trim reach toward positive offsets (sigma)" [format_value $reach_up 1] "at least 5"] \
-    [list "Trim reach toward negative offsets (sigma)" [format_value $reach_down 1] "at least 5"] \
-    [list "Calibrated offset at gain 1, worst sample (uA)" [format_value $worst 3] "at most $calibrated_limit (the specification's row)"] \
-    [list "Untrimmed offset read by the cal bench, worst sample (uA)" [format_value [statistic untrimmed_cal] 3] "reported only"]]
+    [list "Untrimmed offset, mean (uA)" [format_value $mean 3] "none" "reported"] \
+    [list "Untrimmed offset, sigma (uA)" [format_value $sigma 3] "at most $sigma_budget (the architecture's offset budget)" [row_verdict untrimmed_sigma]] \
+    [list "Trim reach toward positive offsets (sigma)" [format_value $reach_up 1] "at least 5" [reach_verdict $reach_up]] \
+    [list "Trim reach toward negative offsets (sigma)" [format_value $reach_down 1] "at least 5" [reach_verdict $reach_down]] \
+    [list "Calibrated offset at gain 1, worst sample (uA)" [format_value $worst 3] "at most $calibrated_limit (the specification's row)" [row_verdict calibrated]] \
+    [list "Untrimmed offset read by the cal bench, worst sample (uA)" [format_value [statistic untrimmed_cal] 3] "none" "reported"]]
 foreach item $summary {
-    lassign $item label value bar
+    lassign $item label value bar result
     lappend text "   * - $label"
     lappend text "     - $value"
     lappend text "     - $bar"
+    lappend text "     - $result"
 }
 lappend text {}
 lappend text {The reach is the distance from the mean to the end of the trim range, in sigma. signoff judged the
@@ -212,6 +255,10 @@ lappend text [join [list \
     "The run used commit $revision, $simulator, the kit's mismatch models at tt with seeds 1 to" \
     "[llength $samples] (one per sample), and the schematic netlists of the leaf cells. The core is not" \
     "yet extracted. signoff exited with status $status."] \n]
+if {$report_only} {
+    lappend text {This page was written again from that run's saved output with}
+    lappend text {``tclsh scripts/mismatch.tcl --report-only``.}
+}
 lappend text {}
 if {[llength $problems] > 0} {
     lappend text {These figures are missing from the run:}
