@@ -21,7 +21,9 @@ if {!$report_only && [llength $argv] > 0} {
     puts stderr "usage: tclsh scripts/mismatch.tcl ?--report-only?"
     exit 2
 }
-set command [list signoff sim $config offset cal --corner tt -j 2 --out $work]
+# samples in parallel, two unless JOBS says otherwise
+set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
+set command [list signoff sim $config offset cal --corner tt -j $jobs --out $work]
 
 if {$report_only} {
     foreach name {sim.log status revision} {
