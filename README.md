@@ -57,48 +57,61 @@ transconductance KP cancels between the two stages.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run signoff/boola.toml`
-on the schematic netlists: xschem leaf cells with junction areas and estimated wire loads, no layout
-extracted yet), at the four corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
-ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). Rows with mismatch give the worst of five fixed-seed
-samples. No figure comes from the model, which is not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c5bad7b
+(`signoff run signoff/boola.toml`), on the schematic netlists: xschem leaf cells with junction areas and
+estimated wire loads. The chain does not yet simulate the extracted core (see The drawn core below). The
+corners are the specification's: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and
+ff_hot (3.6 V, 105 C). Rows with mismatch give the worst of five fixed-seed samples. No figure comes from
+the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 1.020 | 0.946 | 1.093 | 1.093 |
-| thd at gain 0.5 (%) | at most 0.5 | 0.224 | 0.182 | 0.231 | 0.289 |
-| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.248 | | | |
-| thd_typical, stretch (%) | at most 0.25 | 0.224 | | | |
-| control_linearity (%) | at most 12 | 1.57 | 1.96 | 1.22 | 2.55 |
-| offset after calibration, 5 samples (uA) | at most 1.5 | 0.37 | 0.46 | 0.47 | 0.44 |
-| ripple at 1 MHz (uA/V) | at most 5 | 1.85 | 2.15 | 1.57 | 1.62 |
-| bandwidth (kHz) | at least 400, stretch 1000 | 2118 | 1858 | 2069 | 2428 |
-| input_resistance at 1 kHz (ohm) | at most 10 | 0.55 | 0.46 | 0.84 | 0.76 |
-| power (mW) | at most 5, tt | 3.99 | | | |
-| ota_phase_margin, worst of 3 cases (deg) | at least 55 | 63.4 | 64.7 | 66.8 | 61.6 |
-| vds_phase_margin, worst of 4 cases (deg) | at least 55 | 77.0 | 80.4 | 74.2 | 70.7 |
-| startup after the ramp (us) | at most 20 | 0 | 0.0001 | 0 | 0 |
+| gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.995 | 0.992 | 1.026 | 0.993 |
+| thd at gain 0.5 (%) | at most 0.5 | 0.228 | 0.239 | 0.212 | 0.225 |
+| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.252 | | | |
+| thd_typical, stretch (%) | at most 0.25 | 0.228 | | | |
+| control_linearity (%) | at most 12 | 1.54 | 1.94 | 1.33 | 2.73 |
+| offset after calibration, 5 samples (uA) | at most 1.5 | 0.47 | 0.38 | 0.48 | 0.29 |
+| ripple at 1 MHz (uA/V) | at most 5 | 1.59 | 1.82 | 1.48 | 1.43 |
+| bandwidth (kHz) | at least 400, stretch 1000 | 2192 | 1876 | 2171 | 2602 |
+| input_resistance at 1 kHz, worst of 3 cases (ohm) | at most 10 | 1.09 | 0.83 | 1.48 | 1.77 |
+| power (mW) | at most 5, tt | 4.01 | | | |
+| ota_phase_margin, worst of 3 cases (deg) | at least 55 | 63.0 | 64.4 | 66.5 | 61.2 |
+| vds_phase_margin, worst of 4 cases (deg) | at least 55 | 75.3 | 79.2 | 72.5 | 68.7 |
+| startup, worse of 2 cases (us) | at most 20 | 9.5 | 5.9 | 5.8 | 5.9 |
 
-The chain settles 7.8 to 10.0 us after the start of the 10 us supply ramp, so the start-up figure is
-about zero at every corner. The same run reports these figures, which no row limits:
+The startup figure is the worse of two cases with IREF and ICTRL from the benches' PMOS sources: the
+references rising with the supply (counted from the end of the 10 us ramp) and the references arriving
+20 us later (counted from their arrival). The same run reports these figures, which no row limits:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| offset before trim, worst of 5 samples (uA) | 2.36 | 3.27 | 2.40 | 1.91 |
-| offset at gain 0.5 after calibration, worst of 5 (uA) | 1.47 | 2.60 | 1.38 | 1.23 |
-| trim codes found over 5 samples | 27 to 36 | 25 to 37 | 29 to 36 | 28 to 35 |
-| ICTRL for gain 0.50 (uA) | 6.05 | 6.53 | 5.65 | 5.60 |
-| THD at gain 1, 100 uA peak (%) | 0.17 | 0.16 | 0.45 | 0.20 |
-| TI gate headroom below VDDA (V) | 1.01 | 0.72 | 0.44 | 1.31 |
-| front-end share of the ripple (uA/V) | 0.50 | 0.48 | 0.79 | 0.56 |
-| core supply current (uA) | 725 | 895 | 671 | 600 |
+| offset before trim, worst of 5 samples (uA) | 4.57 | 5.87 | 3.75 | 3.60 |
+| offset at gain 0.5 after calibration, worst of 5 (uA) | 2.28 | 3.73 | 1.52 | 1.38 |
+| offset at ICTRL = 1 uA after calibration, worst of 5 (uA) | 22.5 | 37.3 | 15.7 | 13.2 |
+| residual at gain 1, signed, over 5 samples (uA) | -0.47 to -0.19 | -0.38 to -0.06 | -0.48 to -0.19 | -0.29 to -0.03 |
+| trim codes found over 5 samples | 25 to 41 | 26 to 44 | 26 to 39 | 26 to 39 |
+| gain at ICTRL = 1 uA over 5 samples | 0.061 to 0.106 | 0.056 to 0.103 | 0.065 to 0.109 | 0.066 to 0.108 |
+| ICTRL for gain 0.50 (uA) | 6.21 | 6.22 | 6.03 | 6.17 |
+| THD at gain 1, 100 uA peak (%) | 0.169 | 0.189 | 0.174 | 0.163 |
+| TI gate headroom below VDDA (V) | 1.02 | 0.79 | 0.41 | 1.24 |
+| OTA margin with 8 pF on IIN, worst of 3 cases (deg) | 59.3 | 61.6 | 64.0 | 56.2 |
+| front-end share of the ripple (uA/V) | 0.14 | 0.43 | 0.18 | 0.34 |
+| core supply current (uA) | 724 | 909 | 660 | 585 |
+| start-up with the references, from the ramp's end / late, from their arrival (us) | 3.0 / 9.5 | 4.2 / 5.9 | 4.0 / 5.8 | 1.8 / 5.9 |
 
-At tt the blocks draw 87 uA (bias), 195 uA (conveyor), 165 uA (splitter), 725 uA (core) and 35 uA (trim
-DAC). The offset at gain 0.5 is larger than at gain 1 because the drain loops' share of the offset moves
-with ICTRL, and calibration runs at gain 1 only. The gain-1 THD at ss_hot shows that the output loses
-about 1 % at the edges of VDDA/2 +- 1.15 V at 3.0 V; this is listed as open.
+At tt the blocks draw 97 uA (bias), 195 uA (conveyor), 165 uA (splitter), 724 uA (core) and 35 uA (trim
+DAC). The offset at low gain is the drain loops' output offset divided by the gain (see Calibration), and
+the gain at ICTRL = 1 uA spreads over the samples because the ICTRL / 8 copies and the steering set it.
 
-The whole of `.ci/run` took 18 minutes on 8 cores, almost all of it in `signoff run`.
+`make mismatch` (30 samples at tt, doc/mismatch.rst, schematic) gives an untrimmed offset of 0.67 uA mean
+and 2.76 uA sigma against the plan's 3 uA, 5.6 and 5.9 sigma of trim reach each way, and at most 0.50 uA
+after calibration. The drawn core alone passes `signoff run signoff/core.toml`: DRC and LVS clean, 313,000
+um2, 10.7 pF of extracted wiring capacitance, and a drain-loop margin of 76.2, 79.5, 73.7 and 70.1 degrees
+at tt, ss_cold, ss_hot and ff_hot on the extracted netlist.
+
+The whole of `.ci/run` took 15 min 51 s on 8 cores and 111 CPU-minutes (user plus sys), almost all of it
+in `signoff run`. On 2 cores it takes about an hour.
 
 ## Calibration
 
@@ -212,5 +225,5 @@ sign-off. The transistor rows are met at every corner on the schematic, and the 
 sign-off. Still open are the chain on the extracted core (rows thd, ripple and bandwidth are to be judged
 on it; ripple misses there today), the real-number model and the row model_gain, the logic's
 self-checking bench, reset test and OpenROAD flow with their rows and faults, the remaining leaf
-schematics drawn by hand, the output swing at 3.0 V, the output mirrors' share of the offset and the
-datasheet.
+schematics drawn by hand, the crossings rerun on this design, the output swing at 3.0 V, the output
+mirrors' share of the offset and the datasheet.
