@@ -182,10 +182,11 @@ M_b, which sets the gm devices' drain voltage, is one eighth of M_a and carries 
 because its current also flows into the gm device and at ICTRL = 1 uA a full-size M_b would need more
 current than the gm device carries. The feeds of M_a and M_b are stacks of two 56/12 PMOS on a local
 diode line of their own, which brings the drain loops' share of the untrimmed offset to 0.88 uA sigma.
-The TI replica gives less than 1.6 V of overdrive at ss_cold, because the headroom limit at ss_hot
-forbids more, and the OTA and drain loops cross over lower than budgeted. The conveyor keeps 55 degrees
-of margin with at most 8 pF of source capacitance on IIN. The design review in doc/ keeps each departure
-with its reason, and doc/failures.rst each failure met on the way.
+The TI replica gives less than 1.6 V of overdrive at ss_cold (1.37 V in the first cut's bias bench),
+because the headroom limit at ss_hot forbids more, and the OTA and drain loops cross over lower than
+budgeted. The conveyor keeps 55 degrees of margin with at most 8 pF of source capacitance on IIN. The
+design review in doc/ keeps each departure with its reason, and doc/failures.rst each failure met on the
+way.
 
 ## Use
 
