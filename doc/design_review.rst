@@ -99,7 +99,7 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed by reading its netlists, benches and run logs and by simulating cases of the
-reviewers' own. The failing cases below were simulated or read in the files, and each has been repaired.
+reviewers' own. The failing cases below were simulated or read in the files, and each has its fix below.
 
 .. list-table::
    :header-rows: 1

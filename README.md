@@ -171,7 +171,8 @@ core_loop, row core_vds_phase_margin). The planted fault fault_centroid moves on
 side and must fail LVS.
 
 The chain benches still simulate the core's schematic. With the extracted core in their place the ripple
-at 1 MHz read 3.5 uA/V at tt and 5.1 uA/V at ss_cold against 5 (pending row ripple_extracted): the gates
+at 1 MHz read 3.5 uA/V at tt and 5.1 uA/V at ss_cold against 5 (psr bench, one run a corner; pending row
+ripple_extracted): the gates
 of the drain loops' PMOS devices, XP and XN, pick up ground capacitance along their tracks and no longer
 follow VDDA closely enough for the two sides to cancel.
 
