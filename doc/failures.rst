@@ -64,7 +64,8 @@ Long feeds off the wrong gate line
    there is 0.926.
 
 Supply ripple of the extracted core
-   With the core drawn and extracted, the chain's ripple at 1 MHz rose from 0.43 to 4.7 uA/V at tt.
+   With the core drawn and extracted, the chain's ripple at 1 MHz rose to 4.7 uA/V at tt, against 0.43 on
+   the core's schematic without wire-load estimates (psr bench, one run each).
    The gates of the drain loops' PMOS devices, XP and XN, picked up ground capacitance along metal2
    tracks that ran the full width of the steering and feed rows, so they followed VDDA only to within
    27 mV/V instead of 4, and the two sides stopped cancelling. Ending each track at its last via, putting

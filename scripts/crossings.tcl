@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts figures.tcl]
 
 set config benches/blocks/blocks.toml
 set work build/crossings
@@ -148,18 +149,6 @@ while {[dict size $results] < $total} {
 }
 
 # figures printed by the deck as "name = number"
-proc read_figures {path} {
-    set figures {}
-    set handle [open $path]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    close $handle
-    return $figures
-}
 
 proc format_value {value} {
     if {$value == 0} {return 0}

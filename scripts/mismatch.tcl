@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts figures.tcl]
 
 set config benches/mismatch.toml
 set work build/mismatch
@@ -72,19 +73,6 @@ if {$report_only} {
 }
 
 # figures printed by a deck as "name = number"
-proc read_figures {path} {
-    set figures {}
-    if {![file exists $path]} {return $figures}
-    set handle [open $path]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    close $handle
-    return $figures
-}
 
 # signoff's verdict on each row, with its statistic or worst sample
 set statistics {}
