@@ -35,12 +35,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 $(VIEW): spice/boola.spice scripts/bench_view.tcl
 	tclsh scripts/bench_view.tcl $< $@ > /dev/null
 
-# boola_core for LVS: both cells and the level above, without the wire-load estimates that the chain's
-# schematic carries until it simulates the extracted core
+# boola_core for LVS and for the chain's extraction: both cells and the level above
 CORE_LVS := build/core/boola_core.spice
 $(CORE_LVS): build/xschem/boola_ti.spice build/xschem/boola_gm.spice spice/boola_core.spice
 	@mkdir -p $(dir $@)
-	cat $^ | grep -v -i -E '^(cw|cwire_)' > $@
+	cat $^ > $@
 
 # the drawn core, from the kit's device generators
 layout: $(CORE_LVS)

@@ -70,8 +70,16 @@ Supply ripple of the extracted core
    tracks that ran the full width of the steering and feed rows, so they followed VDDA only to within
    27 mV/V instead of 4, and the two sides stopped cancelling. Ending each track at its last via, putting
    MCXP and MCXN at the start of their rows and placing the XP, XPG and XN spines between VDDA and VBL
-   brought it to 3.5 uA/V at tt but left 5.1 at ss -40 C, so the chain still simulates the core's
-   schematic (pending row ripple_extracted).
+   brought it to 3.5 uA/V at tt but left 5.1 at ss -40 C.
+   Adding 10 fF from XP or from XN to any node but VDDA, one at a time in the extracted netlist, moved the
+   ripple by 2.3 uA/V in opposite directions: what counts is the difference of the two sides'
+   capacitance to nodes that do not follow VDDA, about 0.23 uA/V a femtofarad at tt. The N side carried
+   about 16 fF more, most of it on XN's spine, which is 200 um longer than XP's, and on the M_b row's
+   tracks, where XP and XN ran between DP, DN and G. Now an n-well on VDDA lies under the X spines, the
+   M_b row runs XP and XN between VDDA shield tracks, and XN's spine sits between XPG and XP. The ripple with
+   the extracted core is 0.39, 0.86, 0.27 and 0.09 uA/V at tt, ss -40 C, ss 105 C and ff 105 C (psr,
+   one run a corner, from the chain's decks with the new extraction), and the chain now simulates the
+   extracted core.
 
 Output swing at 3.0 V
    The output mirrors' cascode gates came from narrow diodes, and the mirrors and cascodes were small, so

@@ -120,9 +120,9 @@ set gap 126
 # A row of units whose upper edge is at top. Each unit is {cell gate net-of-each-column}; a cell named
 # *dummy ties its gate and columns to the body net. pads is top or bottom, the side of the gate contacts,
 # or over: gate contacts on top and the source and drain tracks over the units' own diffusion, for
-# units tall enough to carry them. type n or p sets the taps; body is their net. Returns the y of the
-# row's two outer edges.
-proc row {top pads type body units {extra {}}} {
+# units tall enough to carry them. type n or p sets the taps; body is their net. extra adds tracks, and
+# order, where given, sets the source and drain tracks' order. Returns the y of the row's two outer edges.
+proc row {top pads type body units {extra {}} {order {}}} {
     global geometry track_pitch track_clearance gap tracks row_right
 
     # units along x
@@ -166,6 +166,11 @@ proc row {top pads type body units {extra {}}} {
         set pads top
         lappend column_nets $body {*}$extra
     }
+    if {$order ne ""} {
+        set named [lsearch -all -inline -not -glob $order =*]
+        if {[lsort $named] ne [lsort $column_nets]} { error "track order $order is not of the nets $column_nets" }
+        set column_nets $order
+    }
     set upper [llength [expr {$pads eq "top" ? $gate_nets : $column_nets}]]
     set y [expr {$top - ($height + $track_clearance + $upper * $track_pitch + 270)}]
     set sign [expr {$pads eq "top" ? 1 : -1}]
@@ -180,11 +185,17 @@ proc row {top pads type body units {extra {}}} {
     set g $geometry([lindex $placed 0 1])
     set middle [expr {$y + ([dict get $g bottom] + [dict get $g top]) / 2}]
     foreach net $column_nets {
+        if {[string match =* $net]} {
+            # a shield: an extra track of the named net, with no via
+            set key shield,[string range $net 1 end],$index
+        } else {
+            set key column,$net
+        }
         if {$over} {
             set offset [expr {($index - ([llength $column_nets] - 1) / 2.0) * $track_pitch}]
-            dict set track_y column,$net [expr {round($middle + $offset)}]
+            dict set track_y $key [expr {round($middle + $offset)}]
         } else {
-            dict set track_y column,$net [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch)}]
+            dict set track_y $key [expr {$y - $sign * ($height + $track_clearance + $index * $track_pitch)}]
         }
         incr index
     }
@@ -473,8 +484,9 @@ foreach kind {A A A A P N A A A A} {
     }
 }
 lappend units {ma_dummy VSSA}
-# deep n-well keeps 4.5 um from every other n-well
-set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over n VSSA $units VDDA]
+# deep n-well keeps 4.5 um from every other n-well. XP and XN run between VDDA tracks, away from DP,
+# DN and G, since capacitance from them to any node but VDDA turns supply ripple into output current.
+set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over n VSSA $units VDDA {DP DN G VSSA =VDDA XP VDDA XN =VDDA}]
 
 # Current feeds of M_a (I_0 / 8 each, eight stacks) and of M_b (one stack a side), and the two stacks
 # of their gate line's diode VBL: two series devices a stack, in common centroid over two rows, with
@@ -576,13 +588,33 @@ foreach net [lsort [array names tracks]] {
     if {$net ni $ports && [llength $tracks($net)] > 1} { lappend inner $net }
 }
 # The drain loops' gate nodes must follow VDDA, so their spines sit between VDDA and VBL, which does.
-set order {VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT VDDA XPG XP XN VBL}
+# XN's spine is the longer, so it runs beside XPG and XP; XP beside VBL. With the order XP, XN the N
+# side carried about 7 fF more than the P side (1.45 against 0.39 uA/V of ripple at tt).
+set order {VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT VDDA XPG XN XP VBL}
 foreach net $inner {
     if {$net ni $order} { lappend order $net }
 }
 spines [lmap net $order {expr {[info exists tracks($net)] ? $net : [continue]}}]
 foreach net $ports {
     if {[info exists tracks($net)]} { pin $net }
+}
+
+# An n-well on VDDA under the drain loops' spines, so that their capacitance goes to VDDA, which XP
+# and XN follow, and not to the substrate. Its taps sit where VDDA's tracks reach their spine.
+set ys {}
+foreach net {XPG XP XN VBL VDDA} {
+    foreach track $tracks($net) {
+        lassign $track ty left
+        if {$left > -1e8} { lappend ys $ty }
+    }
+}
+rect nwell [expr {$spine_x(VBL) - 150}] [expr {[tcl::mathfunc::min {*}$ys] - 400}] \
+    [expr {$spine_x(VDDA) + 400}] [expr {[tcl::mathfunc::max {*}$ys] + 400}]
+foreach track $tracks(VDDA) {
+    lassign $track ty left
+    if {$left > -1e8} {
+        tap n [expr {$spine_x(VDDA) - 150}] [expr {$ty - 150}] [expr {$spine_x(VDDA) + 300}] [expr {$ty + 150}]
+    }
 }
 foreach side {P N} x_capacitor {3500 5500} {
     set y $vdda_y($side)

@@ -8,7 +8,8 @@ source [file join $root scripts figures.tcl]
 set config benches/blocks/blocks.toml
 set work build/crossings
 set document doc/crossings.rst
-set parallel 2
+# signoff runs at a time, two unless JOBS says otherwise
+set parallel [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 
 # typical first, as the reference column
 set corners {tt ss_cold ff_hot_low ff_cold ss_cold_rc_low ss_hot_rc_low ff_hot_rc_high ff_cold_rc_high}
@@ -84,7 +85,7 @@ if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
     append revision " with uncommitted changes"
 }
 
-# run list, longest benches first so that two lanes finish together
+# run list, longest benches first so that the lanes finish together
 set order {trim core cmp split core_loop bias ccii ccii_loop calsw lsup}
 set jobs {}
 foreach bench $order {
@@ -99,7 +100,7 @@ foreach bench $order {
     }
 }
 
-# two signoff runs at a time, each with its own folder
+# one signoff run a lane, each with its own folder
 proc start_next {} {
     global jobs running work config
     if {[llength $jobs] == 0} return
@@ -241,7 +242,7 @@ lappend text {}
 lappend text "This page is written by scripts/crossings.tcl, which ``make crossings`` runs, and every figure in"
 lappend text "it comes from that run, made on commit $revision. The script runs each bench at each corner as"
 lappend text {``signoff sim benches/blocks/blocks.toml BENCH --corner CORNER --out build/crossings/BENCH/CORNER``,}
-lappend text {two at a time, and the level shifter adds ``--at vddd=1.62`` or ``--at vddd=1.98``.}
+lappend text "$parallel at a time, and the level shifter adds ``--at vddd=1.62`` or ``--at vddd=1.98``."
 lappend text {}
 lappend text {Corners}
 lappend text {-------}

@@ -6,10 +6,4 @@
 xti VSSA ZP ZN VTIG boola_ti
 xgm VDDA VSSA ZP ZN ICTRL VBN VCN VBP VCP OUT XP XPG boola_gm
 
-* wire loads between the two cells
-cwire_zp ZP VSSA 15f
-cwire_zn ZN VSSA 15f
-cwire_vtig VTIG VSSA 20f
-cwire_xp XP VSSA 5f
-
 .ends

@@ -75,7 +75,6 @@ mirror near V_DS,sat} 990 250 0 0 0.2 0.2 {}
 T {bias units, 10 uA} 560 290 0 0 0.2 0.2 {}
 T {bias units, 10 uA} 990 50 0 0 0.2 0.2 {}
 
-T {Wire load estimates} -640 700 0 0 0.35 0.35 {}
 
 N -1820 -560 -1740 -560 {lab=ZP}
 N -1700 -770 -1700 -750 {lab=FSP[1:0]}
@@ -1083,43 +1082,3 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 900 290 0 1 {name=l107 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 900 260 0 1 {name=l108 sig_type=std_logic lab=VSSA}
-
-C {devices/capa.sym} -600 780 0 0 {name=CWG m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -600 750 0 1 {name=l109 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} -600 810 0 1 {name=l110 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -500 780 0 0 {name=CWXP m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -500 750 0 1 {name=l111 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} -500 810 0 1 {name=l112 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -400 780 0 0 {name=CWXN m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -400 750 0 1 {name=l113 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} -400 810 0 1 {name=l114 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -300 780 0 0 {name=CWDP m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -300 750 0 1 {name=l115 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} -300 810 0 1 {name=l116 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -200 780 0 0 {name=CWDN m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -200 750 0 1 {name=l117 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} -200 810 0 1 {name=l118 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -100 780 0 0 {name=CWGP m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -100 750 0 1 {name=l119 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} -100 810 0 1 {name=l120 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 0 780 0 0 {name=CWGN m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 750 0 1 {name=l121 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 0 810 0 1 {name=l122 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 100 780 0 0 {name=CWCA m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 750 0 1 {name=l123 sig_type=std_logic lab=CA}
-C {devices/lab_pin.sym} 100 810 0 1 {name=l124 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 200 780 0 0 {name=CWICTRL m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 750 0 1 {name=l125 sig_type=std_logic lab=ICTRL}
-C {devices/lab_pin.sym} 200 810 0 1 {name=l126 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 300 780 0 0 {name=CWNM m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 750 0 1 {name=l127 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} 300 810 0 1 {name=l128 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 400 780 0 0 {name=CWOUT m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 750 0 1 {name=l129 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 400 810 0 1 {name=l130 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 500 780 0 0 {name=CWVCPO m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 750 0 1 {name=l131 sig_type=std_logic lab=VCPO}
-C {devices/lab_pin.sym} 500 810 0 1 {name=l132 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 600 780 0 0 {name=CWVCNO m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 600 750 0 1 {name=l133 sig_type=std_logic lab=VCNO}
-C {devices/lab_pin.sym} 600 810 0 1 {name=l134 sig_type=std_logic lab=VSSA}
