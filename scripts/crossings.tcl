@@ -108,7 +108,8 @@ proc start_next {} {
     lassign $job bench corner at key
     set out $work/$key
     file mkdir [file dirname $out]
-    set command [list signoff sim $config $bench --corner $corner --out $out]
+    # the mismatch rows belong to the typical corner, so each crossing runs the nominal circuit once
+    set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out]
     if {$at ne ""} {lappend command --at $at}
     puts "started: $command"
     set pipe [open "|$command 2>@1" r]
@@ -241,7 +242,7 @@ lappend text [join {
 lappend text {}
 lappend text "This page is written by scripts/crossings.tcl, which ``make crossings`` runs, and every figure in"
 lappend text "it comes from that run, made on commit $revision. The script runs each bench at each corner as"
-lappend text {``signoff sim benches/blocks/blocks.toml BENCH --corner CORNER --out build/crossings/BENCH/CORNER``,}
+lappend text {``signoff sim benches/blocks/blocks.toml BENCH --corner CORNER --samples 0 --out build/crossings/BENCH/CORNER``,}
 lappend text "$parallel at a time, and the level shifter adds ``--at vddd=1.62`` or ``--at vddd=1.98``."
 lappend text {}
 lappend text {Corners}
