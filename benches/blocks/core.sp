@@ -1,4 +1,4 @@
-BOOLA core block: gain, control law, offset by share, supply current and bandwidth
+BOOLA core block: gain, control law, offset by share, supply current, bandwidth and distortion
 * The front end drives the core as in the chain. The untrimmed offset is printed whole and split into the
 * drain loops' share and the output mirrors' share, each referred to the input at gain 1.
 
@@ -29,6 +29,8 @@ rctrl_source ICTRL PINLEVEL 100meg
 * IIN from a current source with 1 MOhm and 5 pF to a quiet 1.65 V
 vquiet QUIET 0 1.65
 iin QUIET IIN dc 0 ac 1
+* the distortion signal, zero in DC and AC
+iin_sine QUIET IIN dc 0 sin(0 100u 10k)
 rin_source IIN QUIET 1meg
 cin_source IIN QUIET 5p
 
@@ -145,6 +147,8 @@ echo "linearity_pct = $&linearity_pct"
 print ictrl_ua gain deviation_pct
 let ictrl_half_ua = (0.5 - intercept) / slope_per_ua
 echo "ictrl_half_ua = $&ictrl_half_ua"
+let ictrl_half = 1e-6 * ictrl_half_ua
+set ictrl_half = "$&ictrl_half"
 
 * the loop device stays on at 1 uA over the full input range
 save all @m.xcore.xgm.xm47p.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -164,5 +168,31 @@ let band_edge = band_ref / sqrt(2)
 meas ac f3db when response = band_edge fall = 1
 let bandwidth_mhz = f3db / 1e6
 echo "bandwidth_mhz = $&bandwidth_mhz"
+
+* distortion at half gain, 100 uA peak at 10 kHz, over the second period
+alter ictrl dc = $ictrl_half
+tran 0.1u 200u 0 0.1u
+linearize i(vload)
+let samples = length(time)
+let first = samples - 1001
+let last = samples - 2
+let wave = i(vload)[$&first,$&last]
+let phase = 2 * pi * 10k * time[$&first,$&last]
+let harmonic = 1
+let power = 0
+let fundamental = 0
+while harmonic < 10
+  let re = mean(wave * cos(harmonic * phase))
+  let im = mean(wave * sin(harmonic * phase))
+  let amplitude = 2 * sqrt(re * re + im * im)
+  if harmonic = 1
+    let fundamental = amplitude
+  else
+    let power = power + amplitude * amplitude
+  end
+  let harmonic = harmonic + 1
+end
+let thd_pct = 100 * sqrt(power) / fundamental
+echo "thd_pct = $&thd_pct"
 .endc
 .end
