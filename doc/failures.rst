@@ -81,6 +81,13 @@ Supply ripple of the extracted core
    one run a corner, from the chain's decks with the new extraction), and the chain now simulates the
    extracted core.
 
+Start-up figure and trapezoidal ringing
+   With the extracted core the startup row read 17.5 us at ss -40 C against 4.2 to 5.9 us before. The
+   output alternated by about +-1 uA from one 100 ns step to the next for over 10 us, a ringing of the
+   trapezoidal rule, not of the circuit, and the 1 uA band counted it as unsettled. With
+   .option method=gear the same deck reads 4.3 and 6.1 us (signoff sim, one run). The bench change is
+   listed in signoff/pending until a CI run carries it.
+
 Output swing at 3.0 V
    The output mirrors' cascode gates came from narrow diodes, and the mirrors and cascodes were small, so
    at 3.0 V the copies fell into triode well inside VDDA/2 +- 1.15 V: at ss -40 C and +100 uA the output

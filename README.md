@@ -57,61 +57,65 @@ transconductance KP cancels between the two stages.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c5bad7b
-(`signoff run signoff/boola.toml`), on the schematic netlists: xschem leaf cells with junction areas and
-estimated wire loads. The chain does not yet simulate the extracted core (see The drawn core below). The
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a202163
+(`signoff run signoff/boola.toml`). The core is its Magic extraction (capacitance only), and the other
+cells are xschem netlists with junction areas, with estimated wire loads between the blocks. The
 corners are the specification's: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and
 ff_hot (3.6 V, 105 C). Rows with mismatch give the worst of five fixed-seed samples. No figure comes from
 the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.995 | 0.992 | 1.026 | 0.993 |
-| thd at gain 0.5 (%) | at most 0.5 | 0.228 | 0.239 | 0.212 | 0.225 |
-| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.252 | | | |
-| thd_typical, stretch (%) | at most 0.25 | 0.228 | | | |
-| control_linearity (%) | at most 12 | 1.54 | 1.94 | 1.33 | 2.73 |
-| offset after calibration, 5 samples (uA) | at most 1.5 | 0.47 | 0.38 | 0.48 | 0.29 |
-| ripple at 1 MHz (uA/V) | at most 5 | 1.59 | 1.82 | 1.48 | 1.43 |
-| bandwidth (kHz) | at least 400, stretch 1000 | 2192 | 1876 | 2171 | 2602 |
+| gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.986 | 0.984 | 1.016 | 0.985 |
+| thd at gain 0.5 (%) | at most 0.5 | 0.229 | 0.241 | 0.211 | 0.222 |
+| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.239 | | | |
+| thd_typical, stretch (%) | at most 0.25 | 0.229 | | | |
+| control_linearity (%) | at most 12 | 1.81 | 2.13 | 1.60 | 3.08 |
+| offset after calibration, 5 samples (uA) | at most 1.5 | 0.47 | 0.39 | 0.43 | 0.44 |
+| ripple at 1 MHz (uA/V) | at most 5 | 0.38 | 0.85 | 0.26 | 0.11 |
+| bandwidth (kHz) | at least 400, stretch 1000 | 1956 | 1694 | 1920 | 2288 |
 | input_resistance at 1 kHz, worst of 3 cases (ohm) | at most 10 | 1.09 | 0.83 | 1.48 | 1.77 |
-| power (mW) | at most 5, tt | 4.01 | | | |
+| power (mW) | at most 5, tt | 3.98 | | | |
 | ota_phase_margin, worst of 3 cases (deg) | at least 55 | 63.0 | 64.4 | 66.5 | 61.2 |
-| vds_phase_margin, worst of 4 cases (deg) | at least 55 | 75.3 | 79.2 | 72.5 | 68.7 |
-| startup, worse of 2 cases (us) | at most 20 | 9.5 | 5.9 | 5.8 | 5.9 |
+| vds_phase_margin, worst of 4 cases (deg) | at least 55 | 75.9 | 79.3 | 73.3 | 69.6 |
+| startup, worse of 2 cases (us) | at most 20 | 8.0 | 17.5 | 7.1 | 5.6 |
 
 The startup figure is the worse of two cases with IREF and ICTRL from the benches' PMOS sources: the
 references rising with the supply (counted from the end of the 10 us ramp) and the references arriving
-20 us later (counted from their arrival). The same run reports these figures, which no row limits:
+20 us later (counted from their arrival). With the extracted core the figure is inflated by the
+simulator, not the circuit: trapezoidal integration makes the output alternate by about +-1 uA from one
+100 ns step to the next, and the 1 uA band counts that ringing as unsettled. At ss_cold the same bench
+with `.option method=gear` reads 4.3 and 6.1 us (`signoff sim`, one run); the bench change waits for a
+CI run (signoff/pending, startup_integration).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| offset before trim, worst of 5 samples (uA) | 4.57 | 5.87 | 3.75 | 3.60 |
-| offset at gain 0.5 after calibration, worst of 5 (uA) | 2.28 | 3.73 | 1.52 | 1.38 |
-| offset at ICTRL = 1 uA after calibration, worst of 5 (uA) | 22.5 | 37.3 | 15.7 | 13.2 |
-| residual at gain 1, signed, over 5 samples (uA) | -0.47 to -0.19 | -0.38 to -0.06 | -0.48 to -0.19 | -0.29 to -0.03 |
-| trim codes found over 5 samples | 25 to 41 | 26 to 44 | 26 to 39 | 26 to 39 |
-| gain at ICTRL = 1 uA over 5 samples | 0.061 to 0.106 | 0.056 to 0.103 | 0.065 to 0.109 | 0.066 to 0.108 |
-| ICTRL for gain 0.50 (uA) | 6.21 | 6.22 | 6.03 | 6.17 |
-| THD at gain 1, 100 uA peak (%) | 0.169 | 0.189 | 0.174 | 0.163 |
-| TI gate headroom below VDDA (V) | 1.02 | 0.79 | 0.41 | 1.24 |
-| OTA margin with 8 pF on IIN, worst of 3 cases (deg) | 59.3 | 61.6 | 64.0 | 56.2 |
-| front-end share of the ripple (uA/V) | 0.14 | 0.43 | 0.18 | 0.34 |
-| core supply current (uA) | 724 | 909 | 660 | 585 |
-| start-up with the references, from the ramp's end / late, from their arrival (us) | 3.0 / 9.5 | 4.2 / 5.9 | 4.0 / 5.8 | 1.8 / 5.9 |
+| offset before trim, worst of 5 samples (uA) | 2.86 | 3.98 | 2.43 | 2.04 |
+| offset at gain 0.5 after calibration, worst of 5 (uA) | 2.33 | 3.44 | 2.08 | 1.46 |
 
-At tt the blocks draw 97 uA (bias), 195 uA (conveyor), 165 uA (splitter), 724 uA (core) and 35 uA (trim
-DAC). The offset at low gain is the drain loops' output offset divided by the gain (see Calibration), and
+The other reported figures of the cal, thd, ota_loop and psr benches (offset at ICTRL = 1 uA, signed
+residuals, trim codes, THD at gain 1, headroom, the front end's share of the ripple) are printed in the
+same run's logs and are not copied here for this commit. The mismatch draws differ from the schematic
+runs', because the extracted devices carry other names.
+
+At tt the blocks drew 97 uA (bias), 195 uA (conveyor), 165 uA (splitter), 724 uA (core) and 35 uA (trim
+DAC) in the CI run of c5bad7b, on the core's schematic. The offset at low gain is the drain loops' output offset divided by the gain (see Calibration), and
 the gain at ICTRL = 1 uA spreads over the samples because the ICTRL / 8 copies and the steering set it.
 
 `make mismatch` (30 samples at tt, doc/mismatch.rst, schematic) gives an untrimmed offset of 0.67 uA mean
 and 2.76 uA sigma against the plan's 3 uA, 5.6 and 5.9 sigma of trim reach each way, and at most 0.50 uA
-after calibration. The drawn core alone passes `signoff run signoff/core.toml`: DRC and LVS clean, 313,000
-um2, 10.7 pF of extracted wiring capacitance, and a drain-loop margin of 76.2, 79.5, 73.7 and 70.1 degrees
+after calibration. The drawn core alone passes `signoff run signoff/core.toml` (same CI run): DRC and LVS clean, 313,000
+um2, 11.2 pF of extracted wiring capacitance, and a drain-loop margin of 75.9, 79.3, 73.3 and 69.6 degrees
 at tt, ss_cold, ss_hot and ff_hot on the extracted netlist.
 
-The whole of `.ci/run` took 15 min 51 s on 8 cores and 111 CPU-minutes (user plus sys), almost all of it
-in `signoff run`. On 2 cores it takes about an hour.
+`make crossings` (doc/crossings.rst, commit a202163, schematic netlists, one nominal run a block and
+crossing) found every block working at all eight corners of its configuration. The closest figures are
+the OTA loop's 58.4 degrees at ff_cold, the TI gate headroom of 0.41 V at ss_hot_rc_low and a THD at gain
+0.5 of 0.275 % at ff_cold.
+
+The whole of `.ci/run` took 23 min 45 s on 8 cores and 171 CPU-minutes (user plus sys) for commit
+a202163, almost all of it in `signoff run`; the extracted core made the chain benches slower than on the
+schematic (111 CPU-minutes before). On 2 cores it takes about 90 minutes.
 
 ## Calibration
 
@@ -224,9 +228,8 @@ The SKY130 kit is expected in $PDK_ROOT (default /opt/pdk).
 ## Pending
 
 Everything not built or not met is listed in signoff/pending, which `make test` prints after the
-sign-off. The transistor rows are met at every corner on the schematic, and the drawn core passes its own
-sign-off. Still open are the chain on the extracted core (rows thd, ripple and bandwidth are to be judged
-on it; ripple misses there today), the real-number model and the row model_gain, the logic's
+sign-off. The transistor rows are met at every corner with the extracted core, and the drawn core passes
+its own sign-off. Still open are the real-number model and the row model_gain, the logic's
 self-checking bench, reset test and OpenROAD flow with their rows and faults, the remaining leaf
-schematics drawn by hand, the crossings rerun on this design, the output swing at 3.0 V, the output
-mirrors' share of the offset and the datasheet.
+schematics drawn by hand, the startup bench's integration method, the output swing at 3.0 V, the
+output mirrors' share of the offset and the datasheet.
