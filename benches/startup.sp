@@ -5,6 +5,10 @@ BOOLA startup: +50 uA in, supplies ramp in 10 us from zero, references with the 
 .include surround.spice
 .include static_digital.spice
 
+* Gear integration: the trapezoidal rule rings from one time step to the next on the extracted core
+* (+-1 uA at the output, period two steps), which the settling band would count as unsettled.
+.option method=gear
+
 .control
 set num_threads=1
 save i(vload) i(viref_out) i(victrl_out)
