@@ -82,11 +82,11 @@ Supply ripple of the extracted core
    extracted core.
 
 Start-up figure and trapezoidal ringing
-   With the extracted core the startup row read 17.5 us at ss -40 C against 4.2 to 5.9 us before. The
-   output alternated by about +-1 uA from one 100 ns step to the next for over 10 us, a ringing of the
-   trapezoidal rule, not of the circuit, and the 1 uA band counted it as unsettled. With
-   .option method=gear the same deck reads 4.3 and 6.1 us (signoff sim, one run), and the startup bench
-   now integrates with Gear's method.
+   With the extracted core the startup row read 17.5 us at ss -40 C in the CI run of a202163, against 4.2
+   to 5.9 us before. The output alternated by about +-1 uA from one 100 ns step to the next for over 10
+   us, a ringing of the trapezoidal rule, not of the circuit, and the 1 uA band counted it as unsettled.
+   With .option method=gear the same deck reads 4.3 and 6.1 us (signoff sim, one run), and the startup
+   bench now integrates with Gear's method.
 
 Output swing at 3.0 V
    The output mirrors' cascode gates came from narrow diodes, and the mirrors and cascodes were small, so

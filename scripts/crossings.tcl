@@ -181,7 +181,9 @@ dict for {key result} $results {
         dict set figures $key {}
         continue
     }
-    dict set figures $key [read_figures [lindex $logs 0]]
+    # the deck's own figures, then those of its post-processing script
+    set log [lindex $logs 0]
+    dict set figures $key [dict merge [read_figures $log] [read_figures [file join [file dirname $log] post.log]]]
 }
 
 proc cell {key name} {

@@ -169,30 +169,9 @@ meas ac f3db when response = band_edge fall = 1
 let bandwidth_mhz = f3db / 1e6
 echo "bandwidth_mhz = $&bandwidth_mhz"
 
-* distortion at half gain, 100 uA peak at 10 kHz, over the second period
+* distortion at half gain, 100 uA peak at 10 kHz; scripts/thd.tcl reads the last period
 alter ictrl dc = $ictrl_half
 tran 0.1u 200u 0 0.1u
-linearize i(vload)
-let samples = length(time)
-let first = samples - 1001
-let last = samples - 2
-let wave = i(vload)[$&first,$&last]
-let phase = 2 * pi * 10k * time[$&first,$&last]
-let harmonic = 1
-let power = 0
-let fundamental = 0
-while harmonic < 10
-  let re = mean(wave * cos(harmonic * phase))
-  let im = mean(wave * sin(harmonic * phase))
-  let amplitude = 2 * sqrt(re * re + im * im)
-  if harmonic = 1
-    let fundamental = amplitude
-  else
-    let power = power + amplitude * amplitude
-  end
-  let harmonic = harmonic + 1
-end
-let thd_pct = 100 * sqrt(power) / fundamental
-echo "thd_pct = $&thd_pct"
+wrdata core_thd.txt i(vload)
 .endc
 .end

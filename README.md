@@ -57,7 +57,7 @@ transconductance KP cancels between the two stages.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a202163
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 189865a
 (`signoff run signoff/boola.toml`). The core is its Magic extraction (capacitance only), and the other
 cells are xschem netlists with junction areas, with estimated wire loads between the blocks. The
 corners are the specification's: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and
@@ -78,44 +78,47 @@ the model, which is not built yet.
 | power (mW) | at most 5, tt | 3.98 | | | |
 | ota_phase_margin, worst of 3 cases (deg) | at least 55 | 63.0 | 64.4 | 66.5 | 61.2 |
 | vds_phase_margin, worst of 4 cases (deg) | at least 55 | 75.9 | 79.3 | 73.3 | 69.6 |
-| startup, worse of 2 cases (us) | at most 20 | 8.0 | 17.5 | 7.1 | 5.6 |
+| startup, worse of 2 cases (us) | at most 20 | 5.8 | 6.1 | 5.9 | 5.6 |
 
 The startup figure is the worse of two cases with IREF and ICTRL from the benches' PMOS sources: the
 references rising with the supply (counted from the end of the 10 us ramp) and the references arriving
-20 us later (counted from their arrival). With the extracted core the figure is inflated by the
-simulator, not the circuit: trapezoidal integration makes the output alternate by about +-1 uA from one
-100 ns step to the next, and the 1 uA band counts that ringing as unsettled. At ss_cold the same bench
-with `.option method=gear` reads 4.3 and 6.1 us (`signoff sim`, one run); the bench change waits for a
-CI run (signoff/pending, startup_integration).
+20 us later (counted from their arrival). The bench integrates with Gear's method, because the
+trapezoidal rule rings from step to step on the extracted core (doc/failures.rst). The same run reports
+these figures, which no row limits:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | offset before trim, worst of 5 samples (uA) | 2.86 | 3.98 | 2.43 | 2.04 |
 | offset at gain 0.5 after calibration, worst of 5 (uA) | 2.33 | 3.44 | 2.08 | 1.46 |
+| offset at ICTRL = 1 uA after calibration, worst of 5 (uA) | 21.5 | 31.8 | 16.4 | 14.0 |
+| residual at gain 1, signed, over 5 samples (uA) | -0.48 to -0.23 | -0.39 to -0.08 | -0.43 to -0.07 | -0.44 to -0.02 |
+| trim codes found over 5 samples | 27 to 37 | 27 to 39 | 28 to 36 | 28 to 36 |
+| gain at ICTRL = 1 uA over 5 samples | 0.073 to 0.090 | 0.073 to 0.087 | 0.073 to 0.092 | 0.075 to 0.091 |
+| ICTRL for gain 0.50 (uA) | 6.26 | 6.27 | 6.08 | 6.22 |
+| THD at gain 1, 100 uA peak (%) | 0.168 | 0.178 | 0.146 | 0.160 |
+| TI gate headroom below VDDA (V) | 1.02 | 0.79 | 0.41 | 1.24 |
+| OTA margin with 8 pF on IIN, worst of 3 cases (deg) | 59.3 | 61.6 | 64.0 | 56.2 |
+| front-end share of the ripple (uA/V) | 0.16 | 0.44 | 0.18 | 0.32 |
+| start-up with the references, from the ramp's end / late, from their arrival (us) | 3.0 / 5.8 | 4.3 / 6.1 | 4.0 / 5.9 | 1.9 / 5.6 |
 
-The other reported figures of the cal, thd, ota_loop and psr benches (offset at ICTRL = 1 uA, signed
-residuals, trim codes, THD at gain 1, headroom, the front end's share of the ripple) are printed in the
-same run's logs and are not copied here for this commit. The mismatch draws differ from the schematic
-runs', because the extracted devices carry other names.
-
-At tt the blocks drew 97 uA (bias), 195 uA (conveyor), 165 uA (splitter), 724 uA (core) and 35 uA (trim
-DAC) in the CI run of c5bad7b, on the core's schematic. The offset at low gain is the drain loops' output offset divided by the gain (see Calibration), and
-the gain at ICTRL = 1 uA spreads over the samples because the ICTRL / 8 copies and the steering set it.
+The mismatch draws differ from those of the schematic runs, because the extracted devices carry other
+names. The offset at low gain is the drain loops' output offset divided by the gain (see Calibration),
+and the gain at ICTRL = 1 uA spreads over the samples because the ICTRL / 8 copies and the steering set
+it.
 
 `make mismatch` (30 samples at tt, doc/mismatch.rst, schematic) gives an untrimmed offset of 0.67 uA mean
 and 2.76 uA sigma against the plan's 3 uA, 5.6 and 5.9 sigma of trim reach each way, and at most 0.50 uA
-after calibration. The drawn core alone passes `signoff run signoff/core.toml` (same CI run): DRC and LVS clean, 313,000
-um2, 11.2 pF of extracted wiring capacitance, and a drain-loop margin of 75.9, 79.3, 73.3 and 69.6 degrees
-at tt, ss_cold, ss_hot and ff_hot on the extracted netlist.
+after calibration. The drawn core alone passes `signoff run signoff/core.toml` (same CI run): DRC and LVS
+clean, 313,000 um2, 11.2 pF of extracted wiring capacitance, and a drain-loop margin of 75.9, 79.3, 73.3
+and 69.6 degrees at tt, ss_cold, ss_hot and ff_hot on the extracted netlist.
 
 `make crossings` (doc/crossings.rst, commit a202163, schematic netlists, one nominal run a block and
 crossing) found every block working at all eight corners of its configuration. The closest figures are
 the OTA loop's 58.4 degrees at ff_cold, the TI gate headroom of 0.41 V at ss_hot_rc_low and a THD at gain
 0.5 of 0.275 % at ff_cold.
 
-The whole of `.ci/run` took 23 min 45 s on 8 cores and 171 CPU-minutes (user plus sys) for commit
-a202163, almost all of it in `signoff run`; the extracted core made the chain benches slower than on the
-schematic (111 CPU-minutes before). On 2 cores it takes about 90 minutes.
+The whole of `.ci/run` took 19 min 48 s on 8 cores and 144 CPU-minutes (user plus sys) for commit
+189865a, with an empty HOME, almost all of it in `signoff run`. On 2 cores it takes about 75 minutes.
 
 ## Calibration
 
@@ -168,10 +171,11 @@ left, where the ports are labelled. The picture is doc/layout.png (generated by 
 | bias units and small devices | | |
 | zero resistors and MIM capacitors | RZ and CC of each side | |
 
-`signoff run signoff/core.toml` checks the core alone: zero DRC errors in Magic's full rules and KLayout's
-deck, an LVS match against build/core/boola_core.spice (both cells and the level above), and the drain loop's margin on the extracted netlist at the four corners (bench
-core_loop, row core_vds_phase_margin). The planted fault fault_centroid moves one TI unit to the other
-side and must fail LVS.
+`signoff run signoff/core.toml` checks the core alone: zero DRC errors in Magic's full rules and
+KLayout's deck, an LVS match against build/core/boola_core.spice (both cells and the level above), and
+the drain loop's margin on the extracted netlist at the four corners (bench core_loop, row
+core_vds_phase_margin). The planted fault fault_centroid moves one TI unit to the other side and must
+fail LVS.
 
 Every chain bench simulates the extracted core. The drain loops' gate nodes, XP (with XPG) and XN, are
 its most sensitive nets. At 1 MHz the output ripple moves by about 0.23 uA/V for each femtofarad by which
@@ -231,5 +235,5 @@ Everything not built or not met is listed in signoff/pending, which `make test` 
 sign-off. The transistor rows are met at every corner with the extracted core, and the drawn core passes
 its own sign-off. Still open are the real-number model and the row model_gain, the logic's
 self-checking bench, reset test and OpenROAD flow with their rows and faults, the remaining leaf
-schematics drawn by hand, the startup bench's integration method, the output swing at 3.0 V, the
-output mirrors' share of the offset and the datasheet.
+schematics drawn by hand, the output swing at 3.0 V, the output mirrors' share of the offset and the
+datasheet.
