@@ -74,6 +74,10 @@ module boola_cal #(
             code[bit_index] <= 1'b1;
             phase <= phase + 3'd1;
           end else if (phase == 3'(BIT_SETTLE_CYCLES + 1)) begin
+            // CMP is taken once per bit and needs no synchroniser. STROBE rose a whole period before this
+            // edge, the comparator decides within a few nanoseconds and its latch holds CMP until the next
+            // STROBE. A comparator still undecided here has an input far below one LSB, so this bit may go
+            // either way and the code still ends within one LSB. Only this bit of the code depends on CMP.
             if (CMP) code[bit_index] <= 1'b0;
             strobe_q <= 1'b0;
             phase <= '0;
