@@ -14,7 +14,7 @@ set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # drivers and loads
-# CLK and RST_N come from the chip's digital core. CMP is driven by the comparator's output inverter
+# CLK and RST_N come from the digital core beside the IP. CMP is driven by the comparator's output inverter
 # (2 um / 1 um at 0.15 um), about the strength of inv_2.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK RST_N}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports CMP]
@@ -33,8 +33,8 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # CMP
 # CMP comes from the comparator's SR latch, which STROBE (a register of boola_cal) fires, so it can only
 # change shortly after a clock edge that raises STROBE, and it is held until the next rising STROBE.
-# The comparator block bench decides in 2.43 to 5.68 ns after the logic clock edge over the crossings,
-# level shifter included, with 20 mV at its input.
+# In the comparator's block bench (schematic, crossings run of commit a202163) it decides 2.43 to 5.68 ns
+# after the logic clock edge, level shifter included, with 20 mV at its input.
 # Max: the 50 ns output budget of STROBE, the decision, and about 40 ns more for an input of a few
 # millivolts, which regenerates longer. The edge that samples CMP comes a whole period after STROBE rises.
 # Min: the fastest decision, rounded down. STROBE's own delay from the clock comes on top of it.
