@@ -19,7 +19,7 @@ CORNER ?= tt
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build netlists demo sim test unit signoff schematics clean layout crossings mismatch
+.PHONY: all build netlists demo sim test unit signoff schematics clean layout crossings mismatch records plots
 
 all: build demo
 
@@ -89,6 +89,10 @@ crossings: build
 # 30 mismatch samples of the whole chain at tt, written to doc/mismatch.rst
 mismatch: build
 	tclsh scripts/mismatch.tcl
+
+# long records on the model at each corner, written to doc/records.rst
+records: build
+	tclsh model/records.tcl
 
 # schematic written by script: boola_trim
 schematics:
