@@ -94,6 +94,10 @@ mismatch: build
 records: build
 	tclsh model/records.tcl
 
+# the datasheet's plots (doc/plot_*.png are generated here and committed); needs make records first
+plots: build doc/layout.png
+	tclsh scripts/plots.tcl
+
 # schematic written by script: boola_trim
 schematics:
 	python3 scripts/trim_schematic.py > xschem/boola_trim.sch

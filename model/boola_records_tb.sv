@@ -1,6 +1,6 @@
-// Long records on the model: the control law, THD against input amplitude and many calibrations.
-// +record=law|thd|cal picks one; +out=FILE names its listing; the model's parameters come from
-// boola_params.svh, written by the model bench at one corner.
+// Long records on the model: the control law, THD against input amplitude, many calibrations and one
+// calibration's sequence. +record=law|thd|cal|sequence picks one and +out=FILE names its listing. The
+// model's parameters come from boola_params.svh, written by the model bench at one corner.
 
 `timescale 1ns / 1ps
 
@@ -133,6 +133,20 @@ module boola_records_tb;
         above = iout;
         right = (code == 0 || below < 0.0) && (code == 63 || above >= 0.0);
         $fdisplay(listing, "%.6e %0d %.6e %0d", offset, code, residual, right);
+      end
+    end
+
+    // one calibration from reset, every 250 ns: TRIM, CAL, STROBE and the core's current
+    else if (record == "sequence") begin
+      if (!$value$plusargs("offset=%f", offset)) offset = 3.3e-6;
+      use_logic = 1'b1;
+      iin = offset;
+      #(3.0 * PERIOD);
+      @(negedge clk) rst_n = 1'b1;
+      start = $realtime;
+      for (int sample = 0; sample < 400; sample++) begin
+        $fdisplay(listing, "%.3f %0d %0d %0d %.6e", ($realtime - start) * 1.0e-3, trim, cal, strobe, dut.y_core);
+        #250.0;
       end
     end
 

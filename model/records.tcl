@@ -67,7 +67,9 @@ foreach corner $corners {
     if {[catch {exec iverilog -g2012 -I $run -o $image rtl/boola_cal.sv model/boola.sv model/boola_records_tb.sv 2>@1} message]} {
         fail "iverilog at $corner: $message"
     }
-    foreach record {law thd cal} {
+    set records {law thd cal}
+    if {$corner eq "tt"} {lappend records sequence}
+    foreach record $records {
         puts "$record at $corner"
         if {[catch {exec vvp -n $image +record=$record +out=$work/$corner/$record.txt +count=$calibrations 2>@1} output]} {
             fail "the $record record at $corner failed: $output"

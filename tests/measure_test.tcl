@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests of the THD, ripple and control linearity measurements on cases with a known answer.
+# Tests of the THD, ripple, control linearity and polynomial fit measurements on cases with a known answer.
 # A case named in misses.txt that fails is reported as a listed miss and does not fail the run.
 
 set here [file dirname [file normalize [info script]]]
@@ -7,6 +7,7 @@ set root [file dirname $here]
 source [file join $root scripts thd.tcl]
 source [file join $root scripts ripple.tcl]
 source [file join $root scripts linearity.tcl]
+source [file join $root scripts fit.tcl]
 
 set misses {}
 if {[file exists [file join $here misses.txt]]} {
@@ -130,6 +131,36 @@ check linearity_two_points {
 }
 check linearity_garbled {
     fails {pairs_of linearity_garbled.txt} "*not a number*"
+}
+
+# polynomial fit of the model's block transfers
+proc cubic_pairs {c0 c1 c2 c3} {
+    set pairs {}
+    for {set k -4} {$k <= 4} {incr k} {
+        set x [expr {25e-6 * $k}]
+        lappend pairs [list $x [expr {$c0 + $c1 * $x + $c2 * $x * $x + $c3 * $x * $x * $x}]]
+    }
+    return $pairs
+}
+check fit_known_cubic {
+    lassign [fit::polynomial [cubic_pairs 7e-9 0.5 5.8 51000] 3] c0 c1 c2 c3
+    near $c0 7e-9 1e-12
+    near $c1 0.5 1e-9
+    near $c2 5.8 1e-4
+    near $c3 51000 1
+}
+check fit_reversed_order {
+    lassign [fit::polynomial [lreverse [cubic_pairs 0 -2.0 0 0]] 3] c0 c1
+    near $c1 -2.0 1e-9
+}
+check fit_too_few_points {
+    fails {fit::polynomial {{0 0} {1 1} {2 4} {3 9}} 3} "*at least 5 points*"
+}
+check fit_garbled_pair {
+    fails {fit::polynomial {{0 0} {1 x} {2 4} {3 9} {4 16}} 3} "*not a pair of numbers*"
+}
+check fit_all_at_zero {
+    fails {fit::polynomial {{0 0} {0 1} {0 2} {0 3} {0 4}} 3} "*x = 0*"
 }
 
 puts ""
