@@ -14,12 +14,12 @@ T {unit size, 10 uA} -560 -560 0 0 0.2 0.2 {}
 T {unit cascode} -560 -480 0 0 0.2 0.2 {}
 T {pair VDS 0.2 V, VCAS feed
 saturated at 3.0 V} -560 -360 0 0 0.2 0.2 {}
-T {W/L 40, wide for a
+T {10 uA a side, W/L 40, wide for a
 high gm in the Cc path} -560 -260 0 0 0.2 0.2 {}
 T {unit, 10 uA} -560 20 0 0 0.2 0.2 {}
 T {unit cascode} -560 -100 0 0 0.2 0.2 {}
 T {half unit, 5 uA} -560 -70 0 0 0.2 0.2 {}
-T {Tail, 15 uA a side} -470 80 0 0 0.25 0.25 {}
+T {Tail, 15 uA a side: 10 uA of the pair, 5 uA of the VCAS feed} -470 80 0 0 0.25 0.25 {}
 T {degeneration 2 x 16 kOhm,
 sets gm1 and so the unity gain} -90 -100 0 0 0.2 0.2 {}
 T {VCAS feed, 10 uA} -100 -680 0 0 0.2 0.2 {}
