@@ -4,16 +4,90 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -200 0 0 {name=p_VDDD lab=VDDD}
-C {devices/iopin.sym} -400 -180 0 0 {name=p_VSSD lab=VSSD}
-C {devices/iopin.sym} -400 -160 0 0 {name=p_VDDA lab=VDDA}
-C {devices/iopin.sym} -400 -140 0 0 {name=p_VSSA lab=VSSA}
-C {devices/ipin.sym} -400 -120 0 0 {name=p_IN lab=IN}
-C {devices/opin.sym} -400 -100 0 0 {name=p_OUT lab=OUT}
-C {devices/opin.sym} -400 -80 0 0 {name=p_OUTB lab=OUTB}
-T {VDDD to VDDA level shifter} -400 -260 0 0 0.4 0.4 {}
-T {input inverter, VDDD} -20 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MPI
+T {VDDD to VDDA level shifter} -780 -440 0 0 0.6 0.6 {}
+T {OUT follows IN at VDDA levels and OUTB is its complement.
+The latch draws current only while it switches.} -780 -380 0 0 0.25 0.25 {}
+
+T {Input inverter, VDDD} -700 -200 0 0 0.35 0.35 {}
+T {L = 0.5 cuts
+leakage when hot} -540 -100 0 0 0.2 0.2 {}
+
+T {Cross-coupled latch, VDDA} -180 -300 0 0 0.35 0.35 {}
+T {long and narrow,
+loses to MNL} -260 -150 0 0 0.2 0.2 {}
+T {long and narrow,
+loses to MNR} 160 -150 0 0 0.2 0.2 {}
+T {input pair, W = 4 wins
+at VDDD 1.62 V, VDDA 3.6 V} -340 140 0 0 0.2 0.2 {}
+
+T {Output buffers, VDDA} 320 -330 0 0 0.35 0.35 {}
+T {each drives a switch
+gate in a few ns} 480 -30 0 0 0.2 0.2 {}
+
+T {Wire load estimate} -780 380 0 0 0.35 0.35 {}
+
+N -780 0 -680 0 {lab=IN}
+N -680 0 -640 0 {lab=IN}
+N -640 -60 -620 -60 {lab=IN}
+N -640 -60 -640 0 {lab=IN}
+N -640 0 -640 60 {lab=IN}
+N -640 60 -620 60 {lab=IN}
+N -680 0 -680 200 {lab=IN}
+N -680 200 -200 200 {lab=IN}
+N -200 200 -200 100 {lab=IN}
+N -200 100 -160 100 {lab=IN}
+
+N -580 -30 -580 0 {lab=INB}
+N -580 0 -580 30 {lab=INB}
+N -580 0 -520 0 {lab=INB}
+N -520 0 -520 240 {lab=INB}
+N -520 240 200 240 {lab=INB}
+N 200 240 200 100 {lab=INB}
+N 200 100 160 100 {lab=INB}
+
+N -120 -70 -120 -20 {lab=XB}
+N -120 -20 -120 40 {lab=XB}
+N -120 40 -120 70 {lab=XB}
+N 120 -70 120 -40 {lab=X}
+N 120 -40 120 70 {lab=X}
+
+N -80 -100 -40 -100 {lab=X}
+N -40 -100 -40 -40 {lab=X}
+N -40 -40 120 -40 {lab=X}
+N 80 -100 40 -100 {lab=XB}
+N 40 -100 40 -20 {lab=XB}
+N 40 -20 -120 -20 {lab=XB}
+
+N 120 -40 360 -40 {lab=X}
+N 360 -40 360 -100 {lab=X}
+N 360 -100 360 -220 {lab=X}
+N 360 -220 380 -220 {lab=X}
+N 360 -100 380 -100 {lab=X}
+N 420 -190 420 -160 {lab=OUTB}
+N 420 -160 420 -130 {lab=OUTB}
+N 420 -160 540 -160 {lab=OUTB}
+
+N -120 40 360 40 {lab=XB}
+N 360 40 360 140 {lab=XB}
+N 360 140 360 260 {lab=XB}
+N 360 140 380 140 {lab=XB}
+N 360 260 380 260 {lab=XB}
+N 420 170 420 200 {lab=OUT}
+N 420 200 420 230 {lab=OUT}
+N 420 200 540 200 {lab=OUT}
+
+C {devices/iopin.sym} -760 -300 0 1 {name=p1 lab=VDDD}
+C {devices/iopin.sym} -760 -270 0 1 {name=p2 lab=VSSD}
+C {devices/iopin.sym} -760 -240 0 1 {name=p3 lab=VDDA}
+C {devices/iopin.sym} -760 -210 0 1 {name=p4 lab=VSSA}
+C {devices/ipin.sym} -780 0 0 0 {name=p5 lab=IN}
+C {devices/opin.sym} 540 200 0 0 {name=p6 lab=OUT}
+C {devices/opin.sym} 540 -160 0 0 {name=p7 lab=OUTB}
+C {devices/lab_wire.sym} -520 0 0 0 {name=l27 sig_type=std_logic lab=INB}
+C {devices/lab_wire.sym} 360 -40 0 0 {name=l28 sig_type=std_logic lab=X}
+C {devices/lab_wire.sym} 360 40 0 0 {name=l29 sig_type=std_logic lab=XB}
+
+C {sky130_fd_pr/pfet_01v8.sym} -600 -60 0 0 {name=MPI
 W=1
 L=0.5
 nf=1
@@ -26,12 +100,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=VDDD}
-C {devices/lab_pin.sym} -20 -260 0 0 {name=l2 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} 20 -260 0 1 {name=l4 sig_type=std_logic lab=VDDD}
-T {L=0.5 cuts hot leakage} 70 -272 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MNI
+C {devices/lab_pin.sym} -580 -90 0 1 {name=l1 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} -580 -60 0 1 {name=l2 sig_type=std_logic lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} -600 60 0 0 {name=MNI
 W=0.65
 L=0.5
 nf=1
@@ -44,13 +115,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l5 sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} -20 -140 0 0 {name=l6 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 20 -110 0 1 {name=l7 sig_type=std_logic lab=VSSD}
-C {devices/lab_pin.sym} 20 -140 0 1 {name=l8 sig_type=std_logic lab=VSSD}
-T {L=0.5 cuts hot leakage} 70 -152 0 0 0.2 0.2 {}
-T {cross-coupled stage, VDDA} 300 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -260 0 0 {name=MPL
+C {devices/lab_pin.sym} -580 60 0 1 {name=l3 sig_type=std_logic lab=VSSD}
+C {devices/lab_pin.sym} -580 90 0 1 {name=l4 sig_type=std_logic lab=VSSD}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -100 0 1 {name=MPL
 W=0.5
 L=1.5
 nf=1
@@ -63,12 +131,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -290 0 1 {name=l9 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 300 -260 0 0 {name=l10 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 340 -230 0 1 {name=l11 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 340 -260 0 1 {name=l12 sig_type=std_logic lab=VDDA}
-T {long and narrow, loses to MNL} 390 -272 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -260 0 0 {name=MPR
+C {devices/lab_pin.sym} -120 -130 0 0 {name=l5 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -120 -100 0 0 {name=l6 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -100 0 0 {name=MPR
 W=0.5
 L=1.5
 nf=1
@@ -81,12 +146,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 660 -290 0 1 {name=l13 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 620 -260 0 0 {name=l14 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 660 -230 0 1 {name=l15 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 660 -260 0 1 {name=l16 sig_type=std_logic lab=VDDA}
-T {long and narrow, loses to MNR} 710 -272 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 -100 0 0 {name=MNL
+C {devices/lab_pin.sym} 120 -130 0 1 {name=l7 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 120 -100 0 1 {name=l8 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -140 100 0 0 {name=MNL
 W=4
 L=0.5
 nf=1
@@ -99,12 +161,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -130 0 1 {name=l17 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 300 -100 0 0 {name=l18 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 340 -70 0 1 {name=l19 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 340 -100 0 1 {name=l20 sig_type=std_logic lab=VSSA}
-T {wins at VDDD 1.62 V, VDDA 3.6 V} 390 -112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -100 0 0 {name=MNR
+C {devices/lab_pin.sym} -120 100 0 1 {name=l9 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -120 130 0 1 {name=l10 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 100 0 1 {name=MNR
 W=4
 L=0.5
 nf=1
@@ -117,13 +176,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 660 -130 0 1 {name=l21 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 620 -100 0 0 {name=l22 sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} 660 -70 0 1 {name=l23 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 660 -100 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {wins at VDDD 1.62 V, VDDA 3.6 V} 710 -112 0 0 0.2 0.2 {}
-T {output buffers, VDDA} 960 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -260 0 0 {name=MPO
+C {devices/lab_pin.sym} 120 100 0 0 {name=l11 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 120 130 0 0 {name=l12 sig_type=std_logic lab=VSSA}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -220 0 0 {name=MPOB
 W=2
 L=0.5
 nf=1
@@ -136,12 +192,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 980 -290 0 1 {name=l25 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 940 -260 0 0 {name=l26 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 980 -230 0 1 {name=l27 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 980 -260 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-T {drives a TG gate, few ns} 1030 -272 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 -100 0 0 {name=MNO
+C {devices/lab_pin.sym} 420 -250 0 1 {name=l13 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 420 -220 0 1 {name=l14 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -100 0 0 {name=MNOB
 W=1
 L=0.5
 nf=1
@@ -154,12 +207,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 980 -130 0 1 {name=l29 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 940 -100 0 0 {name=l30 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 980 -70 0 1 {name=l31 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 980 -100 0 1 {name=l32 sig_type=std_logic lab=VSSA}
-T {drives a TG gate, few ns} 1030 -112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -260 0 0 {name=MPOB
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l15 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l16 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 140 0 0 {name=MPO
 W=2
 L=0.5
 nf=1
@@ -172,12 +222,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -290 0 1 {name=l33 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1260 -260 0 0 {name=l34 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1300 -230 0 1 {name=l35 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 1300 -260 0 1 {name=l36 sig_type=std_logic lab=VDDA}
-T {drives a TG gate, few ns} 1350 -272 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -100 0 0 {name=MNOB
+C {devices/lab_pin.sym} 420 110 0 1 {name=l17 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 420 140 0 1 {name=l18 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 260 0 0 {name=MNO
 W=1
 L=0.5
 nf=1
@@ -190,18 +237,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -130 0 1 {name=l37 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 1260 -100 0 0 {name=l38 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1300 -70 0 1 {name=l39 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1300 -100 0 1 {name=l40 sig_type=std_logic lab=VSSA}
-T {drives a TG gate, few ns} 1350 -112 0 0 0.2 0.2 {}
-T {wire load estimate} -20 60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 120 0 0 {name=CW1 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 90 0 1 {name=l41 sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} 0 150 0 1 {name=l42 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 160 120 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 160 90 0 1 {name=l43 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 160 150 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 320 120 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 320 90 0 1 {name=l45 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 320 150 0 1 {name=l46 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 420 260 0 1 {name=l19 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l20 sig_type=std_logic lab=VSSA}
+
+C {devices/capa.sym} -760 460 0 0 {name=CW1 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -760 430 0 1 {name=l21 sig_type=std_logic lab=INB}
+C {devices/lab_pin.sym} -760 490 0 1 {name=l22 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} -640 460 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -640 430 0 1 {name=l23 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} -640 490 0 1 {name=l24 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} -520 460 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -520 430 0 1 {name=l25 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} -520 490 0 1 {name=l26 sig_type=std_logic lab=VSSA}
