@@ -19,7 +19,7 @@ CORNER ?= tt
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build netlists demo sim test unit signoff schematics clean layout crossings mismatch
+.PHONY: all build netlists demo sim test unit signoff clean layout crossings mismatch
 
 all: build demo
 
@@ -89,7 +89,3 @@ crossings: build
 # 30 mismatch samples of the whole chain at tt, written to doc/mismatch.rst
 mismatch: build
 	tclsh scripts/mismatch.tcl
-
-# schematic written by script: boola_trim
-schematics:
-	python3 scripts/trim_schematic.py > xschem/boola_trim.sch
