@@ -10,7 +10,7 @@ The latch draws current only while it switches.} -780 -380 0 0 0.25 0.25 {}
 
 T {Input inverter, VDDD} -700 -200 0 0 0.35 0.35 {}
 T {L = 0.5 cuts
-leakage when hot} -540 -100 0 0 0.2 0.2 {}
+leakage when hot} -460 -110 0 0 0.2 0.2 {}
 
 T {Cross-coupled latch, VDDA} -180 -300 0 0 0.35 0.35 {}
 T {long and narrow,
