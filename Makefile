@@ -19,7 +19,7 @@ CORNER ?= tt
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build netlists demo sim test unit signoff schematics clean layout crossings mismatch records plots
+.PHONY: all build netlists demo sim test unit signoff clean layout crossings mismatch records plots
 
 all: build demo
 
@@ -97,7 +97,3 @@ records: build
 # the datasheet's plots (doc/plot_*.png are generated here and committed); needs make records first
 plots: build doc/layout.png
 	tclsh scripts/plots.tcl
-
-# schematic written by script: boola_trim
-schematics:
-	python3 scripts/trim_schematic.py > xschem/boola_trim.sch
