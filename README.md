@@ -208,12 +208,13 @@ way.
 | `make layout` | draws boola_core in Magic into build/layout/ |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch` | 30 fixed-seed mismatch samples of the whole chain at tt, into doc/mismatch.rst |
-| `make schematics` | rewrites boola_trim, the one schematic still written by a script |
+| `make records` | long records on the model at each corner (control law, THD against amplitude, 1,000 calibrations), into doc/records.rst |
+| `make plots` | the datasheet's plots, doc/plot_*.png, from plot benches (benches/plots/), the records and the mismatch record; needs gnuplot |
 
 The block benches in benches/blocks/ run through their own configuration,
 `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`, which holds the crossings as corners.
-CI runs `.ci/run`, which installs what it needs and calls `make test`; neither `make crossings` nor
-`make mismatch` runs in CI.
+CI runs `.ci/run`, which installs what it needs and calls `make test`; `make crossings`, `make mismatch`,
+`make records` and `make plots` do not run in CI.
 
 ## Tools
 
@@ -221,10 +222,12 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`; neither `
 |---|---|
 | ngspice (45) | every bench, with d_cosim for the logic in the cal bench |
 | xschem | netlists of the leaf cells |
-| Icarus Verilog | boola_cal inside ngspice through d_cosim |
+| Icarus Verilog | boola_cal inside ngspice through d_cosim, the model, the logic's testbench and reset test |
+| OpenROAD flow scripts, Yosys, OpenROAD | boola_cal through the stock sky130hd flow (flow/), with its DRC and slack at the slow and fast Liberty corners |
+| gnuplot | the datasheet's plots (`make plots` only; `apt-get install gnuplot-nox`) |
 | tclsh | the measurement scripts and their tests |
 | Magic, Netgen, KLayout | the core's layout, its DRC, LVS and extraction (through `signoff`) |
-| python3 | the script that writes the boola_trim schematic, and the layout picture (KLayout's Python module; KLayout has no Tcl) |
+| python3 | the layout picture (KLayout's Python module; KLayout has no Tcl), and the OpenROAD flow's own scripts |
 | `signoff` | the project's sign-off: corners, rows and pending list. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending |
 
 The SKY130 kit is expected in $PDK_ROOT (default /opt/pdk).
