@@ -32,14 +32,29 @@ if {![file exists $records/tt/sequence.txt]} {
     fail "$records/tt/sequence.txt is missing: run make records first"
 }
 
-# transistor benches, JOBS at a time
-file delete -force $work
+# Transistor benches, JOBS at a time. With --replot the runs already in build/plots are kept and only
+# the missing ones are made.
+set replot [expr {$argv eq "--replot"}]
+if {!$replot && [llength $argv] > 0} {
+    fail "usage: tclsh scripts/plots.tcl ?--replot?"
+}
+if {!$replot} {
+    file delete -force $work
+}
 file mkdir $work
 set runs {}
 foreach corner $corners {
     lappend runs [list ctrl $corner] [list supply $corner] [list compliance $corner]
 }
 lappend runs {response tt}
+if {$replot} {
+    set missing {}
+    foreach run $runs {
+        lassign $run bench corner
+        if {![file isdirectory $work/${bench}_$corner/spec/$bench/$corner]} {lappend missing $run}
+    }
+    set runs $missing
+}
 for {set first 0} {$first < [llength $runs]} {incr first $jobs} {
     set batch {}
     foreach run [lrange $runs $first [expr {$first + $jobs - 1}]] {
@@ -101,9 +116,28 @@ foreach corner $corners {
             }
         }
         lappend range [format %.2f [expr {$low - $middle}]] [format %.2f [expr {$high - $middle}]]
+
+        # edges: moving out from mid-supply, the last point before the output resistance falls under 100 kOhm
+        set edges {}
+        foreach direction {-1 1} {
+            set ordered [lsort -real -index 0 [expr {$direction > 0 ? "-increasing" : "-decreasing"}] $pairs]
+            set edge $middle
+            set previous {}
+            foreach pair $ordered {
+                if {($direction > 0 && [lindex $pair 0] < $middle) || ($direction < 0 && [lindex $pair 0] > $middle)} continue
+                if {$previous ne {}} {
+                    set slope [expr {abs(([lindex $pair 1] - [lindex $previous 1]) / ([lindex $pair 0] - [lindex $previous 0]))}]
+                    if {$slope > 10e-6} break
+                }
+                set edge [lindex $pair 0]
+                set previous $pair
+            }
+            lappend edges [format %.2f [expr {$edge - $middle}]]
+        }
+        dict set edge_of $corner $side $edges
     }
-    puts $handle "$corner $range"
-    puts "compliance at $corner (V from mid-supply, sourcing low high, sinking low high): $range"
+    puts $handle "$corner $range [dict get $edge_of $corner source] [dict get $edge_of $corner sink]"
+    puts "compliance at $corner (V from mid-supply, sourcing low high, sinking low high): within 1 uA $range, edges [dict get $edge_of $corner source] [dict get $edge_of $corner sink]"
 }
 close $handle
 
@@ -170,8 +204,8 @@ set ylabel 'THD (%)'
 plot [join $lines {, }]"
 
 set lines {}
-foreach {value label} {1u 0.08 6.25u 0.5 12.5u 1} {
-    lappend lines "'[bench_file response tt response_$value.txt]' using 1:(20*log10(\$2)) with lines title 'ICTRL $value, gain $label'"
+foreach {name value label} {low 1 0.08 half 6.25 0.5 full 12.5 1} {
+    lappend lines "'[bench_file response tt response_$name.txt]' using 1:(20*log10(\$2)) with lines title 'ICTRL $value uA, gain $label'"
 }
 plot plot_response "set title 'Frequency response into 10 kOhm and 2 pF, tt (transistors, core extracted)'
 set logscale x

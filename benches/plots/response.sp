@@ -8,14 +8,29 @@ BOOLA response: frequency response at gains 0.08, 0.5 and 1 into 10 kOhm and 2 p
 .control
 set num_threads=1
 save i(vload)
-foreach value 1u 6.25u 12.5u
-  alter ictrl dc = $value
-  ac dec 20 1k 100meg
-  let magnitude = abs(i(vload))
-  let phase_deg = ph(i(vload)) * 180 / pi
-  wrdata response_$value.txt magnitude phase_deg
-  let gain_1k = magnitude[0]
-  print gain_1k
-end
+* ICTRL 1, 6.25 and 12.5 uA
+alter ictrl dc = 1u
+ac dec 20 1k 100meg
+let magnitude = abs(i(vload))
+let phase_deg = ph(i(vload)) * 180 / pi
+wrdata response_low.txt magnitude phase_deg
+let gain_low = magnitude[0]
+print gain_low
+
+alter ictrl dc = 6.25u
+ac dec 20 1k 100meg
+let magnitude = abs(i(vload))
+let phase_deg = ph(i(vload)) * 180 / pi
+wrdata response_half.txt magnitude phase_deg
+let gain_half = magnitude[0]
+print gain_half
+
+alter ictrl dc = 12.5u
+ac dec 20 1k 100meg
+let magnitude = abs(i(vload))
+let phase_deg = ph(i(vload)) * 180 / pi
+wrdata response_full.txt magnitude phase_deg
+let gain_full = magnitude[0]
+print gain_full
 .endc
 .end
