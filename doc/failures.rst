@@ -191,3 +191,36 @@ Parameters of vector instances
    ngspice cannot read a parameter of a device named with brackets (@m.xmp4[0]...), so the benches probe
    single devices, or a probe unit placed beside a vector.
 
+
+Schematics
+----------
+
+Nets named only by a cached label
+   The first wired boola_lsup netlisted INB, X and XB as net1 to net3, which cut its wire-load
+   capacitors off those nodes, and the first boola_cmp had Q and QB as text captions only. The lab= of
+   a wire is a cache that xschem rewrites, so every named wire now carries a label instance. netgen
+   compared each redrawn cell with its old netlist and found the mistake.
+
+Pin direction against the symbol
+   boola_trim's bias pins were drawn as inputs while its symbol declares them inout, and xschem counted
+   each as an error and exited with status 10, which stopped `make netlists`. They are inout pins again.
+   xschem reports such errors only into a log given with -l.
+
+Model
+-----
+
+Supply feedthrough that started from zero
+   The model's ripple term is the supply's deviation from its own slow average. The average started at
+   0 V, so for tens of microseconds after start-up the model carried an output current of several tenths
+   of a microampere, and its gain read 2.5 % low in the model bench. The average now starts once the
+   chain is alive, at the supply's level.
+
+Block sweeps through the trim DAC
+   With the trim DAC in the front end's deck every DC point took about 10 s, because ngspice steps gmin
+   at each point of a sweep on the whole front end and the DAC has 739 devices. The trim DAC is now
+   simulated alone into IIN held at VREF, and the front end without it, which brings the model bench to
+   under two minutes a corner.
+
+Strings in a case statement
+   Icarus 13 fails at run time on a case statement over a string (vvp stops on an operand width
+   mismatch), so the records testbench picks its record with if and else.

@@ -167,7 +167,7 @@ puts $handle [join $offsets \n]
 close $handle
 
 # gnuplot
-set style {set terminal pngcairo size 640,400 font "DejaVu Sans,9"
+set style {set terminal pngcairo noenhanced size 640,400 font "DejaVu Sans,9"
 set grid
 set key top left}
 set colours {tt "#1f77b4" ss_cold "#2ca02c" ss_hot "#d62728" ff_hot "#9467bd"}
@@ -246,11 +246,14 @@ foreach corner $corners {
 plot plot_compliance "set title 'Output current against the IOUT pin voltage, gain 1, +-100 uA in (transistors)'
 set xlabel 'IOUT pin voltage (V)'
 set ylabel 'Output current (uA)'
-set key center right
+set xrange \[0:3.6\]
+set yrange \[-140:140\]
+set key center left
 plot [join $lines {, }]"
 
 plot plot_offset "set title 'Untrimmed input offset, 30 mismatch samples at tt'
 set xlabel 'Offset (uA)'
+set xrange \[-8:8\]
 set ylabel 'Samples'
 set style fill solid 0.5
 set boxwidth 0.9

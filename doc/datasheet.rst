@@ -1,0 +1,444 @@
+BOOLA current-controlled current amplifier
+==========================================
+
+BOOLA amplifies a current by a gain that a control current sets, gain = ICTRL / 12.5 uA over ICTRL from
+1 to 12.5 uA (gain 0.08 to 1). It is made for the excitation loop of a capacitive-sensor ASIC, where it
+sets the amplitude of the sine current, and it holds THD under 0.5 % across a +-100 uA input. It is built
+from the 5 V devices of SKY130 (nfet_g5v0d10v5, pfet_g5v0d10v5) on a 3.0 to 3.6 V analog supply, and
+trims its own input offset at every reset with a 6-bit DAC, a StrongARM comparator and a small SAR
+sequencer (boola_cal) on the 1.8 V logic supply.
+
+The input current is converted to a differential voltage across two triode NMOS loads and converted back
+by a triode NMOS transconductor of the same device type and length, whose drain voltage is regulated at a
+value that ICTRL sets. The gain is then a ratio of like quantities, so the process transconductance
+cancels and the gain holds over process and temperature.
+
+Block diagram
+-------------
+
+::
+
+                  VREF 1.65 V                                  ICTRL 1..12.5 uA
+                     |                                              |
+   IIN ---+---[conveyor: OTA + M_S]---[splitter x1/4]---ZP,ZN---[TI pair | gm stage, drain loops]---+
+          |                                                                                          |
+    [trim DAC 6 bit] <--[level shifters]<-- TRIM[5:0]                                                |
+                                                                                                     |
+                                   IOUT <---[pin switch | 200 kOhm to VCAL]<-------------------------+
+                                                     |
+                                          [StrongARM comparator]--> CMP --> boola_cal --> TRIM, CAL, STROBE
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply, 3.0 to 3.6 V, and ground
+   * - VDDD, VSSD
+     - supply
+     - logic supply of the level shifters, the comparator's output stage and boola_cal, 1.62 to 1.98 V
+   * - IIN
+     - in
+     - signal current, +-100 uA, held at VREF (1.65 V) by the conveyor
+   * - IOUT
+     - out
+     - output current into a load at mid-supply
+   * - ICTRL
+     - in
+     - gain control, 1 to 12.5 uA into the pin
+   * - IREF
+     - in
+     - bias reference, 10 uA into the pin
+   * - TRIM[5:0]
+     - in
+     - trim code, offset binary, 32 is zero, (code - 32) x 0.5 uA at IIN
+   * - CAL
+     - in
+     - 1 opens IOUT and returns the core's output through the 200 kOhm to VCAL
+   * - STROBE
+     - in
+     - comparator clock, evaluates while high
+   * - CMP
+     - out
+     - comparator decision, 1 when current flows out of the core
+
+boola_cal takes CLK (1 MHz), RST_N and CMP, and drives TRIM[5:0], CAL, STROBE and BUSY, all in the VDDD
+domain.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDDA
+     - 3.0 to 3.6 V
+   * - VDDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 105 C
+   * - IREF
+     - 10 uA from a source that comes up with VDDA
+   * - ICTRL
+     - 1 to 12.5 uA
+   * - CLK
+     - 1 MHz
+   * - Load at IOUT
+     - 10 kOhm to VDDA / 2, with 2 pF
+   * - Source at IIN
+     - 1 MOhm or more, at most 8 pF (see Conditions of use)
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from one run of ``.ci/run`` on a clean clone of commit 2e4340c (``signoff run signoff/boola.toml``),
+at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). "Least" and
+"greatest" are over the four corners, and "tt" is the typical corner (for rows with mismatch samples, the worst sample
+there). The transistor figures simulate the drawn core from its Magic extraction (capacitance only) and the other cells
+from their xschem netlists. That run ended SIGNOFF PASS for both configurations, boola and core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 10 12 10 12
+
+   * - Figure
+     - Limit
+     - Least
+     - tt
+     - Greatest
+     - From
+   * - Gain at ICTRL 12.5 uA (A/A), rows gain_typical and gain_corners
+     - 0.95 to 1.05 at tt, 0.85 to 1.15
+     - 0.984
+     - 0.986
+     - 1.016
+     - extracted core
+   * - THD at 100 uA peak, 10 kHz, gain 0.5 (%), row thd
+     - at most 0.5
+     - 0.211
+     - 0.229
+     - 0.241
+     - extracted core
+   * - THD as above, 5 mismatch samples at tt (%), row thd_mismatch
+     - at most 0.5
+     - 0.212
+     -
+     - 0.288
+     - extracted core
+   * - THD at tt (%), row thd_typical, stretch
+     - at most 0.25
+     -
+     - 0.229
+     -
+     - extracted core
+   * - Control linearity, 1 to 12.5 uA (%), row control_linearity
+     - at most 12
+     - 1.60
+     - 1.81
+     - 3.08
+     - extracted core
+   * - Offset after calibration at gain 1, 5 samples a corner (uA), row offset
+     - at most 1.5
+     - 0.04
+     - 0.45 (worst at tt)
+     - 0.48
+     - extracted core
+   * - Offset before trim, 5 samples a corner (uA), reported
+     - none
+     - 0.19
+     - 2.32 (worst at tt)
+     - 3.39
+     - extracted core
+   * - Offset after calibration read at gain 0.5, 5 samples a corner (uA), reported
+     - none
+     - 0.13
+     - 2.30 (worst at tt)
+     - 3.34
+     - extracted core
+   * - Supply ripple at 1 MHz, gain 1 (uA/V), row ripple
+     - at most 5
+     - 0.11
+     - 0.38
+     - 0.85
+     - extracted core
+   * - -3 dB bandwidth at gain 1 (kHz), rows bandwidth and bandwidth_stretch
+     - at least 400, stretch 1000
+     - 1694
+     - 1956
+     - 2288
+     - extracted core
+   * - Input resistance at 1 kHz, worst of 3 cases (Ohm), row input_resistance
+     - at most 10
+     - 0.83
+     - 1.09
+     - 1.77
+     - extracted core
+   * - Power at zero input, 3.3 V (mW), row power
+     - at most 5, tt
+     -
+     - 3.98
+     -
+     - extracted core
+   * - OTA loop phase margin, worst of 3 cases (deg), row ota_phase_margin
+     - at least 55
+     - 61.2
+     - 63.0
+     - 66.5
+     - extracted core
+   * - Drain-loop phase margin, worst of 4 cases (deg), row vds_phase_margin
+     - at least 55
+     - 69.6
+     - 75.9
+     - 79.3
+     - extracted core
+   * - Start-up, worse of 2 cases (us), row startup
+     - at most 20
+     - 5.59
+     - 5.81
+     - 6.06
+     - extracted core
+   * - Model gain at 7.5 uA against the chain (%), row model_gain
+     - at most 3
+     - 0.22
+     - 1.55
+     - 2.27
+     - model against extracted core
+   * - Logic testbench failures, row logic_bench
+     - 0
+     -
+     - 0
+     -
+     - Icarus, model
+   * - Calibrations checked, row logic_checked
+     - at least 100
+     -
+     - 121
+     -
+     - Icarus, model
+   * - Unknown outputs after reset, row logic_reset
+     - 0
+     -
+     - 0
+     -
+     - Icarus
+   * - Routing violations, row flow_violations
+     - 0
+     -
+     - 0
+     -
+     - OpenROAD, sky130hd
+   * - Setup / hold slack at ss_100C_1v60, 5 % derate (ns), rows flow_setup_slow, flow_hold_slow
+     - at least 0
+     -
+     - 5.24 / 0.29
+     -
+     - OpenROAD, sky130hd
+   * - Setup / hold slack at ff_n40C_1v95, 5 % derate (ns), rows flow_setup_fast, flow_hold_fast
+     - at least 0
+     -
+     - 5.06 / 0.13
+     -
+     - OpenROAD, sky130hd
+
+The same run reports these figures, which no row limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - THD at gain 1, 100 uA peak (%)
+     - 0.168
+     - 0.178
+     - 0.146
+     - 0.160
+   * - ICTRL for gain 0.50 (uA)
+     - 6.26
+     - 6.27
+     - 6.08
+     - 6.22
+   * - TI gate headroom below VDDA (V)
+     - 1.02
+     - 0.79
+     - 0.41
+     - 1.24
+   * - OTA margin with 8 pF on IIN (deg)
+     - 59.3
+     - 61.6
+     - 64.0
+     - 56.2
+   * - Gain at ICTRL 1 uA, 5 samples
+     - 0.072 to 0.093
+     - 0.070 to 0.091
+     - 0.073 to 0.095
+     - 0.076 to 0.094
+   * - Trim codes found, 5 samples
+     - 29 to 36
+     - 29 to 38
+     - 30 to 35
+     - 29 to 35
+   * - Residual at gain 1, signed, 5 samples (uA)
+     - -0.45 to -0.06
+     - -0.46 to -0.13
+     - -0.48 to -0.16
+     - -0.42 to -0.04
+   * - Offset after calibration read at ICTRL 1 uA, worst of 5 (uA)
+     - 21.8
+     - 33.1
+     - 16.5
+     - 14.5
+   * - Front end's share of the ripple (uA/V)
+     - 0.16
+     - 0.44
+     - 0.18
+     - 0.32
+
+Conditions of use
+-----------------
+
+Source capacitance at IIN
+   The conveyor's loop keeps at least 55 degrees of margin with up to 8 pF on IIN at every corner (ota_loop
+   bench, pm_cmax_deg, worst 56.2 degrees at ff_hot). The pin's own wiring counts against this.
+
+Offset at gains other than 1
+   Calibration runs at gain 1 and cancels, at the input, an offset that is mostly an output current of the
+   drain loops. Read at the input that residue grows as (1 - gain) / gain. In the CI run the worst of five
+   samples a corner after calibration was 0.48 uA at gain 1, 3.3 uA at gain 0.5 and 33 uA at ICTRL = 1 uA
+   (gain 0.08, ss_cold). A user who needs a small offset at low gain must trim at that gain or correct the
+   output.
+
+Reset and calibration timing
+   Hold RST_N low until VDDA, VDDD, IREF and ICTRL are up, and release it no earlier than the end of the
+   supply ramp. The chain starts within 4.3 us of the ramp's end, and within 6.1 us of the references' arrival
+   when they come 20 us later (startup bench, both cases); boola_cal waits 22 cycles before its first decision, so a
+   chain still starting when RST_N rises is covered. CAL falls 58 cycles (58 us at 1 MHz) after RST_N
+   rises, and the output is settled within 80 us of it. While BUSY is high IIN must carry no signal and
+   ICTRL must sit at 12.5 uA.
+
+Output compliance
+   With 100 uA sourced or sunk at gain 1, the output holds its current up to the pin voltages below, from
+   mid-supply, before its output resistance falls under 100 kOhm (compliance bench of ``make plots``, 0.2 V
+   steps, transistors with the core extracted, commit 2e4340c). The architecture's target was VDDA / 2 +-
+   1.15 V at 3.0 V, which the 0.2 V steps show only to 1.1 V; it stays listed in signoff/pending. Over that
+   range the output current moves by up to 1 uA a volt at ss_cold, its output resistance being about 1 MOhm.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sourcing, highest pin voltage
+        - Sinking, lowest pin voltage
+      * - tt (3.3 V)
+        - +1.35 V
+        - -1.25 V
+      * - ss_cold (3.0 V)
+        - +1.10 V
+        - -1.10 V
+      * - ss_hot (3.0 V)
+        - +1.10 V
+        - -1.10 V
+      * - ff_hot (3.6 V)
+        - +1.40 V
+        - -1.40 V
+
+References
+   IREF and ICTRL must come from sources with real compliance, such as PMOS mirrors on VDDA; the benches use
+   cascoded mirrors. The bias has a start-up path of its own and does not rely on the IREF pin rising.
+
+Typical curves
+--------------
+
+Each plot is made by ``make plots`` (scripts/plots.tcl, gnuplot) after ``make records``, and its title
+says whether it comes from the transistors or the model.
+
+.. image:: plot_gain.png
+
+Gain against ICTRL at the four corners: the transistors at the ctrl bench's six points, and the model's
+square-root steering law in 0.25 uA steps. At 7.5 uA the model lies within 2.3 % of the transistors at every
+corner (row model_gain), mostly below them, because the law leaves out what bends the real steering.
+
+.. image:: plot_thd.png
+
+THD at gain 0.5 against input amplitude, from the model's cubic transfers. At 100 uA the model gives
+0.20 to 0.22 %, against 0.21 to 0.24 % from the transistors' transient.
+
+.. image:: plot_response.png
+
+Frequency response at gains 0.08, 0.5 and 1 into the specified load, at tt.
+
+.. image:: plot_supply.png
+
+Output current per volt of VDDA ripple at gain 1 and zero input, at the four corners.
+
+.. image:: plot_compliance.png
+
+Output current against the IOUT pin's voltage at gain 1 with +100 and -100 uA in.
+
+.. image:: plot_calibration.png
+
+One calibration from reset with +3.3 uA of offset on IIN, on the model with boola_cal: the code under
+search, CAL, and the core's current into the 200 kOhm.
+
+.. image:: plot_offset.png
+
+Untrimmed input offset of 30 fixed-seed mismatch samples at tt (doc/mismatch.rst).
+
+.. image:: layout.png
+
+The drawn core, boola_core (the TI pair and the gm stage), about 313,000 um2.
+
+Calibration
+-----------
+
+At reset boola_cal sets CAL, which opens IOUT and returns the core output through the 200 kOhm res_high_po
+to VCAL (VDDA / 2). After 20 cycles it searches the six trim bits from the MSB down, each bit set, left to
+settle for four cycles, and read by the comparator on one strobe. A decision of 1 means that current
+flows out of the core, so the bit is cleared. The code found is the largest that leaves the output current
+negative, so the residual lies between -0.5 uA (one LSB) and zero, and is held until the next reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles at 1 MHz
+     - Ends at clock edge after RST_N rises
+   * - reset synchroniser, code 32
+     - 2
+     - 2
+   * - settling in calibration mode, CAL = 1
+     - 20
+     - 22
+   * - six bits: set, settle 4 cycles, strobe 1 cycle, decide
+     - 36
+     - 58
+   * - CAL = 0, BUSY = 0, code held
+     -
+     - 58
+
+The calibration needs the input open (no current into IIN) and ICTRL at 12.5 uA while BUSY is high.
+
+Model
+-----
+
+model/boola.sv is a real-number SystemVerilog model of the analog top with the same pins, for system
+simulation in Icarus. The input and trim currents pass a cubic front end into the TI pair's differential
+current, the core applies a gain that follows the square-root steering law
+
+   gain(ICTRL) = gain(12.5 uA) x (sqrt(I_0 + ICTRL) - sqrt(I_0 - ICTRL)) / (sqrt(I_0 + 12.5 uA) - sqrt(I_0 - 12.5 uA))
+
+with its own cubic terms and output offset, then a front-end pole and a core pole follow, and the supply
+feedthrough at the ripple figure. CAL opens the pin and the comparator reads the sign of the core's
+current on STROBE's rising edge. The model bench (signoff/boola.toml, bench model) simulates the blocks at
+each corner, writes the parameters, and compares the model's gain at ICTRL = 7.5 uA with the whole chain's
+(row model_gain). The records of doc/records.rst run on it.

@@ -57,21 +57,23 @@ transconductance KP cancels between the two stages.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 189865a
-(`signoff run signoff/boola.toml`). The core is its Magic extraction (capacitance only), and the other
-cells are xschem netlists with junction areas, with estimated wire loads between the blocks. The
-corners are the specification's: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and
-ff_hot (3.6 V, 105 C). Rows with mismatch give the worst of five fixed-seed samples. No figure comes from
-the model, which is not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2e4340c
+(`signoff run signoff/boola.toml`), which ended SIGNOFF PASS for both configurations. The core is its
+Magic extraction (capacitance only), and the other cells are xschem netlists with junction areas, with
+estimated wire loads between the blocks. The corners are the specification's: tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). Rows with mismatch give the worst of
+five fixed-seed samples. The model's row compares the model with the whole chain at the same corner, and
+the logic's rows come from Icarus and OpenROAD. doc/datasheet.rst gives the same figures with their
+least, typical and greatest values.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.986 | 0.984 | 1.016 | 0.985 |
 | thd at gain 0.5 (%) | at most 0.5 | 0.229 | 0.241 | 0.211 | 0.222 |
-| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.239 | | | |
+| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.288 | | | |
 | thd_typical, stretch (%) | at most 0.25 | 0.229 | | | |
 | control_linearity (%) | at most 12 | 1.81 | 2.13 | 1.60 | 3.08 |
-| offset after calibration, 5 samples (uA) | at most 1.5 | 0.47 | 0.39 | 0.43 | 0.44 |
+| offset after calibration, 5 samples (uA) | at most 1.5 | 0.45 | 0.46 | 0.48 | 0.42 |
 | ripple at 1 MHz (uA/V) | at most 5 | 0.38 | 0.85 | 0.26 | 0.11 |
 | bandwidth (kHz) | at least 400, stretch 1000 | 1956 | 1694 | 1920 | 2288 |
 | input_resistance at 1 kHz, worst of 3 cases (ohm) | at most 10 | 1.09 | 0.83 | 1.48 | 1.77 |
@@ -79,6 +81,11 @@ the model, which is not built yet.
 | ota_phase_margin, worst of 3 cases (deg) | at least 55 | 63.0 | 64.4 | 66.5 | 61.2 |
 | vds_phase_margin, worst of 4 cases (deg) | at least 55 | 75.9 | 79.3 | 73.3 | 69.6 |
 | startup, worse of 2 cases (us) | at most 20 | 5.8 | 6.1 | 5.9 | 5.6 |
+| model_gain, model against chain at 7.5 uA (%) | at most 3 | 1.55 | 1.11 | 0.22 | 2.27 |
+| logic_bench, logic_checked (Icarus) | 0 failures, at least 100 | 0, 121 | | | |
+| logic_reset, unknown outputs (Icarus) | 0 | 0 | | | |
+| flow_violations (OpenROAD) | 0 | 0 | | | |
+| flow setup / hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 5.24 / 0.29 slow, 5.06 / 0.13 fast | | | |
 
 The startup figure is the worse of two cases with IREF and ICTRL from the benches' PMOS sources: the
 references rising with the supply (counted from the end of the 10 us ramp) and the references arriving
@@ -88,12 +95,12 @@ these figures, which no row limits:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| offset before trim, worst of 5 samples (uA) | 2.86 | 3.98 | 2.43 | 2.04 |
-| offset at gain 0.5 after calibration, worst of 5 (uA) | 2.33 | 3.44 | 2.08 | 1.46 |
-| offset at ICTRL = 1 uA after calibration, worst of 5 (uA) | 21.5 | 31.8 | 16.4 | 14.0 |
-| residual at gain 1, signed, over 5 samples (uA) | -0.48 to -0.23 | -0.39 to -0.08 | -0.43 to -0.07 | -0.44 to -0.02 |
-| trim codes found over 5 samples | 27 to 37 | 27 to 39 | 28 to 36 | 28 to 36 |
-| gain at ICTRL = 1 uA over 5 samples | 0.073 to 0.090 | 0.073 to 0.087 | 0.073 to 0.092 | 0.075 to 0.091 |
+| offset before trim, worst of 5 samples (uA) | 2.32 | 3.39 | 1.97 | 1.54 |
+| offset at gain 0.5 after calibration, worst of 5 (uA) | 2.30 | 3.34 | 2.12 | 1.46 |
+| offset at ICTRL = 1 uA after calibration, worst of 5 (uA) | 21.8 | 33.1 | 16.5 | 14.5 |
+| residual at gain 1, signed, over 5 samples (uA) | -0.45 to -0.06 | -0.46 to -0.13 | -0.48 to -0.16 | -0.42 to -0.04 |
+| trim codes found over 5 samples | 29 to 36 | 29 to 38 | 30 to 35 | 29 to 35 |
+| gain at ICTRL = 1 uA over 5 samples | 0.072 to 0.093 | 0.070 to 0.091 | 0.073 to 0.095 | 0.076 to 0.094 |
 | ICTRL for gain 0.50 (uA) | 6.26 | 6.27 | 6.08 | 6.22 |
 | THD at gain 1, 100 uA peak (%) | 0.168 | 0.178 | 0.146 | 0.160 |
 | TI gate headroom below VDDA (V) | 1.02 | 0.79 | 0.41 | 1.24 |
@@ -111,6 +118,13 @@ and 2.76 uA sigma against the plan's 3 uA, 5.6 and 5.9 sigma of trim reach each 
 after calibration. The drawn core alone passes `signoff run signoff/core.toml` (same CI run): DRC and LVS
 clean, 313,000 um2, 11.2 pF of extracted wiring capacitance, and a drain-loop margin of 75.9, 79.3, 73.3
 and 69.6 degrees at tt, ss_cold, ss_hot and ff_hot on the extracted netlist.
+
+`make records` (doc/records.rst, revision 5a370ff) runs the model at each corner with the parameters
+that the model bench gives there: the control law in 0.25 uA steps is within 3.03 % of a straight line,
+THD at gain 0.5 and 100 uA is 0.20 to 0.22 % (against 0.21 to 0.24 % on the transistors), and 1,000
+calibrations a corner over offsets from -24 to +24 uA end at the right code every time. `make plots`
+draws the datasheet's curves from plot benches in benches/plots/, from those records and from the
+mismatch record.
 
 `make crossings` (doc/crossings.rst, commit a202163, schematic netlists, one nominal run a block and
 crossing) found every block working at all eight corners of its configuration. The closest figures are
@@ -144,6 +158,38 @@ offset after the same calibration at gain 0.5 and at ICTRL = 1 uA (gain 0.08). T
 because most of what calibration cancels at gain 1 is an output current of the drain loops, which the
 trim corrects at the input. Referred to the input it grows as (1 - gain) / gain, so a user who needs a
 small offset at low gain must calibrate at that gain or trim the output.
+
+## Model and logic
+
+model/boola.sv is a real-number SystemVerilog model of the analog top, with its pins, for Icarus. The
+input and trim currents pass a cubic front end into the TI pair's differential current, and the core
+turns that into the output current with a gain that follows the gm stage's square-root steering law,
+gain(12.5 uA) x (sqrt(I_0 + ICTRL) - sqrt(I_0 - ICTRL)) / (sqrt(I_0 + 12.5 uA) - sqrt(I_0 - 12.5 uA)),
+plus its own cubic terms and output offset. A front-end pole, a core pole and the supply feedthrough
+follow, and CAL and STROBE act as on the circuit. The model bench (model/model.tcl, bench model)
+simulates the blocks at each corner through signoff: the front end's DC sweep, bandwidth and ripple, the
+trim DAC's bit weights, the core's sweeps at ICTRL 12.5 and 6.25 uA with its bandwidth and ripple, and a
+replica of the bias unit that sets I_0 (four units, 40 uA). It writes the parameters, runs the model at
+ICTRL = 7.5 uA and compares it with the whole chain simulated at the same point (row model_gain). The
+gain law takes only I_0 and the full-scale gain, so a slip in the steering shows as a disagreement: the
+planted fault fault_steering, which doubles the ICTRL copies into M_b in the schematic and the layout
+alike, passes LVS and moves the error to 12 % at tt.
+
+boola_cal has three benches of its own, each a command bench with no corner:
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| logic | tb/boola_cal_tb.sv in Icarus around the model: 121 calibrations over seeded offsets across and beyond the trim range, one after a reset held through the supply ramp and eleven with a reset in mid-search, each checked for its code and the residual current | logic_bench, logic_checked |
+| reset | tb/boola_cal_reset.sv: every output bit checked for x or z at every clock edge from the first edge of reset, from an unknown start | logic_reset |
+| flow | flow/boola_cal_flow.tcl: the stock OpenROAD flow on sky130hd at 1 MHz, its KLayout DRC, then routing violations and slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | flow_* |
+
+CMP is sampled once per bit, a whole clock period after STROBE rises, and the comparator's latch holds it
+until the next strobe, so it needs no synchroniser; flow/boola_cal.sdc gives its input delay from the
+comparator's decision time. The planted fault fault_comparator_sense inverts the comparator's sense in
+boola_cal and must fail logic_bench.
+
+`make records` runs the long records on the model at each corner (doc/records.rst): the control law in
+0.25 uA steps, THD against amplitude at gain 0.5, and 1,000 calibrations over seeded offsets.
 
 ## The drawn core
 
@@ -234,9 +280,8 @@ The SKY130 kit is expected in $PDK_ROOT (default /opt/pdk).
 
 ## Pending
 
-Everything not built or not met is listed in signoff/pending, which `make test` prints after the
-sign-off. The transistor rows are met at every corner with the extracted core, and the drawn core passes
-its own sign-off. Still open are the real-number model and the row model_gain, the logic's
-self-checking bench, reset test and OpenROAD flow with their rows and faults, the remaining leaf
-schematics drawn by hand, the output swing at 3.0 V, the output mirrors' share of the offset and the
-datasheet.
+Everything not met is listed in signoff/pending, which `make test` prints after the sign-off. Every row
+of the specification is built and met at every corner. Two targets of the architecture stay open, each
+measured: the output compliance at 3.0 V (about +-1.1 V from mid-supply against the +-1.15 V aimed at)
+and the output mirrors' share of the untrimmed offset (1.94 uA sigma against a 1.5 uA share of the
+3 uA budget, which the whole chain meets at 2.76 uA).
