@@ -14,7 +14,7 @@ save i(vload) v(xdut.vtig) v(vdda)
 
 * control current for a DC gain of 0.50; the gain is close to proportional to ICTRL
 set ictrl_value = 6.25e-6
-repeat 2
+repeat 1
   alter ictrl dc = $ictrl_value
   dc iin -10u 10u 20u
   let iout = i(vload)
@@ -35,13 +35,13 @@ print ti_headroom_v
 
 * two periods; the last one is analysed
 alter @ictrl[pwl] = [ 0 $ictrl_value 1 $ictrl_value ]
-tran 100n 200u 0 50n
+tran 100n 200u 0 100n
 wrdata thd_half.txt i(vload)
 
 * full scale at gain 1; the operating point takes the DC value and the transient the PWL, so set both
 alter ictrl dc = 12.5u
 alter @ictrl[pwl] = [ 0 12.5u 1 12.5u ]
-tran 100n 200u 0 50n
+tran 100n 200u 0 100n
 wrdata thd_full.txt i(vload)
 .endc
 .end
