@@ -99,7 +99,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure comes from one run of ``.ci/run`` on a clean clone of commit 2e4340c (``signoff run signoff/boola.toml``),
+Every figure comes from one run of ``.ci/run`` on a clean clone of commit 7044c26 (``signoff run signoff/boola.toml``),
 at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). "Least" and
 "greatest" are over the four corners, and "tt" is the typical corner (for rows with mismatch samples, the worst sample
 there). The transistor figures simulate the drawn core from its Magic extraction (capacitance only) and the other cells

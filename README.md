@@ -57,7 +57,7 @@ transconductance KP cancels between the two stages.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2e4340c
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7044c26
 (`signoff run signoff/boola.toml`), which ended SIGNOFF PASS for both configurations. The core is its
 Magic extraction (capacitance only), and the other cells are xschem netlists with junction areas, with
 estimated wire loads between the blocks. The corners are the specification's: tt (3.3 V, 27 C), ss_cold
@@ -131,8 +131,10 @@ crossing) found every block working at all eight corners of its configuration. T
 the OTA loop's 58.4 degrees at ff_cold, the TI gate headroom of 0.41 V at ss_hot_rc_low and a THD at gain
 0.5 of 0.275 % at ff_cold.
 
-The whole of `.ci/run` took 19 min 48 s on 8 cores and 144 CPU-minutes (user plus sys) for commit
-189865a, with an empty HOME, almost all of it in `signoff run`. On 2 cores it takes about 75 minutes.
+The whole of `.ci/run` took 25 min 46 s on 8 cores and 175 CPU-minutes (user plus sys) for commit
+7044c26, with an empty HOME, almost all of it in `signoff run`. On 2 cores that is about 90 minutes,
+inside CI's 120. The CPU time moves by about a tenth between runs on this machine with the load on its
+host: the same sources took 185 CPU-minutes before the THD bench was shortened, and an earlier run 236.
 
 ## Calibration
 
