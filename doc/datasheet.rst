@@ -360,7 +360,9 @@ Typical curves
 --------------
 
 Each plot is made by ``make plots`` (scripts/plots.tcl, gnuplot) after ``make records``, and its title
-says whether it comes from the transistors or the model.
+says whether it comes from the transistors or the model. They were made on the sources of commit 2e4340c,
+whose circuits equal those of the CI run above, with the model's records of doc/records.rst (revision
+5a370ff).
 
 .. image:: plot_gain.png
 

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix. The block benches named are in
+Each failure met while the design was built, with its cause and the fix. The block benches named are in
 benches/blocks/, the chain benches in benches/.
 
 Input conveyor and splitter

@@ -39,7 +39,6 @@ if {![info exists ::env(HOME)] || $::env(HOME) eq "" || ![file writable $::env(H
   file mkdir $::env(HOME)
 }
 
-set start [clock seconds]
 cd $work
 set make [list make -f $::env(FLOW_HOME)/Makefile DESIGN_CONFIG=$flow/config.mk WORK_HOME=$work NUM_CORES=2]
 
@@ -49,7 +48,6 @@ foreach target {finish drc} {
     fail "make $target failed: $message"
   }
 }
-set seconds [expr {[clock seconds] - $start}]
 
 set results [file join $work results sky130hd boola_cal base]
 set reports [file join $work reports sky130hd boola_cal base]
@@ -102,7 +100,6 @@ foreach name $names {
   puts "$name = $figure($name)"
 }
 puts "drc_errors = $drc_errors"
-puts "flow_seconds = $seconds"
 
 if {$drc_errors != 0} {
   fail "the flow's DRC found $drc_errors errors (reports/sky130hd/boola_cal/base/6_drc.lyrdb)"

@@ -3,7 +3,9 @@
 // differential current d of the TI pair; the core turns d into the output current with a gain that
 // follows the gm stage's square-root steering law, then two poles and the supply feedthrough follow.
 // In calibration mode the pin is open and the comparator reads the sign of the core's current.
-// The defaults are the typical corner's block figures; the model bench overrides them at each corner.
+// The defaults are the design's nominal values. The model bench replaces the block figures (I0, FE*, K*,
+// B*, TRIM_W*, F_*, RIPPLE_A_PER_V) at each corner; the supply thresholds, the start-up time (about the
+// startup bench's figure) and the comparator's offset and delay keep their defaults.
 
 `timescale 1ns / 1ps
 
