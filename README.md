@@ -132,9 +132,11 @@ the OTA loop's 58.4 degrees at ff_cold, the TI gate headroom of 0.41 V at ss_hot
 0.5 of 0.275 % at ff_cold.
 
 The whole of `.ci/run` took 25 min 46 s on 8 cores and 175 CPU-minutes (user plus sys) for commit
-7044c26, with an empty HOME, almost all of it in `signoff run`. On 2 cores that is about 90 minutes,
-inside CI's 120. The CPU time moves by about a tenth between runs on this machine with the load on its
-host: the same sources took 185 CPU-minutes before the THD bench was shortened, and an earlier run 236.
+7044c26, with an empty HOME, almost all of it in `signoff run`. The last run, of commit afd1a12 (same
+circuits and benches, the same figures to every digit), took 29 min 24 s and 197 CPU-minutes, over the
+180 CPU-minutes that a 2-core machine needs to finish inside CI's 120 minutes. The CPU time moves by a
+tenth or more between runs with the load on this machine's host (185 and 236 CPU-minutes for earlier runs
+of nearly the same work), so the budget is not held with margin; signoff/pending lists it.
 
 ## Calibration
 
