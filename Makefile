@@ -41,13 +41,19 @@ $(CORE_LVS): build/xschem/boola_ti.spice build/xschem/boola_gm.spice spice/boola
 	@mkdir -p $(dir $@)
 	cat $^ > $@
 
-# the drawn core, from the kit's device generators
+# drawn blocks, from the kit's device generators, each in a folder of its own so that unit cells of the
+# same name cannot collide; the GDS is copied up to build/layout/CELL.gds
+DRAWN := boola_core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(CORE_LVS)
 	rm -rf build/layout
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/boola_core.tcl < /dev/null > boola_core.log 2>&1 || { cat boola_core.log; exit 1; }
-	@test -s build/layout/boola_core.gds || { echo "magic wrote no boola_core.gds"; cat build/layout/boola_core.log; exit 1; }
+	@for cell in $(DRAWN); do \
+		mkdir -p build/layout/$$cell; \
+		(cd build/layout/$$cell && $(MAGIC) ../../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1) \
+			|| { cat build/layout/$$cell/$$cell.log; exit 1; }; \
+		test -s build/layout/$$cell/$$cell.gds || { echo "magic wrote no $$cell.gds"; cat build/layout/$$cell/$$cell.log; exit 1; }; \
+		cp build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
+	done
 
 # picture of the drawn core for the documents (doc/layout.png is generated here and committed)
 doc/layout.png: layout/layout_png.py layout

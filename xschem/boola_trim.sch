@@ -16,9 +16,9 @@ T {bit 1: 2 units, 1 uA} 2340 -200 0 0 0.35 0.35 {}
 T {bit 0: 1 unit, 0.5 uA} 2940 -200 0 0 0.35 0.35 {}
 T {Midscale sink, 16 uA} 3540 -200 0 0 0.35 0.35 {}
 
-T {unit, 0.5 uA: ten 4.24 / 2 slices in series,
-L as the VBP reference. Slice m of unit j
-is MU5[32 m + j], m = 0 at VDDA} 180 -50 0 0 0.2 0.2 {}
+T {unit, 0.5 uA: one 4.24 / 20 device,
+near the longest L that the 5 V models take,
+so that VBP sets a small current with one device} 180 -50 0 0 0.2 0.2 {}
 T {cascode, W = 0.5 per unit,
 narrow for less well capacitance} 120 150 0 0 0.2 0.2 {}
 T {steering pair, W/L = 2 / 0.5:
@@ -46,8 +46,8 @@ N 1720 420 2320 420 {lab=IIN}
 N 2320 420 2920 420 {lab=IIN}
 N 2920 420 3580 420 {lab=IIN}
 
-N 20 -30 20 -70 {lab=U5[287:0],32*VDDA}
-N 20 30 20 70 {lab=32*S5,U5[287:0]}
+N 20 -30 20 -70 {lab=32*VDDA}
+N 20 30 20 70 {lab=32*S5}
 N 20 190 20 260 {lab=D5}
 N -80 260 20 260 {lab=D5}
 N 20 260 120 260 {lab=D5}
@@ -56,8 +56,8 @@ N 120 260 120 290 {lab=D5}
 N -80 350 -80 420 {lab=IIN}
 N 120 350 120 380 {lab=VSSA}
 
-N 620 -30 620 -70 {lab=U4[143:0],16*VDDA}
-N 620 30 620 70 {lab=16*S4,U4[143:0]}
+N 620 -30 620 -70 {lab=16*VDDA}
+N 620 30 620 70 {lab=16*S4}
 N 620 190 620 260 {lab=D4}
 N 520 260 620 260 {lab=D4}
 N 620 260 720 260 {lab=D4}
@@ -66,8 +66,8 @@ N 720 260 720 290 {lab=D4}
 N 520 350 520 420 {lab=IIN}
 N 720 350 720 380 {lab=VSSA}
 
-N 1220 -30 1220 -70 {lab=U3[71:0],8*VDDA}
-N 1220 30 1220 70 {lab=8*S3,U3[71:0]}
+N 1220 -30 1220 -70 {lab=8*VDDA}
+N 1220 30 1220 70 {lab=8*S3}
 N 1220 190 1220 260 {lab=D3}
 N 1120 260 1220 260 {lab=D3}
 N 1220 260 1320 260 {lab=D3}
@@ -76,8 +76,8 @@ N 1320 260 1320 290 {lab=D3}
 N 1120 350 1120 420 {lab=IIN}
 N 1320 350 1320 380 {lab=VSSA}
 
-N 1820 -30 1820 -70 {lab=U2[35:0],4*VDDA}
-N 1820 30 1820 70 {lab=4*S2,U2[35:0]}
+N 1820 -30 1820 -70 {lab=4*VDDA}
+N 1820 30 1820 70 {lab=4*S2}
 N 1820 190 1820 260 {lab=D2}
 N 1720 260 1820 260 {lab=D2}
 N 1820 260 1920 260 {lab=D2}
@@ -86,8 +86,8 @@ N 1920 260 1920 290 {lab=D2}
 N 1720 350 1720 420 {lab=IIN}
 N 1920 350 1920 380 {lab=VSSA}
 
-N 2420 -30 2420 -70 {lab=U1[17:0],2*VDDA}
-N 2420 30 2420 70 {lab=2*S1,U1[17:0]}
+N 2420 -30 2420 -70 {lab=2*VDDA}
+N 2420 30 2420 70 {lab=2*S1}
 N 2420 190 2420 260 {lab=D1}
 N 2320 260 2420 260 {lab=D1}
 N 2420 260 2520 260 {lab=D1}
@@ -96,8 +96,8 @@ N 2520 260 2520 290 {lab=D1}
 N 2320 350 2320 420 {lab=IIN}
 N 2520 350 2520 380 {lab=VSSA}
 
-N 3020 -30 3020 -70 {lab=U0[8:0],VDDA}
-N 3020 30 3020 70 {lab=S0,U0[8:0]}
+N 3020 -30 3020 -70 {lab=VDDA}
+N 3020 30 3020 70 {lab=S0}
 N 3020 190 3020 260 {lab=D0}
 N 2920 260 3020 260 {lab=D0}
 N 3020 260 3120 260 {lab=D0}
@@ -109,8 +109,8 @@ N 3120 350 3120 380 {lab=VSSA}
 N 3580 420 3580 450 {lab=IIN}
 N 3580 510 3580 530 {lab=NO[3:0]}
 N 3580 530 3580 550 {lab=NO[3:0]}
-N 3920 -30 3920 -70 {lab=UR[71:0],8*VDDA}
-N 3920 30 3920 70 {lab=8*SR,UR[71:0]}
+N 3920 -30 3920 -70 {lab=8*VDDA}
+N 3920 30 3920 70 {lab=8*SR}
 N 3920 190 3920 300 {lab=NDR}
 N 3920 300 3920 450 {lab=NDR}
 N 3920 300 3800 300 {lab=NDR}
@@ -140,9 +140,9 @@ C {devices/ipin.sym} -540 150 0 0 {name=p17 lab=TB3}
 C {devices/ipin.sym} -540 180 0 0 {name=p18 lab=TB4}
 C {devices/ipin.sym} -540 210 0 0 {name=p19 lab=TB5}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MU5[319:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MU5[31:0]
 W=4.24
-L=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -153,8 +153,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=U5[287:0],32*VDDA}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l2 sig_type=std_logic lab=32*S5,U5[287:0]}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=32*VDDA}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l2 sig_type=std_logic lab=32*S5}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 160 0 0 {name=MC5
@@ -206,9 +206,9 @@ C {devices/lab_pin.sym} 160 320 0 1 {name=l11 sig_type=std_logic lab=T5}
 C {devices/lab_pin.sym} 120 320 0 0 {name=l12 sig_type=std_logic lab=D5}
 C {devices/lab_pin.sym} 120 380 0 1 {name=l13 sig_type=std_logic lab=VSSA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MU4[159:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MU4[15:0]
 W=4.24
-L=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -219,8 +219,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l14 sig_type=std_logic lab=U4[143:0],16*VDDA}
-C {devices/lab_pin.sym} 620 70 0 1 {name=l15 sig_type=std_logic lab=16*S4,U4[143:0]}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l14 sig_type=std_logic lab=16*VDDA}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l15 sig_type=std_logic lab=16*S4}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l16 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l17 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 160 0 0 {name=MC4
@@ -272,9 +272,9 @@ C {devices/lab_pin.sym} 760 320 0 1 {name=l24 sig_type=std_logic lab=T4}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l25 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 720 380 0 1 {name=l26 sig_type=std_logic lab=VSSA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MU3[79:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MU3[7:0]
 W=4.24
-L=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -285,8 +285,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l27 sig_type=std_logic lab=U3[71:0],8*VDDA}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l28 sig_type=std_logic lab=8*S3,U3[71:0]}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=l27 sig_type=std_logic lab=8*VDDA}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l28 sig_type=std_logic lab=8*S3}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l29 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 160 0 0 {name=MC3
@@ -338,9 +338,9 @@ C {devices/lab_pin.sym} 1360 320 0 1 {name=l37 sig_type=std_logic lab=T3}
 C {devices/lab_pin.sym} 1320 320 0 0 {name=l38 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 1320 380 0 1 {name=l39 sig_type=std_logic lab=VSSA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=MU2[39:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=MU2[3:0]
 W=4.24
-L=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,8 +351,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l40 sig_type=std_logic lab=U2[35:0],4*VDDA}
-C {devices/lab_pin.sym} 1820 70 0 1 {name=l41 sig_type=std_logic lab=4*S2,U2[35:0]}
+C {devices/lab_pin.sym} 1820 -70 0 1 {name=l40 sig_type=std_logic lab=4*VDDA}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l41 sig_type=std_logic lab=4*S2}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l42 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l43 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 160 0 0 {name=MC2
@@ -404,9 +404,9 @@ C {devices/lab_pin.sym} 1960 320 0 1 {name=l50 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1920 320 0 0 {name=l51 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1920 380 0 1 {name=l52 sig_type=std_logic lab=VSSA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 0 0 0 {name=MU1[19:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 0 0 0 {name=MU1[1:0]
 W=4.24
-L=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -417,8 +417,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -70 0 1 {name=l53 sig_type=std_logic lab=U1[17:0],2*VDDA}
-C {devices/lab_pin.sym} 2420 70 0 1 {name=l54 sig_type=std_logic lab=2*S1,U1[17:0]}
+C {devices/lab_pin.sym} 2420 -70 0 1 {name=l53 sig_type=std_logic lab=2*VDDA}
+C {devices/lab_pin.sym} 2420 70 0 1 {name=l54 sig_type=std_logic lab=2*S1}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l55 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l56 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 160 0 0 {name=MC1
@@ -470,9 +470,9 @@ C {devices/lab_pin.sym} 2560 320 0 1 {name=l63 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 2520 320 0 0 {name=l64 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 2520 380 0 1 {name=l65 sig_type=std_logic lab=VSSA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 0 0 0 {name=MU0[9:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 0 0 0 {name=MU0
 W=4.24
-L=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -483,8 +483,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -70 0 1 {name=l66 sig_type=std_logic lab=U0[8:0],VDDA}
-C {devices/lab_pin.sym} 3020 70 0 1 {name=l67 sig_type=std_logic lab=S0,U0[8:0]}
+C {devices/lab_pin.sym} 3020 -70 0 1 {name=l66 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3020 70 0 1 {name=l67 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l68 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l69 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 160 0 0 {name=MC0
@@ -568,9 +568,9 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 3580 580 0 0 {name=l82 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 3580 610 0 0 {name=l83 sig_type=std_logic lab=VSSA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 0 0 0 {name=MUR[79:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 0 0 0 {name=MUR[7:0]
 W=4.24
-L=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -581,8 +581,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 3920 -70 0 1 {name=l84 sig_type=std_logic lab=UR[71:0],8*VDDA}
-C {devices/lab_pin.sym} 3920 70 0 1 {name=l85 sig_type=std_logic lab=8*SR,UR[71:0]}
+C {devices/lab_pin.sym} 3920 -70 0 1 {name=l84 sig_type=std_logic lab=8*VDDA}
+C {devices/lab_pin.sym} 3920 70 0 1 {name=l85 sig_type=std_logic lab=8*SR}
 C {devices/lab_pin.sym} 3880 0 0 0 {name=l86 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 3920 0 0 1 {name=l87 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 160 0 0 {name=MCR

@@ -1,4 +1,10 @@
 BOOLA block ccii_loop: conveyor loop gain, opened between IIN and SENSE
+
+* Cells come in as schematics. Where they are listed cells of the configuration, signoff drops these
+* copies and supplies its own (the drawn block's extraction in the front end's configuration).
+.include ../../build/xschem/boola_bias.spice
+.include ../../build/xschem/boola_ccii.spice
+.include ../../build/xschem/boola_split.spice
 .param iin_dc=0 itrim_dc=0
 
 * front end, with two 5 kOhm resistors standing in for the TI loads

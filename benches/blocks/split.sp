@@ -1,5 +1,11 @@
 BOOLA block split: splitter branch currents over the input and trim range
 
+* Cells come in as schematics. Where they are listed cells of the configuration, signoff drops these
+* copies and supplies its own (the drawn block's extraction in the front end's configuration).
+.include ../../build/xschem/boola_bias.spice
+.include ../../build/xschem/boola_ccii.spice
+.include ../../build/xschem/boola_split.spice
+
 vdda VDDA 0 {vdd}
 iref 0 IREF 10u
 vpin_level PINLEVEL 0 1.1

@@ -1,4 +1,10 @@
 BOOLA block trim: DAC current over the code range, MSB step, VDDA ripple and supply current
+
+* Cells come in as schematics. Where they are listed cells of the configuration, signoff drops these
+* copies and supplies its own (the drawn block's extraction in the front end's configuration).
+.include ../../build/xschem/boola_bias.spice
+.include ../../build/xschem/boola_lsup.spice
+.include ../../build/xschem/boola_trim.spice
 .csparam vlogic={vddd}
 
 * supplies, the DAC on its own VDDA source so that its current can be read
