@@ -3,7 +3,7 @@
 .include ../build/bench/boola_bench.spice
 
 * the top, with each block's VDDA fed through its own 0 V source, for per-block currents and ripple
-xdut VDDA 0 VDDD 0 IIN IOUT ICTRL IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL STROBE CMP SENSE XP XPG
+xdut VDDA 0 VDDD 0 IIN IOUT ICTRL IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL STROBE CMP SENSE XP XPG XN XNG
 + SUP_bias SUP_ccii SUP_split SUP_core SUP_trim SUP_shift0 SUP_shift1 SUP_shift2 SUP_shift3 SUP_shift4
 + SUP_shift5 SUP_shiftcal SUP_shiftstrobe SUP_calsw SUP_cmp boola_bench
 vsup_bias VDDA SUP_bias dc 0 ac 0
@@ -24,7 +24,8 @@ vsup_cmp VDDA SUP_cmp dc 0 ac 0
 
 * the two local loops, closed through 0 V sources that the loop benches drive
 vbreak_ota SENSE IIN dc 0 ac 0
-vbreak_vds XPG XP dc 0 ac 0
+vbreak_vds_p XPG XP dc 0 ac 0
+vbreak_vds_n XNG XN dc 0 ac 0
 
 * supplies; ramp = 1 brings them up from zero in ramp_time, for start-up
 vdda VDDA 0 dc {vdd} ac {vdda_ac} pwl(0 {vdd * (1 - ramp)} {ramp_time} {vdd})

@@ -315,8 +315,10 @@ Offset at gains other than 1
    Calibration runs at gain 1 and cancels, at the input, an offset that is mostly an output current of the
    drain loops. Read at the input that residue grows as (1 - gain) / gain. In the CI run the worst of five
    samples a corner after calibration was 0.48 uA at gain 1, 3.3 uA at gain 0.5 and 33 uA at ICTRL = 1 uA
-   (gain 0.08, ss_cold). A user who needs a small offset at low gain must trim at that gain or correct the
-   output.
+   (gain 0.08, ss_cold), an output current of about 2.6 uA. Calibrating at the low gain instead does not
+   work: that offset lies beyond the trim's +16 and -15.5 uA, and at gain 0.08 one LSB moves the 200 kOhm
+   node by only 8 mV, less than the comparator's 10 mV offset budget. Calibrate at ICTRL = 12.5 uA. At low
+   gain the output offset of 1 to 3 uA stays, and the load (for example a sensor's DC servo) must absorb it.
 
 Reset and calibration timing
    Hold RST_N low until VDDA, VDDD, IREF and ICTRL are up, and release it no earlier than the end of the

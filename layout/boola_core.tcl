@@ -69,7 +69,7 @@ set edges [row 0 top n VSSA {
 # cascodes in the same pattern.
 set spacing 800
 proc loop_unit {kind} {
-    set nets {A {XPG net1} B {XPG net3} C {XN net4} D {XN net6}}
+    set nets {A {XPG net1} B {XPG net3} C {XNG net4} D {XNG net6}}
     lassign [dict get $nets $kind] gate drain
     return [list loop_unit $gate VDDA $drain VDDA $drain VDDA $drain]
 }
@@ -241,15 +241,16 @@ foreach side {P N} x_resistor {600 1400} x_capacitor {3500 5500} drop {0 1500} {
 }
 
 # ports of boola_core first, then every inner net that has tracks in more than one row
-set ports {VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG}
+set ports {VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG XN XNG}
 set inner {}
 foreach net [lsort [array names tracks]] {
     if {$net ni $ports && [llength $tracks($net)] > 1} { lappend inner $net }
 }
 # The drain loops' gate nodes must follow VDDA, so their spines sit between VDDA and VBL, which does.
-# XN's spine is the longer, so it runs beside XPG and XP; XP beside VBL. With the order XP, XN the N
-# side carried about 7 fF more than the P side (1.45 against 0.39 uA/V of ripple at tt).
-set order {VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT VDDA XPG XN XP VBL}
+# XN's spine is the longer, so it runs beside XPG and XP. With the order XP, XN the N side carried about
+# 7 fF more than the P side (1.45 against 0.39 uA/V of ripple at tt). Of the places tried for XNG's spine,
+# between XP and VBL left the least ripple (0.62 uA/V at tt, against 0.74 to 1.04 elsewhere).
+set order {VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT VDDA XPG XN XP XNG VBL}
 foreach net $inner {
     if {$net ni $order} { lappend order $net }
 }
@@ -261,7 +262,7 @@ foreach net $ports {
 # An n-well on VDDA under the drain loops' spines, so that their capacitance goes to VDDA, which XP
 # and XN follow, and not to the substrate. Its taps sit where VDDA's tracks reach their spine.
 set ys {}
-foreach net {XPG XP XN VBL VDDA} {
+foreach net {XPG XNG XP XN VBL VDDA} {
     foreach track $tracks($net) {
         lassign $track ty left
         if {$left > -1e8} { lappend ys $ty }

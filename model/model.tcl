@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # Model bench: block simulations at the corner give the model's parameters, Icarus runs the model at
-# ICTRL = 7.5 uA, and the whole chain is simulated at the same point for comparison.
+# ICTRL = 7.5 uA and with a 1 MHz supply ripple, and the whole chain is simulated at the same points for
+# comparison.
 #
 # tclsh model/model.tcl, from the project's root, under signoff (SIGNOFF_DIR, SIGNOFF_HEADER,
-# SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VDDD). Prints the parameters and gain_error_pct.
+# SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VDDD). Prints the parameters, gain_error_pct and
+# ripple_error_pct.
 
 set root [pwd]
 source [file join $root scripts waveform.tcl]
@@ -106,7 +108,7 @@ xccii VDDA 0 IIN IIN VREF VBN VCN VBP VCP SG boola_ccii
 xsplit VDDA 0 SG VBN VCN VBP VCP ZPS ZNS boola_split
 vzp ZPS ZP 0
 vzn ZNS ZN 0
-xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP boola_core
+xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP XN XN boola_core
 vout OUTC MID 0
 vmid MID 0 {vdd / 2}
 
@@ -134,16 +136,6 @@ meas ac reference_db find response_db at=10k
 let corner_db = response_db * 0 + reference_db - 3
 meas ac front_f3db when response_db=corner_db fall=1
 print front_f3db
-
-* supply ripple at 1 MHz, as a differential current
-alter @iin[acmag] = 0
-alter @vdda[acmag] = 1
-ac lin 3 0.9meg 1.1meg
-let ripple = i(vzp) - i(vzn)
-let front_ripple_re = real(ripple[1])
-let front_ripple_im = imag(ripple[1])
-print front_ripple_re
-print front_ripple_im
 .endc
 .end
 }]]
@@ -217,7 +209,7 @@ set core [simulate core [string map $fill {BOOLA model: core, TI pair's differen
 ibp 0 ZP dc @IBP@
 ibn 0 ZN dc @IBN@
 idiff ZN ZP dc 0 ac 0
-xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP boola_core
+xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP XN XN boola_core
 xcalsw VDDA 0 OUTC IOUT RCAL VCAL CALH CALB boola_calsw
 vcalh CALH 0 0
 vcalb CALB 0 {vdd}
@@ -247,7 +239,7 @@ dc idiff -30u 30u 10u
 wrdata core_half.txt i(vload)
 alter ictrl dc = 12.5u
 
-* bandwidth into the load, and the transfer at 1 MHz
+* bandwidth into the load
 alter @idiff[acmag] = 1
 ac dec 20 10k 1g
 let response_db = db(i(vload))
@@ -255,21 +247,6 @@ meas ac reference_db find response_db at=10k
 let corner_db = response_db * 0 + reference_db - 3
 meas ac core_f3db when response_db=corner_db fall=1
 print core_f3db
-ac lin 3 0.9meg 1.1meg
-let transfer = i(vload) / 2
-let core_transfer_re = real(transfer[1])
-let core_transfer_im = imag(transfer[1])
-print core_transfer_re
-print core_transfer_im
-
-* supply ripple at 1 MHz with the TI pair's currents held
-alter @idiff[acmag] = 0
-alter @vdda[acmag] = 1
-ac lin 3 0.9meg 1.1meg
-let core_ripple_re = real(i(vload)[1])
-let core_ripple_im = imag(i(vload)[1])
-print core_ripple_re
-print core_ripple_im
 .endc
 .end
 }]]
@@ -289,20 +266,15 @@ lassign [core_terms core_half.txt] k0_half k1_half b2_half b3_half
 # the eight source units of M_a each carry half of a VBN unit's current
 set i0 [expr {4.0 * [figure $core unit_current]}]
 
-# ripple at the output: the front end's share through the core, plus the core's own
-set ripple_re [expr {[figure $front front_ripple_re] * [figure $core core_transfer_re]
-    - [figure $front front_ripple_im] * [figure $core core_transfer_im] + [figure $core core_ripple_re]}]
-set ripple_im [expr {[figure $front front_ripple_re] * [figure $core core_transfer_im]
-    + [figure $front front_ripple_im] * [figure $core core_transfer_re] + [figure $core core_ripple_im]}]
-set ripple [expr {hypot($ripple_re, $ripple_im)}]
-
-# the whole chain at 7.5 uA, as the gain bench measures it
+# The whole chain at 7.5 uA, as the gain bench measures it, and its supply ripple at 1 MHz, as the psr
+# bench measures it. The ripple is taken from the chain because the front end's and the core's shares
+# partly cancel there, which blocks driven by ideal sources do not show.
 lappend fill @SURROUND@ [inline [file join $root benches surround.spice]] \
     @STATIC@ [inline [file join $root benches static_digital.spice]]
 set chain [simulate chain [string map $fill {BOOLA model: whole chain at 7.5 uA control
 @PREAMBLE@
 .param iin_dc=0 ictrl_dc=7.5u
-.param iin_ac=0 iin_amp=0 vdda_ac=0 ramp=0 ramp_time=10u cload=2p
+.param iin_ac=0 iin_amp=0 vdda_ac=1 ramp=0 ramp_time=10u cload=2p
 .param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
 @SURROUND@
 @STATIC@
@@ -313,10 +285,16 @@ dc iin -10u 10u 20u
 let iout = i(vload)
 let chain_gain = (iout[1] - iout[0]) / 20u
 print chain_gain
+
+alter ictrl dc = 12.5u
+ac lin 3 0.9meg 1.1meg
+let chain_ripple = mag(i(vload)[1])
+print chain_ripple
 .endc
 .end
 }]]
 set chain_gain [figure $chain chain_gain]
+set ripple [figure $chain chain_ripple]
 
 # model parameters for this corner
 set parameters [dict create \
@@ -336,18 +314,23 @@ dict for {name value} $parameters {
 puts $channel [join $entries ",\n"]
 close $channel
 
-# the model in Icarus at the same point
-set vvp [file join $run model_gain.vvp]
-if {[catch {exec iverilog -g2012 -I $run -o $vvp \
-        [file join $root model boola.sv] [file join $root model boola_gain_tb.sv] 2>@1} message]} {
-    error "iverilog failed: $message"
+# the model in Icarus: its gain at the same point, and its ripple as the psr bench reads it
+proc model_run {bench figure args} {
+    set vvp [file join $::run $bench.vvp]
+    if {[catch {exec iverilog -g2012 -I $::run -o $vvp \
+            [file join $::root model boola.sv] [file join $::root model boola_${bench}_tb.sv] 2>@1} message]} {
+        error "iverilog failed on $bench: $message"
+    }
+    if {[catch {exec vvp -n $vvp +vdda=$::vdd +vddd=$::vddd {*}$args} output]} {
+        error "the model's $bench run failed: $output"
+    }
+    if {![regexp -line "^$figure = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+        error "the model printed no $figure: $output"
+    }
+    return $value
 }
-if {[catch {exec vvp -n $vvp +vdda=$vdd +vddd=$vddd +ictrl=7.5e-6} output]} {
-    error "the model's run failed: $output"
-}
-if {![regexp -line {^model_gain = (\S+)$} $output -> model_gain] || ![string is double -strict $model_gain]} {
-    error "the model printed no gain: $output"
-}
+set model_gain [model_run gain model_gain +ictrl=7.5e-6]
+set model_ripple [model_run ripple model_ripple]
 
 # figures
 foreach {name value} [list \
@@ -361,9 +344,11 @@ foreach {name value} [list \
         trim_msb_ua [expr {[lindex $weights 5] * 1e6}] \
         front_f3db_mhz [expr {[figure $front front_f3db] / 1e6}] \
         core_f3db_mhz [expr {[figure $core core_f3db] / 1e6}] \
-        ripple_uapv [expr {$ripple * 1e6}] \
         chain_gain_7p5 $chain_gain \
         model_gain_7p5 $model_gain \
-        gain_error_pct [expr {100.0 * abs($model_gain - $chain_gain) / abs($chain_gain)}]] {
+        gain_error_pct [expr {100.0 * abs($model_gain - $chain_gain) / abs($chain_gain)}] \
+        chain_ripple_uapv [expr {$ripple * 1e6}] \
+        model_ripple_uapv [expr {$model_ripple * 1e6}] \
+        ripple_error_pct [expr {100.0 * abs($model_ripple - $ripple) / $ripple}]] {
     puts [format "%s = %.6g" $name $value]
 }

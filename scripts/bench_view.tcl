@@ -16,8 +16,9 @@ lassign $argv source target
 set breaks {
     xccii 4 SENSE
     xcore 13 XPG
+    xcore 15 XNG
 }
-set brought_out {SENSE XP XPG}
+set brought_out {SENSE XP XPG XN XNG}
 
 set handle [open $source r]
 set lines [split [read $handle] \n]

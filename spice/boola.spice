@@ -10,7 +10,7 @@ xccii VDDA VSSA IIN IIN VREF VBN VCN VBP VCP SG boola_ccii
 xsplit VDDA VSSA SG VBN VCN VBP VCP ZP ZN boola_split
 
 * transimpedance and transconductance core
-xcore VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP boola_core
+xcore VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP XN XN boola_core
 
 * trim DAC and its level shifters
 xtrim VDDA VSSA IIN VBN VCN VBP VCP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 boola_trim

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests of the THD, ripple, control linearity and polynomial fit measurements on cases with a known answer.
+# Tests of the THD, ripple, control linearity, loop margin and polynomial fit measurements on cases with a known answer.
 # A case named in misses.txt that fails is reported as a listed miss and does not fail the run.
 
 set here [file dirname [file normalize [info script]]]
@@ -8,6 +8,7 @@ source [file join $root scripts thd.tcl]
 source [file join $root scripts ripple.tcl]
 source [file join $root scripts linearity.tcl]
 source [file join $root scripts fit.tcl]
+source [file join $root scripts margins.tcl]
 
 set misses {}
 if {[file exists [file join $here misses.txt]]} {
@@ -131,6 +132,47 @@ check linearity_two_points {
 }
 check linearity_garbled {
     fails {pairs_of linearity_garbled.txt} "*not a number*"
+}
+
+# loop gain margin
+proc margin_of {name} {
+    return [margins::gain_margin [margins::response [case $name]]]
+}
+proc margins_command {args} {
+    global root
+    return [exec tclsh [file join $root scripts margins.tcl] {*}$args]
+}
+check margin_three_poles {
+    near [margin_of loop_6db.txt] 6.0206 0.05
+}
+check margin_three_poles_half_gain {
+    near [margin_of loop_12db.txt] 12.041 0.05
+}
+check margin_climbs_back_above_unity {
+    set margin [margin_of loop_shelf.txt]
+    if {$margin > -5.5 || $margin < -6.5} {error "got $margin, expected about -6 dB"}
+}
+check margin_worst_of_files {
+    set text [margins_command gm [case loop_12db.txt] [case loop_6db.txt]]
+    if {![regexp {(?n)^gm = (\S+)$} $text -> worst]} {error "no worst line in: $text"}
+    near $worst 6.0206 0.05
+}
+check margin_worst_of_files_reversed {
+    set text [margins_command gm [case loop_6db.txt] [case loop_12db.txt]]
+    if {![regexp {(?n)^gm = (\S+)$} $text -> worst]} {error "no worst line in: $text"}
+    near $worst 6.0206 0.05
+}
+check margin_garbled {
+    fails {margin_of loop_garbled.txt} "*not a number*"
+}
+check margin_missing_file {
+    fails {margin_of no_such_loop.txt} "*cannot read*"
+}
+check margin_command_line_fails {
+    fails {margins_command gm [case loop_garbled.txt]} "*not a number*"
+}
+check margin_below_unity_from_the_start {
+    fails {margins::gain_margin {{1e3 -3.0 0} {1e4 -6.0 -90}}} "*below 0 dB*"
 }
 
 # polynomial fit of the model's block transfers

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Level shifters, triode gm pair, drain loops and output mirrors} -1000 -1380 0 0 0.7 0.7 {}
 T {Branch currents at tt, 3.3 V, ICTRL = 12.5 uA, zero input} -1000 -1310 0 0 0.35 0.35 {}
-T {The P side's loop is opened at XP / XPG for the loop bench, and boola_core joins them.} -1000 -1270 0 0 0.3 0.3 {}
+T {Each side's loop is opened at XP / XPG and XN / XNG for the loop bench, and boola_core joins them.} -1000 -1270 0 0 0.3 0.3 {}
 T {Side P} -1800 -1280 0 0 0.5 0.5 {}
 T {Side N} 1650 -1280 0 0 0.5 0.5 {}
 
@@ -126,12 +126,13 @@ N 1400 -320 1400 -290 {lab=DN}
 N 1100 -1050 1100 -1030 {lab=BNJ}
 N 1100 -970 1100 -950 {lab=BNM}
 N 1100 -950 1100 -930 {lab=BNM}
-N 1100 -870 1100 -800 {lab=XN}
-N 1100 -800 1100 -600 {lab=XN}
+N 1100 -870 1100 -850 {lab=XN}
+N 1100 -850 1100 -600 {lab=XN}
 N 1100 -600 1100 -560 {lab=XN}
 N 1100 -560 1100 -470 {lab=XN}
-N 1360 -800 1100 -800 {lab=XN}
-N 1100 -800 840 -800 {lab=XN}
+N 1360 -800 1140 -800 {lab=XNG}
+N 1060 -800 840 -800 {lab=XNG}
+N 1100 -850 1040 -850 {lab=XN}
 N 1100 -410 1100 -320 {lab=DN}
 N 1240 -540 1240 -520 {lab=XNK}
 N 1100 -320 1400 -320 {lab=DN}
@@ -224,6 +225,8 @@ C {devices/ipin.sym} -1820 -560 0 0 {name=p7 lab=ZP}
 C {devices/ipin.sym} 1820 -560 0 1 {name=p8 lab=ZN}
 C {devices/opin.sym} -1040 -850 0 0 {name=p9 lab=XP}
 C {devices/ipin.sym} -1140 -800 0 1 {name=p10 lab=XPG}
+C {devices/opin.sym} 1040 -850 0 1 {name=p13 lab=XN}
+C {devices/ipin.sym} 1140 -800 0 0 {name=p14 lab=XNG}
 C {devices/opin.sym} -500 -260 1 0 {name=p11 lab=OUT}
 C {devices/ipin.sym} 140 240 0 0 {name=p12 lab=ICTRL}
 
@@ -602,6 +605,7 @@ C {devices/lab_pin.sym} 1100 -950 0 1 {name=l51 sig_type=std_logic lab=BNM}
 C {devices/lab_pin.sym} 1060 -900 0 0 {name=l52 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1100 -900 0 1 {name=l53 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1100 -870 0 1 {name=l54 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 1060 -800 0 0 {name=l177 sig_type=std_logic lab=XNG}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -440 0 0 {name=MBN
 W=13.5
 L=20

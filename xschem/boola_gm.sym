@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -140 120 -140 {}
-L 4 -120 140 120 140 {}
-L 4 -120 -140 -120 140 {}
-L 4 120 -140 120 140 {}
+L 4 -120 160 120 160 {}
+L 4 -120 -140 -120 160 {}
+L 4 120 -140 120 160 {}
 T {@symname} -60 -180 0 0 0.3 0.3 {}
 T {@name} -60 -158 0 0 0.2 0.2 {}
 B 5 -142.5 -122.5 -137.5 -117.5 {name=VDDA dir=inout}
@@ -49,3 +49,9 @@ T {XP} -115 74 0 0 0.2 0.2 {}
 B 5 -142.5 97.5 -137.5 102.5 {name=XPG dir=in}
 L 4 -140 100 -120 100 {}
 T {XPG} -115 94 0 0 0.2 0.2 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=XN dir=out}
+L 4 -140 120 -120 120 {}
+T {XN} -115 114 0 0 0.2 0.2 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=XNG dir=in}
+L 4 -140 140 -120 140 {}
+T {XNG} -115 134 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
-BOOLA core_loop: loop gain of the P side's drain regulation, opened at the core's XP and XPG
+BOOLA core_loop: loop gain of both drain regulation loops, opened at the core's XP / XPG and XN / XNG
 * Middlebrook's two injections, a series voltage and then a shunt current, are combined so that neither
-* side's impedance skews the result. pm_deg is the worst of the four bias cases.
+* side's impedance skews the result. pm_deg is the worst of both sides and the four bias cases.
 
 * The bias, conveyor and splitter come in as schematics. Where they are listed cells of the
 * configuration (the block benches), signoff drops these copies and supplies its own.
@@ -11,7 +11,7 @@ xbias VDDA 0 IREF VBN VCN VBP VCP VREF VTIG VCAL boola_bias
 xccii VDDA 0 IIN IIN VREF VBN VCN VBP VCP SG boola_ccii
 xsplit VDDA 0 SG VBN VCN VBP VCP ZP ZN boola_split
 .include ../../spice/boola_core.spice
-xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG boola_core
+xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG XN XNG boola_core
 
 * wire loads of the top between the blocks
 cwire_iin IIN 0 50f
@@ -20,9 +20,11 @@ cwire_zp ZP 0 20f
 cwire_zn ZN 0 20f
 cwire_out OUT 0 40f
 
-* loop break
-vbreak XPG XP dc 0 ac 1
-iinject 0 XPG dc 0 ac 0
+* loop breaks, one side opened at a time
+vbreak_p XPG XP dc 0 ac 0
+iinject_p 0 XPG dc 0 ac 0
+vbreak_n XNG XN dc 0 ac 0
+iinject_n 0 XNG dc 0 ac 0
 
 * supplies, IREF and ICTRL through 100 MOhm from their pin levels
 vdda VDDA 0 {vdd}
@@ -45,41 +47,51 @@ cload OUT 0 2p
 
 .control
 set num_threads=1
-save v(xp) v(xpg) i(vbreak)
+save v(xp) v(xpg) v(xn) v(xng) i(vbreak_p) i(vbreak_n)
 
 * (control, input): the smallest and largest loop gain at both ends of the input range
 set worst = 180
 set levels = ( 1u 1u 12.5u 12.5u )
 set inputs = ( -100u 100u -100u 100u )
-set index = 0
-foreach case ictrl1_neg ictrl1_pos ictrl12p5_neg ictrl12p5_pos
-  let next = $index + 1
-  set index = "$&next"
-  alter ictrl dc = $levels[$index]
-  alter iin dc = $inputs[$index]
-  alter vbreak acmag = 1
-  alter iinject acmag = 0
-  ac dec 40 100 1g
-  set voltage_plot = $curplot
-  alter vbreak acmag = 0
-  alter iinject acmag = 1
-  ac dec 40 100 1g
-  let voltage_ratio = -{$voltage_plot}.v(xp) / {$voltage_plot}.v(xpg)
-  let forward = -i(vbreak)
-  let current_ratio = -forward / (forward + 1)
-  let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  meas ac unity when loop_db=0 fall=1
-  meas ac phase_unity find loop_phase at=unity
-  let margin = 180 + phase_unity
-  let unity_mhz = unity / 1e6
-  let dc_gain_db = loop_db[0]
-  echo "pm_{$case} = $&margin"
-  echo "ugf_mhz_{$case} = $&unity_mhz"
-  echo "loop_gain_db_{$case} = $&dc_gain_db"
-  if margin < $worst
-    set worst = "$&margin"
+foreach side p n
+  set side_worst = 180
+  set index = 0
+  foreach case ictrl1_neg ictrl1_pos ictrl12p5_neg ictrl12p5_pos
+    let next = $index + 1
+    set index = "$&next"
+    alter ictrl dc = $levels[$index]
+    alter iin dc = $inputs[$index]
+    alter vbreak_$side acmag = 1
+    alter iinject_$side acmag = 0
+    ac dec 40 100 1g
+    set voltage_plot = $curplot
+    alter vbreak_$side acmag = 0
+    alter iinject_$side acmag = 1
+    ac dec 40 100 1g
+    alter iinject_$side acmag = 0
+    let voltage_ratio = -{$voltage_plot}.v(x$side) / {$voltage_plot}.v(x{$side}g)
+    let forward = -i(vbreak_$side)
+    let current_ratio = -forward / (forward + 1)
+    let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    wrdata loop_{$side}_{$case}.txt loop
+    let loop_db = db(loop)
+    let loop_phase = 180 / pi * cph(loop)
+    meas ac unity when loop_db=0 fall=1
+    meas ac phase_unity find loop_phase at=unity
+    let margin = 180 + phase_unity
+    let unity_mhz = unity / 1e6
+    let dc_gain_db = loop_db[0]
+    echo "pm_{$side}_{$case} = $&margin"
+    echo "ugf_mhz_{$side}_{$case} = $&unity_mhz"
+    echo "loop_gain_db_{$side}_{$case} = $&dc_gain_db"
+    if margin < $side_worst
+      set side_worst = "$&margin"
+    end
+    destroy $voltage_plot
+  end
+  echo "pm_{$side}_deg = $side_worst"
+  if $side_worst < $worst
+    set worst = "$side_worst"
   end
 end
 echo "pm_deg = $worst"

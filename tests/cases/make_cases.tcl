@@ -60,3 +60,49 @@ response ripple_positive.txt 1
 response ripple_negative.txt -1
 response ripple_short.txt 1 5e5
 response ripple_garbled.txt 1 5e6 "6.0e6 nan 0.0"
+
+# Loop gains, 20 points a decade from 1 kHz to 1 GHz, as {frequency real imaginary}
+proc loop {name gain {stop 1e9} {extra ""}} {
+    global here pi
+    set lines {}
+    for {set n 0} {$n <= 120} {incr n} {
+        set f [expr {1e3 * 10 ** ($n / 20.0)}]
+        if {$f > $stop * 1.0001} break
+        lassign [$gain [expr {2 * $pi * $f}]] re im
+        lappend lines [format "%.9e %.9e %.9e" $f $re $im]
+    }
+    if {$extra ne ""} {lappend lines $extra}
+    write_file [file join $here $name] $lines
+}
+
+proc complex_divide {a b c d} {
+    set denominator [expr {$c * $c + $d * $d}]
+    return [list [expr {($a * $c + $b * $d) / $denominator}] [expr {($b * $c - $a * $d) / $denominator}]]
+}
+
+# DC gain g over three coincident poles at p: the phase is -180 degrees at sqrt(3) p, where the
+# magnitude is g / 8
+proc three_poles {g p w} {
+    set x [expr {$w / $p}]
+    # (1 + jx)^3 = 1 - 3x^2 + j(3x - x^3)
+    return [complex_divide $g 0 [expr {1 - 3 * $x * $x}] [expr {3 * $x - $x ** 3}]]
+}
+# gain margin 6.02 dB
+proc loop_6db {w} { three_poles 4.0 1e5 $w }
+# gain margin 12.04 dB
+proc loop_12db {w} { three_poles 2.0 1e5 $w }
+# An integrator-like pole at 1 kHz and a resonance of Q 200 at 1 MHz: the loop falls through 0 dB
+# near 10 kHz and climbs back to about +6 dB at 1 MHz, where its phase passes -180 degrees.
+proc loop_shelf {w} {
+    set x [expr {$w / (2 * acos(-1.0) * 1e6)}]
+    set y [expr {$w / (2 * acos(-1.0) * 1e3)}]
+    # (1 + jy)(1 - x^2 + jx/200)
+    set re [expr {(1 - $x * $x) - $y * $x / 200.0}]
+    set im [expr {$x / 200.0 + $y * (1 - $x * $x)}]
+    return [complex_divide 10.0 0 $re $im]
+}
+
+loop loop_6db.txt loop_6db
+loop loop_12db.txt loop_12db
+loop loop_shelf.txt loop_shelf
+loop loop_garbled.txt loop_6db 1e8 "2.0e8 0.1 zero"

@@ -160,8 +160,14 @@ The search keeps the largest code that still leaves the output current negative,
 between -0.5 uA (one LSB) and zero. The cal bench prints it signed (residual_ua), and also reads the
 offset after the same calibration at gain 0.5 and at ICTRL = 1 uA (gain 0.08). Those two are larger,
 because most of what calibration cancels at gain 1 is an output current of the drain loops, which the
-trim corrects at the input. Referred to the input it grows as (1 - gain) / gain, so a user who needs a
-small offset at low gain must calibrate at that gain or trim the output.
+trim corrects at the input. Referred to the input it grows as (1 - gain) / gain. At ICTRL = 1 uA it is
+an output current of about 1 to 3 uA, which reads as 15 to 35 uA at the input (results table).
+
+Calibrating at a low gain does not help. The offset there lies beyond the trim's reach (+16 and
+-15.5 uA), and at gain 0.08 one LSB moves the 200 kOhm node by only 8 mV, less than the comparator's
+offset budget of 10 mV. boola_cal must therefore run at ICTRL = 12.5 uA, and at low gain the output
+offset stays for the load to absorb. The second gain range planned in the architecture gets a trim code
+of its own for this reason.
 
 ## Model and logic
 
