@@ -116,7 +116,8 @@ set gap 126
 # *dummy ties its gate and columns to the body net. pads is top or bottom, the side of the gate contacts,
 # or over: gate contacts on top and the source and drain tracks over the units' own diffusion, for
 # units tall enough to carry them. type n or p sets the taps; body is their net. extra adds tracks, and
-# order, where given, sets the source and drain tracks' order. Returns the y of the row's two outer edges.
+# order, where given, sets the source and drain tracks' order. Returns the y of the row's two outer edges, and
+# leaves the row's axis and placed units in row_axis and row_units.
 proc row {top pads type body units {extra {}} {order {}}} {
     global geometry track_pitch track_clearance gap tracks row_right
 
@@ -303,6 +304,10 @@ proc row {top pads type body units {extra {}} {order {}}} {
         lappend tracks($body) [list [expr {($y1 + $y2) / 2}] $left]
         rect metal2 $left [expr {($y1 + $y2) / 2 - 32}] $right [expr {($y1 + $y2) / 2 + 32}]
     }
+    # the row's axis and units, for a script that adds to the row
+    set ::row_axis $y
+    set ::row_units $placed
+
     set low [expr {min($gate_edge, $column_edge) - 170}]
     set high [expr {max($gate_edge, $column_edge) + 170}]
     if {$type eq "p"} {

@@ -34,8 +34,10 @@ T {16 uA out of IIN} 3380 380 0 0 0.3 0.3 {}
 T {four copies of MNR:
 mirror gain 4} 3400 630 0 0 0.2 0.2 {}
 T {output cascodes} 3440 450 0 0 0.2 0.2 {}
+T {array dummies: the ring around the
+unit array and its one inner slot,
+biased as units with no current} 4380 -50 0 0 0.2 0.2 {}
 
-T {Wire load estimate} -600 700 0 0 0.35 0.35 {}
 
 
 N -200 420 -80 420 {lab=IIN}
@@ -634,51 +636,20 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 3920 580 0 1 {name=l95 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 3920 610 0 1 {name=l96 sig_type=std_logic lab=VSSA}
 
-C {devices/capa.sym} -560 800 0 0 {name=CWS5 m=1 value=18f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -560 770 0 1 {name=l97 sig_type=std_logic lab=S5}
-C {devices/lab_pin.sym} -560 830 0 1 {name=l98 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -440 800 0 0 {name=CWS4 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -440 770 0 1 {name=l99 sig_type=std_logic lab=S4}
-C {devices/lab_pin.sym} -440 830 0 1 {name=l100 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -320 800 0 0 {name=CWS3 m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -320 770 0 1 {name=l101 sig_type=std_logic lab=S3}
-C {devices/lab_pin.sym} -320 830 0 1 {name=l102 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -200 800 0 0 {name=CWS2 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -200 770 0 1 {name=l103 sig_type=std_logic lab=S2}
-C {devices/lab_pin.sym} -200 830 0 1 {name=l104 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -80 800 0 0 {name=CWS1 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -80 770 0 1 {name=l105 sig_type=std_logic lab=S1}
-C {devices/lab_pin.sym} -80 830 0 1 {name=l106 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 40 800 0 0 {name=CWS0 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 40 770 0 1 {name=l107 sig_type=std_logic lab=S0}
-C {devices/lab_pin.sym} 40 830 0 1 {name=l108 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 160 800 0 0 {name=CWD5 m=1 value=12f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 160 770 0 1 {name=l109 sig_type=std_logic lab=D5}
-C {devices/lab_pin.sym} 160 830 0 1 {name=l110 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 280 800 0 0 {name=CWD4 m=1 value=7f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 280 770 0 1 {name=l111 sig_type=std_logic lab=D4}
-C {devices/lab_pin.sym} 280 830 0 1 {name=l112 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 400 800 0 0 {name=CWD3 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 770 0 1 {name=l113 sig_type=std_logic lab=D3}
-C {devices/lab_pin.sym} 400 830 0 1 {name=l114 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 520 800 0 0 {name=CWD2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l115 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 520 830 0 1 {name=l116 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 640 800 0 0 {name=CWD1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 640 770 0 1 {name=l117 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 640 830 0 1 {name=l118 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 760 800 0 0 {name=CWD0 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 760 770 0 1 {name=l119 sig_type=std_logic lab=D0}
-C {devices/lab_pin.sym} 760 830 0 1 {name=l120 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 880 800 0 0 {name=CWSR m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 880 770 0 1 {name=l121 sig_type=std_logic lab=SR}
-C {devices/lab_pin.sym} 880 830 0 1 {name=l122 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 1000 800 0 0 {name=CWNDR m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1000 770 0 1 {name=l123 sig_type=std_logic lab=NDR}
-C {devices/lab_pin.sym} 1000 830 0 1 {name=l124 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 1120 800 0 0 {name=CWNR m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1120 770 0 1 {name=l125 sig_type=std_logic lab=NR}
-C {devices/lab_pin.sym} 1120 830 0 1 {name=l126 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 1240 800 0 0 {name=CWNO[3:0] m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1240 770 0 1 {name=l127 sig_type=std_logic lab=NO[3:0]}
-C {devices/lab_pin.sym} 1240 830 0 1 {name=l128 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 0 0 0 {name=MDU[38:0]
+W=4.24
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -30 0 1 {name=l129 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 4320 30 0 1 {name=l130 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 4280 0 0 0 {name=l131 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 4320 0 0 1 {name=l132 sig_type=std_logic lab=VDDA}
