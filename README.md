@@ -235,6 +235,53 @@ over an n-well on VDDA, the M_b row runs XP and XN between VDDA shield tracks, a
 longer, sits between XPG and XP, so that the two sides carry nearly the same. How the first floorplan
 missed this is in doc/failures.rst.
 
+## The drawn trim DAC
+
+boola_trim is drawn by layout/boola_trim.tcl with the same row and spine procedures as the core
+(layout/drawing.tcl), into build/layout/boola_trim. Its 63 DAC units and the sink's eight reference
+units are one array of 4.24/20 PMOS, eight rows of nine, with their tracks over the units' diffusion.
+The pattern below (top row first, k for a unit of bit k, R for the reference, D for a dummy) is point
+symmetric about the array's centre, so the centroid of every bit and of the reference lies on it. The
+exception is bit 0, whose single unit sits half a row above the centre with the inner dummy as its
+mirror image.
+
+```
+D D D D D D D D D D D
+D 5 4 5 R 5 4 5 5 4 D
+D 3 5 2 5 3 R 3 2 5 D
+D 5 4 1 4 5 4 5 3 5 D
+D 4 R 5 5 0 5 4 5 R D
+D R 5 4 5 D 5 5 R 4 D
+D 5 3 5 4 5 4 1 4 5 D
+D 5 2 3 R 3 5 2 5 3 D
+D 4 5 5 4 5 R 5 4 5 D
+D D D D D D D D D D D
+```
+
+The 39 dummies have their gates on VBP and their channels on VDDA, so they carry no current and are
+kept by LVS. The schematic has them as MDU[38:0]. Below the array are the cascodes (MC5 as four
+4 um fingers, MC4 as two), the steering switches to IIN in one n-well on IIN, the dump switches, each
+in an n-well of its own on its source, and the midscale sink with its reference diode in the middle of
+each row (C C R C C over M M R M M). The picture is doc/layout_trim.png.
+
+`signoff run signoff/frontend.toml` checks the DAC alone: zero DRC errors in Magic's full rules and
+KLayout's deck, an LVS match against build/xschem/boola_trim.spice, and the trim bench's DNL (row
+frontend_trim_dnl, at most 0.5 LSB) on the extracted block. The planted fault fault_dac_weight wires one
+unit of bit 4 into bit 3 and must fail LVS. The chain's benches still simulate the DAC's schematic.
+
+The figures below come from one run of `signoff run signoff/frontend.toml` on commit 29c4660, on the
+extracted block (capacitance only). The block is 57,987 um2 with 4.86 pF of extracted wiring
+capacitance, most of it the n-well's 2.84 pF from VDDA to VSSA and 1.06 pF from VBP to VDDA. At tt the
+schematic gives an LSB of 0.4989 uA, a DNL of 0.015 LSB and a ripple of at most 0.184 uA/V (0.155 uA/V
+with the wire-load estimates it had before the block was drawn). The extracted ripple is higher but
+within the DAC's 0.5 uA/V share of the budget.
+
+| Trim bench, extracted block | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| lsb_ua (uA) | 0.499 | 0.523 | 0.487 | 0.475 |
+| dnl_max (LSB) | 0.0085 | 0.0117 | 0.0069 | 0.0068 |
+| ripple_max_ua_per_v (uA/V at 1 MHz) | 0.262 | 0.272 | 0.286 | 0.257 |
+
 ## Where the design departs from the plan
 
 The design follows the architecture except where simulation showed that its circuit could not work.
@@ -255,7 +302,7 @@ way.
 | `make` | netlists the schematics, draws the core, builds the logic for d_cosim and runs the whole-chain demo at tt (gain, thd, cal) |
 | `make test` | runs the measurement scripts' own tests, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner |
-| `make layout` | draws boola_core in Magic into build/layout/ |
+| `make layout` | draws boola_core and boola_trim in Magic into build/layout/ |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch` | 30 fixed-seed mismatch samples of the whole chain at tt, into doc/mismatch.rst |
 | `make records` | long records on the model at each corner (control law, THD against amplitude, 1,000 calibrations), into doc/records.rst |
