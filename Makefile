@@ -59,6 +59,9 @@ layout: $(CORE_LVS)
 doc/layout.png: layout/layout_png.py layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_core.gds $@
 
+doc/layout_trim.png: layout/layout_png.py layout
+	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_trim.gds $@
+
 $(COSIM): rtl/boola_cal.sv tb/boola_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^

@@ -262,7 +262,7 @@ The 39 dummies have their gates on VBP and their channels on VDDA, so they carry
 kept by LVS. The schematic has them as MDU[38:0]. Below the array are the cascodes (MC5 as four
 4 um fingers, MC4 as two), the steering switches to IIN in one n-well on IIN, the dump switches, each
 in an n-well of its own on its source, and the midscale sink with its reference diode in the middle of
-each row (C C R C C over M M R M M). The picture is doc/layout_trim.png.
+each row (C C R C C over M M R M M). The picture is doc/layout_trim.png (`make doc/layout_trim.png`).
 
 `signoff run signoff/frontend.toml` checks the DAC alone: zero DRC errors in Magic's full rules and
 KLayout's deck, an LVS match against build/xschem/boola_trim.spice, and the trim bench's DNL (row
@@ -271,9 +271,10 @@ unit of bit 4 into bit 3 and must fail LVS. The chain's benches still simulate t
 
 The figures below come from one run of `signoff run signoff/frontend.toml` on commit 29c4660, on the
 extracted block (capacitance only). The block is 57,987 um2 with 4.86 pF of extracted wiring
-capacitance, most of it the n-well's 2.84 pF from VDDA to VSSA and 1.06 pF from VBP to VDDA. At tt the
-schematic gives an LSB of 0.4989 uA, a DNL of 0.015 LSB and a ripple of at most 0.184 uA/V (0.155 uA/V
-with the wire-load estimates it had before the block was drawn). The extracted ripple is higher but
+capacitance, most of it the n-well's 2.84 pF from VDDA to VSSA and 1.06 pF from VBP to VDDA. The
+schematic at tt (`signoff sim benches/blocks/blocks.toml trim --corner tt`) gives an LSB of 0.4989 uA,
+a DNL of 0.015 LSB and a ripple of at most 0.184 uA/V, or 0.155 uA/V with the wire-load estimates that
+it had before the block was drawn. The extracted ripple is higher but
 within the DAC's 0.5 uA/V share of the budget.
 
 | Trim bench, extracted block | tt | ss_cold | ss_hot | ff_hot |
