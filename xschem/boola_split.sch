@@ -30,7 +30,6 @@ T {7 x 7 um, about 100 fF,
 the ground load of Y} -620 -40 0 0 0.2 0.2 {}
 T {Node Y must follow VDDA, so its ground capacitance draws a ripple current that M2 copies into I_P.
 CRP puts the same current into I_N, and the difference cancels.} -460 230 0 0 0.2 0.2 {}
-T {Wire loads, estimated} -460 300 0 0 0.25 0.25 {}
 
 N -400 -360 -320 -360 {lab=SG}
 N -320 -360 -120 -360 {lab=SG}
@@ -236,28 +235,3 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l30 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l31 sig_type=std_logic lab=VDDA}
-
-C {devices/capa.sym} -440 380 0 0 {name=CWY m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -440 350 0 0 {name=l40 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} -440 410 0 0 {name=l41 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -340 380 0 0 {name=CWZP m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -340 350 0 0 {name=l42 sig_type=std_logic lab=ZP}
-C {devices/lab_pin.sym} -340 410 0 0 {name=l43 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -240 380 0 0 {name=CWZN m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -240 350 0 0 {name=l44 sig_type=std_logic lab=ZN}
-C {devices/lab_pin.sym} -240 410 0 0 {name=l45 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -140 380 0 0 {name=CWSG m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -140 350 0 0 {name=l46 sig_type=std_logic lab=SG}
-C {devices/lab_pin.sym} -140 410 0 0 {name=l47 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -40 380 0 0 {name=CWK1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -40 350 0 0 {name=l48 sig_type=std_logic lab=K1}
-C {devices/lab_pin.sym} -40 410 0 0 {name=l49 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 60 380 0 0 {name=CWK2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 60 350 0 0 {name=l50 sig_type=std_logic lab=K2}
-C {devices/lab_pin.sym} 60 410 0 0 {name=l51 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 160 380 0 0 {name=CWM1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 160 350 0 0 {name=l52 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} 160 410 0 0 {name=l53 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 260 380 0 0 {name=CWM2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 260 350 0 0 {name=l54 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 260 410 0 0 {name=l55 sig_type=std_logic lab=VSSA}
