@@ -4,8 +4,8 @@
 source [file join [file dirname [info script]] drawing.tcl]
 
 # Device cells
-device copy_unit sky130_fd_pr__pfet_g5v0d10v5 {w 10 l 2.5 nf 2 guard 0 botc 0}
-device copy_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 10 l 2.5 nf 1 guard 0 botc 0}
+device copy_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 2.5 nf 1 guard 0 botc 0}
+device copy_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 2.5 nf 1 guard 0 botc 0}
 device cascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 16 l 1 nf 2 guard 0 botc 0}
 device cascode_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 16 l 1 nf 1 guard 0 botc 0}
 device mirror_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 5 nf 2 guard 0 botc 0}
@@ -22,10 +22,12 @@ set spacing 800
 # Quarter copies of M_S, two units a copy (A B B A)
 set units {{copy_dummy VDDA}}
 foreach drain {K1 K2 K2 K1} {
-    lappend units [list copy_unit SG VDDA $drain VDDA]
+    lappend units [list copy_unit SG VDDA $drain]
 }
 lappend units {copy_dummy VDDA}
 set edges [row 0 over p VDDA $units]
+set copies_edges $edges
+set copies_right $row_right
 
 # Cascodes of the copies and of the Y mirror, each pair in common centroid about the row's centre
 set cascodes {A {K1 ZN} B {K2 Y} C {M1 Y} D {M2 ZP}}
@@ -61,28 +63,33 @@ foreach first {1 5} {
     set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units]
 }
 
-# Supply ripple replica CRP below the rows: bottom plate (metal3) to ZN by a tab on its left, top plate
-# (metal4) to VDDA's spine
+# Supply ripple replica CRP beside the copies, where their row is shorter than the mirror's: its bottom
+# plate (metal3) rises to a ZN track above the rows, its top plate (metal4) to VDDA's spine
 set handle [open ripple_capacitor.mag r]
 set text [read $handle]
 close $handle
-set plate_left 1e9
 set layer ""
+set plate {1e9 1e9 -1e9 -1e9}
 foreach line [split $text \n] {
     if {[regexp {^<< (\S+) >>} $line -> layer]} continue
     if {$layer eq "metal3" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-        set scale [expr {[regexp {magscale 1 2} $text] ? 1 : 2}]
-        set plate_left [expr {min($plate_left, $x1 * $scale)}]
+        lassign $plate left bottom right top
+        set plate [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
     }
 }
-set x_capacitor 2000
-set y_capacitor [expr {[lindex $edges 0] - $spacing - 1200}]
+lassign $plate plate_left plate_bottom plate_right plate_top
+set x_capacitor [expr {$copies_right + 800 - $plate_left}]
+set y_capacitor [expr {[lindex $copies_edges 1] - 300 - $plate_top}]
 place ripple_capacitor $x_capacitor $y_capacitor
-set tab [expr {$x_capacitor + $plate_left - 150}]
-via2 $tab $y_capacitor
-rect metal3 [expr {$tab - 50}] [expr {$y_capacitor - 100}] [expr {$x_capacitor + $plate_left + 86}] [expr {$y_capacitor + 100}]
-lappend tracks(ZN) [list $y_capacitor $tab]
-lappend tracks(VDDA) [list $y_capacitor -1e9]
+
+set y_zn [expr {[lindex $copies_edges 1] + 400}]
+set tab [expr {$x_capacitor + $plate_left + 60}]
+rect metal3 [expr {$tab - 50}] [expr {$y_capacitor + $plate_top - 20}] [expr {$tab + 50}] [expr {$y_zn + 40}]
+via2 $tab $y_zn
+lappend tracks(ZN) [list $y_zn $tab]
+
+set y_vdda [expr {$y_zn + 400}]
+lappend tracks(VDDA) [list $y_vdda -1e9]
 
 # Spines: the ports first, then every inner net with tracks in more than one row
 set ports {VDDA VSSA SG VBN VCN VBP VCP ZP ZN}
@@ -101,8 +108,10 @@ box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
 label VBP c metal3
 port make [incr port_number]
 
-rect metal4 [expr {$spine_x(VDDA) - 50}] [expr {$y_capacitor - 100}] [expr {$x_capacitor - 300}] [expr {$y_capacitor + 100}]
-via3 $spine_x(VDDA) $y_capacitor
+set x_top [expr {$x_capacitor - 200}]
+rect metal4 [expr {$spine_x(VDDA) - 50}] [expr {$y_vdda - 100}] [expr {$x_top + 100}] [expr {$y_vdda + 100}]
+rect metal4 [expr {$x_top - 100}] [expr {$y_capacitor}] [expr {$x_top + 100}] [expr {$y_vdda + 100}]
+via3 $spine_x(VDDA) $y_vdda
 
 save boola_split
 gds write boola_split.gds
