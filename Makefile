@@ -55,9 +55,12 @@ layout: $(CORE_LVS)
 		cp build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
 	done
 
-# picture of the drawn core for the documents (doc/layout.png is generated here and committed)
+# pictures of the drawn blocks for the documents (generated here and committed)
 doc/layout.png: layout/layout_png.py layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_core.gds $@
+
+doc/layout_split.png: layout/layout_png.py layout
+	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_split.gds $@
 
 $(COSIM): rtl/boola_cal.sv tb/boola_cal_cosim.sv
 	@mkdir -p $(dir $@)

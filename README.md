@@ -29,7 +29,7 @@ transconductance KP cancels between the two stages.
 |---|---|
 | boola_bias | IREF mirrors, cascode bias lines, VREF (1.65 V, ground referenced), TI gate replica, VCAL divider |
 | boola_ccii | two-stage Miller OTA with an NMOS input pair, cascoded class-A output M_S and its 160 uA sink |
-| boola_split | cascoded quarter-size copies of M_S and the references that give I_P and I_N |
+| boola_split | cascoded quarter-size copies of M_S and the references that give I_P and I_N, drawn in Magic by layout/boola_split.tcl |
 | boola_ti | the two triode NMOS transimpedance loads, eight interleaved units |
 | boola_gm | level shifters, triode gm pair, drain regulation loops with their feeds, ICTRL steering, output mirrors |
 | boola_trim | binary PMOS trim DAC, (code - 32) x 0.5 uA into IIN |
@@ -235,6 +235,35 @@ over an n-well on VDDA, the M_b row runs XP and XN between VDDA shield tracks, a
 longer, sits between XPG and XP, so that the two sides carry nearly the same. How the first floorplan
 missed this is in doc/failures.rst.
 
+## The drawn splitter
+
+boola_split is drawn by layout/boola_split.tcl in the same manner as the core, with the same shared
+procedures (layout/drawing.tcl), and `make layout` writes it to build/layout/boola_split.gds. Its five
+rows share one spine bay on the left, and CRP sits beside the copies, where their row is shorter than
+the mirror's. The picture is doc/layout_split.png (`make doc/layout_split.png`).
+
+| Row, top to bottom | Units and pattern | Why |
+|---|---|---|
+| quarter copies MK1 and MK2 | two 20/2.5 units a copy, A B B A, a dummy at each end | common centroid, so I_N and the copy into Y see the same gradient |
+| cascodes | MK1C, MK2C, MM1C, MM2C (A B C D), two 16/1 two-finger units each, A B C D D C B A | each pair in common centroid about the row's centre |
+| Y mirror | MM1 and MM2, two 20/5 two-finger units each, A B B A | the diode and its copy into ZP in common centroid |
+| 80 uA sink, two rows | MRC[k] (8/2) beside MR[k] (8/4) on its own R[k], four stacks a row, alternate stacks mirrored | the eight units in one array with dummies at both ends |
+
+Every unit stands on its own diffusion, so the dummies have every terminal on their well or substrate,
+LVS drops them as shorted, and the schematic needs none. The schematic keeps each device's W and L, and
+LVS merges the drawn units back into them.
+
+The kit's model of the 5 V PMOS depends on each device's own width and finger count, and Magic extracts
+every finger as a device of its own. The copies drawn as 20 um units therefore carry a little more than a
+quarter of the 40 um schematic stacks of M_S, and the extracted transfer at tt is 1.0074 against the
+schematic's 1.0030. M_S should be drawn in the same 20/2.5 units when boola_ccii is drawn.
+
+`signoff run signoff/frontend.toml` finds zero DRC errors in both rule sets and an LVS match, 10,376 um2
+and 761 fF of extracted wiring capacitance (406 fF of it between VDDA and VSSA, in the wells and tap
+strips). On the extraction the split bench gives a transfer of 1.0074, 1.0088, 1.0087 and 1.0069 at tt,
+ss_cold, ss_hot and ff_hot. The row frontend_split_transfer still stays open, because its bench also
+simulates boola_ccii, which has no layout yet.
+
 ## Where the design departs from the plan
 
 The design follows the architecture except where simulation showed that its circuit could not work.
@@ -255,7 +284,7 @@ way.
 | `make` | netlists the schematics, draws the core, builds the logic for d_cosim and runs the whole-chain demo at tt (gain, thd, cal) |
 | `make test` | runs the measurement scripts' own tests, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner |
-| `make layout` | draws boola_core in Magic into build/layout/ |
+| `make layout` | draws boola_core and boola_split in Magic into build/layout/ |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch` | 30 fixed-seed mismatch samples of the whole chain at tt, into doc/mismatch.rst |
 | `make records` | long records on the model at each corner (control law, THD against amplitude, 1,000 calibrations), into doc/records.rst |
