@@ -108,6 +108,7 @@ box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
 label VBP c metal3
 port make [incr port_number]
 
+# CRP's top plate to VDDA
 set x_top [expr {$x_capacitor - 200}]
 rect metal4 [expr {$spine_x(VDDA) - 50}] [expr {$y_vdda - 100}] [expr {$x_top + 100}] [expr {$y_vdda + 100}]
 rect metal4 [expr {$x_top - 100}] [expr {$y_capacitor}] [expr {$x_top + 100}] [expr {$y_vdda + 100}]
