@@ -43,7 +43,7 @@ $(CORE_LVS): build/xschem/boola_ti.spice build/xschem/boola_gm.spice spice/boola
 
 # drawn blocks, from the kit's device generators, each in a folder of its own so that unit cells of the
 # same name cannot collide; the GDS is copied up to build/layout/CELL.gds
-DRAWN := boola_core boola_trim
+DRAWN := boola_core boola_split boola_trim
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(CORE_LVS)
 	rm -rf build/layout
@@ -55,12 +55,13 @@ layout: $(CORE_LVS)
 		cp build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
 	done
 
-# picture of the drawn core for the documents (doc/layout.png is generated here and committed)
+# pictures of the drawn blocks for the documents (generated here and committed)
 doc/layout.png: layout/layout_png.py layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_core.gds $@
 
-doc/layout_trim.png: layout/layout_png.py layout
-	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_trim.gds $@
+# pictures of the drawn front-end blocks, doc/layout_trim.png and doc/layout_split.png (generated, committed)
+doc/layout_%.png: layout/layout_png.py layout
+	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_$*.gds $@
 
 $(COSIM): rtl/boola_cal.sv tb/boola_cal_cosim.sv
 	@mkdir -p $(dir $@)
