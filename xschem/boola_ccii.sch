@@ -10,7 +10,7 @@ T {SENSE side} -460 -700 0 0 0.4 0.4 {}
 T {VREF side} 300 -700 0 0 0.4 0.4 {}
 
 T {PMOS mirror load} -560 -590 0 0 0.25 0.25 {}
-T {unit size, 10 uA} -560 -560 0 0 0.2 0.2 {}
+T {three units wide, 30 uA} -560 -560 0 0 0.2 0.2 {}
 T {unit cascode} -560 -480 0 0 0.2 0.2 {}
 T {pair VDS 0.2 V, VCAS feed
 saturated at 3.0 V} -560 -360 0 0 0.2 0.2 {}
@@ -19,18 +19,17 @@ high gm in the Cc path} -560 -260 0 0 0.2 0.2 {}
 T {unit, 10 uA} -560 20 0 0 0.2 0.2 {}
 T {unit cascode} -560 -100 0 0 0.2 0.2 {}
 T {half unit, 5 uA} -560 -70 0 0 0.2 0.2 {}
-T {Tail, 15 uA a side: 10 uA of the pair, 5 uA of the VCAS feed} -470 80 0 0 0.25 0.25 {}
-T {degeneration 2 x 16 kOhm,
+T {Tail, 10 uA a side; the half units feed the replica} -470 80 0 0 0.25 0.25 {}
+T {degeneration 2 x 10 kOhm,
 sets gm1 and so the unity gain} -90 -100 0 0 0.2 0.2 {}
 T {VCAS feed, 10 uA} -100 -680 0 0 0.2 0.2 {}
-T {VCAS tracks the common
-source nodes} -100 -655 0 0 0.2 0.2 {}
+T {VCAS tracks the replica
+of the common source nodes} -100 -655 0 0 0.2 0.2 {}
 
 T {Compensation from IIN to the
 VREF-side cascode node, so no
 capacitor ties SG to IIN} 420 -380 0 0 0.2 0.2 {}
-T {two halves of Cc, 27 x 27 um each,
-60 deg at I_S = 44 uA} 420 -130 0 0 0.2 0.2 {}
+T {two halves of Cc, 27 x 27 um each} 420 -130 0 0 0.2 0.2 {}
 
 T {M_S, four copy stacks} 740 -700 0 0 0.25 0.25 {}
 T {W/L 16 a stack, L = 2.5 as on the
@@ -56,12 +55,8 @@ N -180 -310 -180 -280 {lab=NC1}
 N -180 -280 -180 -250 {lab=NC1}
 N -180 -190 -180 -150 {lab=CS1}
 N -180 -150 -180 -110 {lab=CS1}
-N -360 -150 -270 -150 {lab=CS1}
-N -270 -150 -180 -150 {lab=CS1}
-N -360 -150 -360 -110 {lab=CS1}
 N -180 -150 -100 -150 {lab=CS1}
 N -100 -150 -70 -150 {lab=CS1}
-N -100 -230 -100 -150 {lab=CS1}
 N -180 -50 -180 -30 {lab=T1}
 N -180 -30 -180 -10 {lab=T1}
 N -360 -50 -360 -30 {lab=H1}
@@ -76,12 +71,8 @@ N 180 -310 180 -280 {lab=NC2}
 N 180 -280 180 -250 {lab=NC2}
 N 180 -190 180 -150 {lab=CS2}
 N 180 -150 180 -110 {lab=CS2}
-N 360 -150 270 -150 {lab=CS2}
-N 270 -150 180 -150 {lab=CS2}
-N 360 -150 360 -110 {lab=CS2}
 N 180 -150 100 -150 {lab=CS2}
 N 100 -150 70 -150 {lab=CS2}
-N 100 -230 100 -150 {lab=CS2}
 N 180 -50 180 -30 {lab=T2}
 N 180 -30 180 -10 {lab=T2}
 N 360 -50 360 -30 {lab=H2}
@@ -160,11 +151,11 @@ C {devices/iopin.sym} 900 -160 0 0 {name=p10 lab=IIN}
 C {devices/lab_wire.sym} -180 -510 0 0 {name=l1 sig_type=std_logic lab=PL1}
 C {devices/lab_wire.sym} -260 -480 0 0 {name=l2 sig_type=std_logic lab=DG}
 C {devices/lab_wire.sym} -180 -280 0 0 {name=l3 sig_type=std_logic lab=NC1}
-C {devices/lab_wire.sym} -270 -150 0 0 {name=l4 sig_type=std_logic lab=CS1}
+C {devices/lab_wire.sym} -140 -150 0 0 {name=l4 sig_type=std_logic lab=CS1}
 C {devices/lab_wire.sym} -180 -30 0 0 {name=l5 sig_type=std_logic lab=T1}
 C {devices/lab_wire.sym} -360 -30 0 0 {name=l6 sig_type=std_logic lab=H1}
 C {devices/lab_wire.sym} 180 -510 0 1 {name=l7 sig_type=std_logic lab=PL2}
-C {devices/lab_wire.sym} 270 -150 0 1 {name=l8 sig_type=std_logic lab=CS2}
+C {devices/lab_wire.sym} 140 -150 0 1 {name=l8 sig_type=std_logic lab=CS2}
 C {devices/lab_wire.sym} 180 -30 0 1 {name=l9 sig_type=std_logic lab=T2}
 C {devices/lab_wire.sym} 360 -30 0 1 {name=l10 sig_type=std_logic lab=H2}
 C {devices/lab_wire.sym} 0 -150 0 0 {name=l11 sig_type=std_logic lab=RD1}
@@ -175,7 +166,7 @@ C {devices/lab_wire.sym} 780 -10 0 1 {name=l15 sig_type=std_logic lab=B[16:1]}
 C {devices/lab_wire.sym} 180 -280 0 1 {name=l16 sig_type=std_logic lab=NC2}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -560 0 0 {name=ML1
-W=8
+W=24
 L=2
 nf=1
 mult=1
@@ -190,7 +181,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} -180 -590 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -180 -560 0 1 {name=l21 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -460 0 0 {name=ML1C
-W=8
+W=24
 L=1
 nf=1
 mult=1
@@ -205,7 +196,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} -220 -460 0 0 {name=l22 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} -180 -460 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 -340 0 0 {name=MC1
-W=20
+W=60
 L=1
 nf=1
 mult=1
@@ -295,6 +286,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} -400 20 0 0 {name=l34 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} -360 20 0 1 {name=l35 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -360 50 0 1 {name=l36 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -360 -110 0 1 {name=l110 sig_type=std_logic lab=CSR}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -80 -260 0 1 {name=MD1
 W=3
 L=2
@@ -309,9 +301,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -260 0 0 {name=l37 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -100 -230 0 0 {name=l112 sig_type=std_logic lab=CSR}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -560 0 1 {name=ML2
-W=8
+W=24
 L=2
 nf=1
 mult=1
@@ -326,7 +319,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 180 -590 0 0 {name=l40 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l41 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -460 0 1 {name=ML2C
-W=8
+W=24
 L=1
 nf=1
 mult=1
@@ -341,7 +334,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 220 -460 0 1 {name=l42 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 180 -460 0 0 {name=l43 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -340 0 1 {name=MC2
-W=20
+W=60
 L=1
 nf=1
 mult=1
@@ -431,6 +424,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 400 20 0 1 {name=l54 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 360 20 0 0 {name=l55 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 360 50 0 0 {name=l56 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 360 -110 0 0 {name=l111 sig_type=std_logic lab=CSR}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 -260 0 0 {name=MD2
 W=3
 L=2
@@ -445,17 +439,18 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -260 0 1 {name=l57 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 100 -230 0 1 {name=l113 sig_type=std_logic lab=CSR}
 
 C {sky130_fd_pr/res_high_po.sym} -40 -150 3 0 {name=RD1
 W=0.35
-L=16
+L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -40 -130 0 0 {name=l58 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 40 -150 3 0 {name=RD2
 W=0.35
-L=16
+L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -676,3 +671,142 @@ C {devices/lab_pin.sym} 160 290 0 0 {name=l106 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 260 260 0 0 {name=CWCS2 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l107 sig_type=std_logic lab=CS2}
 C {devices/lab_pin.sym} 260 290 0 0 {name=l108 sig_type=std_logic lab=VSSA}
+
+T {VCAS replica} 1300 -340 0 0 0.25 0.25 {}
+T {The VCAS diodes return to this copy of the
+pair's source node on VREF, 5 uA at the pair's
+density. Returned to CS1 and CS2, VCAS carried
+half of SENSE, and MC2 turned it into current
+into SG wherever Cc holds NC2 (above 10 MHz):
+a flat -5 dB of loop gain past -180 deg.} 1300 -300 0 0 0.2 0.2 {}
+T {half unit, 5 uA, with MH1 and MH2} 1400 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 -220 0 0 {name=MR
+W=20
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -250 0 1 {name=l121 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1320 -220 0 0 {name=l122 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1360 -220 0 1 {name=l123 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1360 -190 0 1 {name=l124 sig_type=std_logic lab=CSR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 -80 0 0 {name=MH3C
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -110 0 1 {name=l125 sig_type=std_logic lab=CSR}
+C {devices/lab_pin.sym} 1320 -80 0 0 {name=l126 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1360 -80 0 1 {name=l127 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 20 0 0 {name=MH3
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 20 0 0 {name=l128 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1360 20 0 1 {name=l129 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1360 50 0 1 {name=l130 sig_type=std_logic lab=VSSA}
+N 1360 -50 1360 -30 {lab=H3}
+N 1360 -30 1360 -10 {lab=H3}
+C {devices/lab_wire.sym} 1360 -30 0 1 {name=l150 sig_type=std_logic lab=H3}
+T {Cascode feeds} 1640 -340 0 0 0.25 0.25 {}
+T {Two 10 uA units a side bring MC1 and MC2 to
+30 uA. The gm at NC2 sets the pole of Cc into
+NC2, which must sit above the crossover of the
+local loop through Cc, MC2, SG and M_S. At 10 uA
+it sat below, and IIN rang near 18 MHz.} 1640 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 -80 0 0 {name=MCF1C[2:1]
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -110 0 1 {name=l131 sig_type=std_logic lab=NC1}
+C {devices/lab_pin.sym} 1660 -80 0 0 {name=l132 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1700 -80 0 1 {name=l133 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 20 0 0 {name=MCF1[2:1]
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1660 20 0 0 {name=l134 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1700 20 0 1 {name=l135 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1700 50 0 1 {name=l136 sig_type=std_logic lab=VSSA}
+N 1700 -50 1700 -30 {lab=CF1[2:1]}
+N 1700 -30 1700 -10 {lab=CF1[2:1]}
+C {devices/lab_wire.sym} 1700 -30 0 1 {name=l151 sig_type=std_logic lab=CF1[2:1]}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 -80 0 0 {name=MCF2C[2:1]
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1840 -110 0 1 {name=l137 sig_type=std_logic lab=NC2}
+C {devices/lab_pin.sym} 1800 -80 0 0 {name=l138 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1840 -80 0 1 {name=l139 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 20 0 0 {name=MCF2[2:1]
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1800 20 0 0 {name=l140 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1840 20 0 1 {name=l141 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1840 50 0 1 {name=l142 sig_type=std_logic lab=VSSA}
+N 1840 -50 1840 -30 {lab=CF2[2:1]}
+N 1840 -30 1840 -10 {lab=CF2[2:1]}
+C {devices/lab_wire.sym} 1840 -30 0 1 {name=l152 sig_type=std_logic lab=CF2[2:1]}
+T {unit cascode} 1640 -130 0 0 0.2 0.2 {}
+T {unit, 10 uA} 1640 70 0 0 0.2 0.2 {}
