@@ -7,7 +7,7 @@ BOOLA bw: -3 dB bandwidth at gain 1 into 10 kOhm and 2 pF
 
 .control
 set num_threads=1
-save i(vload)
+save i(vload) v(xdut.zp) v(xdut.zn)
 ac dec 40 1k 100meg
 let response_db = db(i(vload))
 meas ac reference_db find response_db at=1k
@@ -16,5 +16,12 @@ meas ac f3db when response_db=corner_db fall=1
 let f3db_khz = f3db / 1e3
 let gain_1k = 10 ^ (reference_db / 20)
 print f3db_khz gain_1k
+
+* front-end peaking: the splitter's differential output per input current, above 1 MHz against 1 kHz
+let frontend_db = db(v(xdut.zp) - v(xdut.zn))
+meas ac frontend_1k_db find frontend_db at=1k
+meas ac frontend_peak_db max frontend_db from=1meg to=100meg
+let frontend_peaking_db = frontend_peak_db - frontend_1k_db
+print frontend_peaking_db
 .endc
 .end
