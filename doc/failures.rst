@@ -13,6 +13,25 @@ OTA margin at the top of the input range
    were enlarged to about 2.9 pF each, which gives 61.7 degrees or more at every corner
    (ccii_loop.sp, ota_loop.sp).
 
+Gain margin of the conveyor loop
+   The OTA loop read 61 to 69 degrees of phase margin, yet had only 4.4 to 5.6 dB of gain margin. From 6
+   to 20 MHz its loop gain sat on a shelf at -4 to -6 dB while the phase passed -180 degrees, and IIN
+   rang near 18 MHz. The benches had looked only at the first 0 dB crossing. Two paths made the shelf.
+   The VCAS diodes returned to the pair's source nodes, so VCAS carried about half of SENSE, and MC2
+   turned that into a current into SG wherever Cc holds NC2 still, above about 10 MHz. The pole of Cc
+   into NC2, set by MC2's gm at 10 uA, also sat below the crossover of the local loop through Cc, MC2,
+   SG and M_S, so that loop rang. The VCAS diodes now return to a replica of the source node (MR on
+   VREF, 5 uA), two 10 uA feeds a side bring MC1 and MC2 to 30 uA, and the degeneration is 2 x 10 kOhm
+   instead of 2 x 16 kOhm, which keeps the crossover near 3 MHz. A resistor in series with Cc made the
+   margin worse, because it adds to the resistance at NC2. ccii_loop and ota_loop now take the gain at
+   every -180 degree crossing up to 1 GHz and count any rise back through 0 dB, and row ota_gain_margin
+   asks for 10 dB. With the front end as schematics (signoff sim at commit 71dc6f4), ota_loop gives 14.1
+   to 16.7 dB and 79.9 to 85.0 degrees at the four corners over its nine cases, and ccii_loop at least
+   17.1 dB at all eight corners of the block configuration. The input resistance rose from 0.8 to 1.8
+   Ohm to 2.6 to 5.3 Ohm, because MC2 and ML2 at three times the current have less output resistance.
+   Half of Cc left out now still gives 57.7 degrees at ff_hot, so the planted fault fault_miller leaves
+   out about two thirds of it.
+
 Supply reaching IIN at ss 105 C
    At ss 105 C VREF rises to 1.90 V, and the diode that sets the OTA's cascode bias pushed the PMOS feed of
    that bias into triode. VDDA then reached IIN through the cascode node and the compensation capacitors.
