@@ -117,12 +117,14 @@ set gap 126
 # or over: gate contacts on top and the source and drain tracks over the units' own diffusion, for
 # units tall enough to carry them. type n or p sets the taps; body is their net. extra adds tracks, and
 # order, where given, sets the source and drain tracks' order. Returns the y of the row's two outer edges, and
-# leaves the row's axis and placed units in row_axis and row_units.
+# leaves the row's axis and placed units in row_axis and row_units. The first unit's left edge is at
+# row_origin.
+set row_origin 0
 proc row {top pads type body units {extra {}} {order {}}} {
-    global geometry track_pitch track_clearance gap tracks row_right
+    global geometry track_pitch track_clearance gap tracks row_right row_origin
 
     # units along x
-    set x 0
+    set x $row_origin
     set previous 0
     set placed {}
     set height 0
@@ -133,15 +135,14 @@ proc row {top pads type body units {extra {}} {order {}}} {
         if {[string match *_iso $cell]} {
             set half [expr {[dict get $geometry($cell) outer] + $::iso_margin}]
         }
-        # the first unit's left edge at x = 0
-        set x [expr {$previous ? $x + $previous + $gap + $half : $half}]
+        set x [expr {$previous ? $x + $previous + $gap + $half : $x + $half}]
         set previous $half
         lappend placed [list $x {*}$unit]
         if {[string match *_iso $cell]} { lappend isolated $x $cell }
         set extent [expr {max(abs([dict get $geometry($cell) pad_high]), abs([dict get $geometry($cell) bottom]))}]
         set height [expr {max($height, $extent)}]
     }
-    set left -500
+    set left [expr {$row_origin - 500}]
     set right [expr {$x + $previous + 500}]
     set row_right [expr {max($row_right, $right)}]
 
@@ -316,10 +317,10 @@ proc row {top pads type body units {extra {}} {order {}}} {
     return [list $low $high]
 }
 
-# Spines: one metal3 column a net, left of the rows, with its tracks brought to it
-proc spines {order} {
+# Spines: one metal3 column a net, the first at x and the others to its left, with its tracks brought
+# to it in metal2 from their left ends
+proc spines {order {x -1200}} {
     global tracks spine_x
-    set x -1200
     foreach net $order {
         if {![info exists tracks($net)]} { error "no track for net $net" }
         set spine_x($net) $x
