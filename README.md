@@ -294,29 +294,33 @@ D D D D D D D D D D D
 ```
 
 The 39 dummies have their gates on VBP and their channels on VDDA, so they carry no current and are
-kept by LVS. The schematic has them as MDU[38:0]. Below the array are the cascodes (MC5 as four
-4 um fingers, MC4 as two), the steering switches to IIN in one n-well on IIN, the dump switches, each
-in an n-well of its own on its source, and the midscale sink with its reference diode in the middle of
-each row (C C R C C over M M R M M). The picture is doc/layout_trim.png (`make doc/layout_trim.png`).
+kept by LVS. The schematic has them as MDU[38:0]. Left of the array, within its height, is a stack of
+rows: the cascodes (MC5 as four 4 um fingers, MC4 as two), the steering switches to IIN in one n-well
+on IIN, the dump switches, each in an n-well of its own on its source, and the midscale sink with its
+reference diode in the middle of each row (C C R C C over M M R M M). The stack's nets have their metal3
+spines over the stack itself. The array's nets have theirs in a bay between the stack and the array,
+and the cascodes' tracks of those nets (S0 to S5, SR and VDDA) rise to metal4 past the cascode row and
+cross to them. The picture is doc/layout_trim.png (`make doc/layout_trim.png`).
 
 `signoff run signoff/frontend.toml` checks the DAC alone: zero DRC errors in Magic's full rules and
 KLayout's deck, an LVS match against build/xschem/boola_trim.spice, and the trim bench's DNL (row
 frontend_trim_dnl, at most 0.5 LSB) on the extracted block. The planted fault fault_dac_weight wires one
 unit of bit 4 into bit 3 and must fail LVS. The chain's benches still simulate the DAC's schematic.
 
-The figures below come from one run of `signoff run signoff/frontend.toml` on commit 29c4660, on the
-extracted block (capacitance only). The block is 57,987 um2 with 4.86 pF of extracted wiring
-capacitance, most of it the n-well's 2.84 pF from VDDA to VSSA and 1.06 pF from VBP to VDDA. The
-schematic at tt (`signoff sim benches/blocks/blocks.toml trim --corner tt`) gives an LSB of 0.4989 uA,
-a DNL of 0.015 LSB and a ripple of at most 0.184 uA/V, or 0.155 uA/V with the wire-load estimates that
-it had before the block was drawn. The extracted ripple is higher but
-within the DAC's 0.5 uA/V share of the budget.
+The figures below come from one run of `signoff run signoff/frontend.toml -j 2` on commit 1dc7f90, on
+the extracted block (capacitance only). The block is 31,671 um2, down from 57,987 um2 when the rows
+were stacked under the array, with 4.78 pF of extracted wiring capacitance (4.86 pF before). Most of it
+is the n-well's 2.85 pF from VDDA to VSSA and 1.06 pF from VBP to VDDA. The schematic at tt
+(`signoff sim benches/blocks/blocks.toml trim --corner tt`) gives an LSB of 0.4989 uA, a DNL of
+0.015 LSB and a ripple of at most 0.184 uA/V, or 0.155 uA/V with the wire-load estimates that it had
+before the block was drawn. The extracted ripple is higher but within the DAC's 0.5 uA/V share of the
+budget.
 
 | Trim bench, extracted block | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | lsb_ua (uA) | 0.499 | 0.523 | 0.487 | 0.475 |
 | dnl_max (LSB) | 0.0085 | 0.0117 | 0.0069 | 0.0068 |
-| ripple_max_ua_per_v (uA/V at 1 MHz) | 0.262 | 0.272 | 0.286 | 0.257 |
+| ripple_max_ua_per_v (uA/V at 1 MHz) | 0.251 | 0.261 | 0.275 | 0.246 |
 
 ## Where the design departs from the plan
 
@@ -338,9 +342,7 @@ way.
 | `make` | netlists the schematics, draws the core, builds the logic for d_cosim and runs the whole-chain demo at tt (gain, thd, cal) |
 | `make test` | runs the measurement scripts' own tests, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner |
-| `make layout` | draws boola_core and boola_split in Magic into build/layout/ |
-
-| `make layout` | draws boola_core and boola_trim in Magic into build/layout/ |
+| `make layout` | draws boola_core, boola_split and boola_trim in Magic into build/layout/ |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch` | 30 fixed-seed mismatch samples of the whole chain at tt, into doc/mismatch.rst |
 | `make records` | long records on the model at each corner (control law, THD against amplitude, 1,000 calibrations), into doc/records.rst |
