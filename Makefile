@@ -43,7 +43,7 @@ $(CORE_LVS): build/xschem/boola_ti.spice build/xschem/boola_gm.spice spice/boola
 
 # drawn blocks, from the kit's device generators, each in a folder of its own so that unit cells of the
 # same name cannot collide; the GDS is copied up to build/layout/CELL.gds
-DRAWN := boola_core boola_split boola_trim
+DRAWN := boola_core boola_split boola_trim boola_ccii
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(CORE_LVS)
 	rm -rf build/layout

@@ -38,7 +38,6 @@ T {cascode, as on the copies} 1160 -470 0 0 0.2 0.2 {}
 T {I_B0 = 160 uA, 16 sink units of 10 uA} 820 -110 0 0 0.25 0.25 {}
 T {unit W/L, 4x area for match} 820 30 0 0 0.2 0.2 {}
 T {unit cascode, W/L kept} 820 -70 0 0 0.2 0.2 {}
-T {Wire loads, estimated} -560 170 0 0 0.25 0.25 {}
 
 N -180 -530 -180 -510 {lab=PL1}
 N -180 -510 -180 -490 {lab=PL1}
@@ -643,34 +642,6 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 740 40 0 0 {name=l88 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 780 40 0 1 {name=l89 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 780 70 0 1 {name=l90 sig_type=std_logic lab=VSSA}
-
-C {devices/capa.sym} -540 260 0 0 {name=CWSG m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -540 230 0 0 {name=l91 sig_type=std_logic lab=SG}
-C {devices/lab_pin.sym} -540 290 0 0 {name=l92 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -440 260 0 0 {name=CWIN m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -440 230 0 0 {name=l93 sig_type=std_logic lab=IIN}
-C {devices/lab_pin.sym} -440 290 0 0 {name=l94 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -340 260 0 0 {name=CWNC2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -340 230 0 0 {name=l95 sig_type=std_logic lab=NC2}
-C {devices/lab_pin.sym} -340 290 0 0 {name=l96 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -240 260 0 0 {name=CWDG m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -240 230 0 0 {name=l97 sig_type=std_logic lab=DG}
-C {devices/lab_pin.sym} -240 290 0 0 {name=l98 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -140 260 0 0 {name=CWSD m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -140 230 0 0 {name=l99 sig_type=std_logic lab=SD}
-C {devices/lab_pin.sym} -140 290 0 0 {name=l100 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -40 260 0 0 {name=CWCA m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -40 230 0 0 {name=l101 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} -40 290 0 0 {name=l102 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 60 260 0 0 {name=CWNC1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 60 230 0 0 {name=l103 sig_type=std_logic lab=NC1}
-C {devices/lab_pin.sym} 60 290 0 0 {name=l104 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 160 260 0 0 {name=CWCS1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 160 230 0 0 {name=l105 sig_type=std_logic lab=CS1}
-C {devices/lab_pin.sym} 160 290 0 0 {name=l106 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 260 260 0 0 {name=CWCS2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 260 230 0 0 {name=l107 sig_type=std_logic lab=CS2}
-C {devices/lab_pin.sym} 260 290 0 0 {name=l108 sig_type=std_logic lab=VSSA}
 
 T {VCAS replica} 1300 -340 0 0 0.25 0.25 {}
 T {The VCAS diodes return to this copy of the
