@@ -28,7 +28,7 @@ transconductance KP cancels between the two stages.
 | Cell | Contents |
 |---|---|
 | boola_bias | IREF mirrors, cascode bias lines, VREF (1.65 V, ground referenced), TI gate replica, VCAL divider |
-| boola_ccii | two-stage Miller OTA with an NMOS input pair, cascoded class-A output M_S and its 160 uA sink |
+| boola_ccii | two-stage Miller OTA with an NMOS input pair, cascoded class-A output M_S and its 160 uA sink, drawn in Magic by layout/boola_ccii.tcl |
 | boola_split | cascoded quarter-size copies of M_S and the references that give I_P and I_N, drawn in Magic by layout/boola_split.tcl |
 | boola_ti | the two triode NMOS transimpedance loads, eight interleaved units |
 | boola_gm | level shifters, triode gm pair, drain regulation loops with their feeds, ICTRL steering, output mirrors |
@@ -262,13 +262,13 @@ LVS merges the drawn units back into them.
 The kit's model of the 5 V PMOS depends on each device's own width and finger count, and Magic extracts
 every finger as a device of its own. The copies drawn as 20 um units therefore carry a little more than a
 quarter of the 40 um schematic stacks of M_S, and the extracted transfer at tt is 1.0074 against the
-schematic's 1.0030. M_S should be drawn in the same 20/2.5 units when boola_ccii is drawn.
+schematic's 1.0030. boola_ccii therefore draws M_S in the same 20/2.5 units.
 
 `signoff run signoff/frontend.toml` finds zero DRC errors in both rule sets and an LVS match, 10,376 um2
 and 761 fF of extracted wiring capacitance (406 fF of it between VDDA and VSSA, in the wells and tap
 strips). On the extraction the split bench gives a transfer of 1.0074, 1.0088, 1.0087 and 1.0069 at tt,
-ss_cold, ss_hot and ff_hot. The row frontend_split_transfer still stays open, because its bench also
-simulates boola_ccii, which has no layout yet.
+ss_cold, ss_hot and ff_hot, with the conveyor still simulated as its schematic. With the conveyor
+drawn as well, the transfer comes back to the schematic's (see The drawn conveyor).
 
 ## The drawn trim DAC
 
@@ -318,6 +318,52 @@ within the DAC's 0.5 uA/V share of the budget.
 | dnl_max (LSB) | 0.0085 | 0.0117 | 0.0069 | 0.0068 |
 | ripple_max_ua_per_v (uA/V at 1 MHz) | 0.262 | 0.272 | 0.286 | 0.257 |
 
+## The drawn conveyor
+
+boola_ccii is drawn by layout/boola_ccii.tcl with the same row and spine procedures as the other blocks
+(layout/drawing.tcl), into build/layout/boola_ccii. Its nine rows share one spine bay on the left. RD1
+and RD2 stand side by side to the right of the input pair, and CC1 sits over CC2 beyond them. The
+picture is doc/layout_ccii.png (`make doc/layout_ccii.png`).
+
+| Row, top to bottom | Units and pattern | Why |
+|---|---|---|
+| M_S | MS1 to MS4, two 20/2.5 units each, A B C D D C B A, a dummy at each end | the splitter's copy units, so that each finger of M_S has the copies' width |
+| its cascodes | MS1C to MS4C, two 16/1 two-finger units each, the same pattern | as on the splitter |
+| mirror load | ML1 and ML2, two 12/2 units each, each beside its cascode (12/1) on its own PL1 or PL2, A B B A, then MPD beside MPDC | load and cascode matched side to side |
+| cascodes | MC1 and MC2, two 15/1 two-finger units each, A B B A | matched side to side |
+| input pair | MI1 and MI2, two 20/1 units each, A B B A with the sides mirrored, dummies at both ends; MR beyond a dummy | common centroid |
+| tails | MT1 and the MCF1 units, each beside its cascode on its own middle net (CF1[1] T1 CF1[2]), then side 2 as their mirror image | the two sides' tails mirrored about the pair's axis |
+| replica tails | MD1, MH1, MH3, MH2, MD2, mirrored about MH3 | |
+| 160 uA sink, four rows | MBC[k] (8/2) beside MB[k] (8/4) on its own B[k], four stacks a row, alternate stacks mirrored | the sixteen units in one array with dummies at both ends of each row |
+
+The four stacks of M_S share every net, so LVS merges them and the pattern only fixes where each
+stack's units lie. CC1 and CC2 have their bottom plates on NC2, joined by a metal3 bar that meets the
+pair's NC2 track, and their top plates on IIN, joined by a metal4 bar that runs down to the first sink
+row. IIN thus never comes near SG, whose spine is at the other end of the bay. The dummies have every
+terminal on their well or substrate, and LVS drops them, so the schematic needs none. The schematic
+has lost its wire-load estimates (CW*), which the extraction now supplies. The planted fault
+fault_miller shrinks CC1 and CC2 to 16 x 16 um in both the schematic and layout/boola_ccii.tcl.
+
+The figures below come from one run of `signoff run signoff/frontend.toml -j 2` on commit 730fad3, on
+the extracted blocks (capacitance only). It finds zero DRC errors in both rule sets and an LVS match for
+all three cells. The conveyor is 21,904 um2 with 1,252 fF of extracted wiring capacitance, 362 fF of it
+from VDDA to VSSA. SG carries 68 fF, of which 0.06 fF goes to IIN. IIN carries 248 fF, 130 fF of it to
+NC2 at the capacitors' edges, in parallel with Cc.
+
+| Extracted, frontend run | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ccii_loop pm_min_deg (deg) | 82.9 | 84.8 | 85.3 | 80.6 |
+| ccii_loop gm_min_db (dB) | 18.4 | 19.8 | 17.5 | 17.1 |
+| split transfer (A/A) | 1.0029 | 1.0049 | 1.0057 | 1.0017 |
+| trim dnl_max (LSB) | 0.0085 | 0.0117 | 0.0069 | 0.0068 |
+
+The schematic without its wire-load estimates (`signoff sim signoff/frontend.toml ccii_loop --corner tt
+--schematic`) gives 83.0 deg and 18.2 dB at tt, so the drawn conveyor keeps its loop. The split
+transfer at tt comes back to the schematic's 1.0030, since M_S and its copies now have the same
+fingers. On a copy with fault_miller applied and the drawn conveyor listed as a cell of
+signoff/boola.toml, `signoff sim signoff/boola.toml ota_loop --corner ff_hot` gives a phase margin of
+42.6 deg on the extraction, below the row's 55.
+
 ## Where the design departs from the plan
 
 The design follows the architecture except where simulation showed that its circuit could not work.
@@ -338,9 +384,7 @@ way.
 | `make` | netlists the schematics, draws the core, builds the logic for d_cosim and runs the whole-chain demo at tt (gain, thd, cal) |
 | `make test` | runs the measurement scripts' own tests, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner |
-| `make layout` | draws boola_core and boola_split in Magic into build/layout/ |
-
-| `make layout` | draws boola_core and boola_trim in Magic into build/layout/ |
+| `make layout` | draws boola_core, boola_split, boola_trim and boola_ccii in Magic into build/layout/ |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch` | 30 fixed-seed mismatch samples of the whole chain at tt, into doc/mismatch.rst |
 | `make records` | long records on the model at each corner (control law, THD against amplitude, 1,000 calibrations), into doc/records.rst |
