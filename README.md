@@ -321,7 +321,7 @@ within the DAC's 0.5 uA/V share of the budget.
 ## The drawn conveyor
 
 boola_ccii is drawn by layout/boola_ccii.tcl with the same row and spine procedures as the other blocks
-(layout/drawing.tcl), into build/layout/boola_ccii. Its nine rows share one spine bay on the left. RD1
+(layout/drawing.tcl), into build/layout/boola_ccii. Its eleven rows share one spine bay on the left. RD1
 and RD2 stand side by side to the right of the input pair, and CC1 sits over CC2 beyond them. The
 picture is doc/layout_ccii.png (`make doc/layout_ccii.png`).
 
@@ -344,11 +344,11 @@ terminal on their well or substrate, and LVS drops them, so the schematic needs 
 has lost its wire-load estimates (CW*), which the extraction now supplies. The planted fault
 fault_miller shrinks CC1 and CC2 to 16 x 16 um in both the schematic and layout/boola_ccii.tcl.
 
-The figures below come from one run of `signoff run signoff/frontend.toml -j 2` on commit 730fad3, on
+The figures below come from one run of `signoff run signoff/frontend.toml -j 2` on commit fcf436f, on
 the extracted blocks (capacitance only). It finds zero DRC errors in both rule sets and an LVS match for
 all three cells. The conveyor is 21,904 um2 with 1,252 fF of extracted wiring capacitance, 362 fF of it
 from VDDA to VSSA. SG carries 68 fF, of which 0.06 fF goes to IIN. IIN carries 248 fF, 130 fF of it to
-NC2 at the capacitors' edges, in parallel with Cc.
+NC2, in parallel with Cc.
 
 | Extracted, frontend run | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
