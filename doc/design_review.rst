@@ -181,6 +181,79 @@ reviewers' own. The failing cases below were simulated or read in the files, and
        ss 105 C and moves the replica current by 1.2 % between the ss corners.
      - rin, ota_loop, vds_loop, thd, cal and the bias block bench
 
+Review of the signed-off design
+-------------------------------
+
+The design that first ended SIGNOFF PASS on both configurations was reviewed by rerunning CI on a clean
+clone, reading its netlists, layout and run folders, and simulating cases of the reviewer's own (the
+conveyor's loop to 200 MHz, both drain loops broken in the extracted core). The plan's later sections,
+for the CI budget and the whole macro drawn, were reviewed by reading and hand calculation (W3, W4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - The conveyor's loop had 4.4 to 5.6 dB of gain margin. From 6 to 20 MHz its loop gain sat on a
+       shelf at -4 to -6 dB while the phase passed -180 degrees, IIN rang near 18 MHz and the front end
+       peaked by about 7 dB. The benches read 61 to 69 degrees because they looked at the first 0 dB
+       crossing only.
+     - risks the stability the specification asks to be shown
+     - The VCAS diodes return to a replica of the pair's source node instead of the pair's own, MC1 and
+       MC2 carry 30 uA, and the degeneration is 2 x 10 kOhm (doc/failures.rst, "Gain margin of the
+       conveyor loop"). A resistor in series with Cc was tried and made the margin worse.
+     - ota_loop over three (input, code) cases and 0.5, 5 and 8 pF, row ota_gain_margin (at least
+       10 dB, every -180 degree crossing to 1 GHz, a return through 0 dB reads negative); ccii_loop;
+       bw prints frontend_peaking_db; the response plot
+   * - X2
+     - The model's supply feedthrough was 2 to 5 times the transistors' (1.07 against 0.38 uA/V at tt),
+       because the core's share was taken with ideal sources on ZP and ZN.
+     - risks the model's use in the amplitude loop
+     - The model bench takes the ripple from the whole chain at gain 1 and runs the model with a 1 MHz
+       sine on VDDA (model/boola_ripple_tb.sv).
+     - model bench, row model_ripple (at most 20 %)
+   * - X3
+     - The README advised calibrating at low gain, which cannot work: the offset there lies beyond the
+       trim's reach, and one LSB at gain 0.08 is 8 mV on the 200 kOhm against the comparator's 10 mV.
+     - misleads the user
+     - The README and the datasheet say what the offset at low gain is and why, and that boola_cal must
+       run at ICTRL = 12.5 uA. The second gain range gets a trim code of its own.
+     - documents
+   * - X4
+     - The drawn core is 546.5 x 573.5 um with 11 % of it in gate, because the one-line feed rows and
+       the M_a row set its width.
+     - costs area
+     - Not yet fixed: the long rows are folded into two lines each when the core is redrawn for the
+       second gain range.
+     - core.area_um2, printed by signoff run signoff/core.toml
+   * - X5
+     - vds_loop and core_loop broke only the P side's drain loop.
+     - coverage
+     - The core brings both sides out on break pins (XP / XPG and XN / XNG), and both benches open each
+       side in turn and print pm_p_deg, pm_n_deg and the worse. Both also print the gain margin over the
+       whole band. The N side's new spine moved the ripple (doc/failures.rst).
+     - vds_loop (rows vds_phase_margin and vds_gain_margin), core_loop (row core_vds_phase_margin)
+   * - W3
+     - A macro of 0.35 mm2 leaves too little beside the 313,000 um2 core for the other blocks.
+     - blocks the area target
+     - Target 0.45 mm2 with the core as first drawn. The front-end blocks are drawn with their areas
+       printed by signoff; the whole macro is measured once the top is drawn.
+     - CELL.area_um2 of each drawn block; boola.area_um2 later
+   * - W4
+     - CI took 223 CPU-minutes against the 180 that a 2-core machine can finish in 120 minutes. Each
+       chain run spent about 40 s expanding the trim DAC's 739 series slices, and every operating point
+       runs gmin stepping.
+     - risks the CI budget
+     - Each DAC unit is one 4.24/20 device in the schematic and the layout, every chain deck runs with
+       KLU, and the README keeps the CPU time of each bench from the last clean-clone CI run. The gmin
+       stepping is not yet removed (doc/failures.rst, "Operating points that never converge directly").
+     - clean-clone CI run, CPU table in the README
+
 Where the design departs from the plan
 --------------------------------------
 

@@ -100,6 +100,14 @@ Supply ripple of the extracted core
    one run a corner, from the chain's decks with the new extraction), and the chain now simulates the
    extracted core.
 
+Ripple after the N side's break pins
+   Bringing the N side's drain loop out on break pins of its own (XN and XNG, so that vds_loop and
+   core_loop can open both sides) gave XNG a spine of its own in the left bay, and the two sides' loads
+   to nodes that do not follow VDDA no longer matched. With XNG's spine between XPG and XN the ripple at
+   tt rose from 0.38 to 0.74 uA/V (psr, core extracted, one run a place), and next to VDDA it read
+   1.04 uA/V. Between XP and VBL it reads 0.62 uA/V, which the layout keeps. The limit is 5 uA/V. The
+   core's redraw for the second gain range must balance the four spines again.
+
 Start-up figure and trapezoidal ringing
    With the extracted core the startup row read 17.5 us at ss -40 C in the CI run of a202163, against 4.2
    to 5.9 us before. The output alternated by about +-1 uA from one 100 ns step to the next for over 10
@@ -134,6 +142,13 @@ TI replica feed
 
 Trim DAC and calibration path
 -----------------------------
+
+DAC units as series slices
+   Each 0.5 uA unit was ten 4.24/2 slices in series, 739 devices in all, and every chain run spent most
+   of its time expanding them: ngspice took 40 s to expand the whole chain's subcircuits and parameters
+   against 9.5 s without the slices, and the gain bench took 68 s at tt against 29 s. Each unit is now one
+   4.24/20 device, close to the longest length that the 5 V models take, which keeps the LSB at 0.499 uA
+   at tt (0.475 to 0.523 uA over the corners) and the DNL under 0.02 LSB on the schematic.
 
 DAC ripple and zero error
    The first DAC coupled 0.52 uA/V of 1 MHz ripple into IIN at ss 105 C through the drain-to-well
@@ -192,6 +207,15 @@ Icarus time reversal with a digital clock
    an analog pulse through 500 ohm, whose edges are breakpoints, and the time saving came instead from a
    100 ns step limit and the default tolerance outside the thd bench.
 
+Operating points that never converge directly
+   Every operating point of the whole chain runs dynamic gmin stepping, also at the second point of a
+   DC sweep, which starts from the first point's solution. With the core's schematic in its place, a
+   sweep of the bias, front end and core converges directly after its first point, and with the
+   extracted core it does not, though the extraction matches the schematic in LVS and no net of it is
+   left without a DC path. A single nested sweep of ICTRL in 0.5 uA steps therefore ran gmin stepping at
+   each of its 48 points and took twice as long as six separate sweeps, and was dropped. The cause in
+   the extracted netlist is not yet found. With KLU each stepping costs about 2 s of a run.
+
 A VCVS that drove VREF
    The first return of the input source to the pin's level was a controlled source between QUIET and
    xdut.VREF, which drove VREF itself to -5 V and gave 95 uA out. QUIET is now a source to ground that
@@ -239,6 +263,14 @@ Block sweeps through the trim DAC
    at each point of a sweep on the whole front end and the DAC has 739 devices. The trim DAC is now
    simulated alone into IIN held at VREF, and the front end without it, which brings the model bench to
    under two minutes a corner.
+
+Supply feedthrough from blocks on ideal sources
+   The model took its ripple from two block runs: the front end into 0 V sources at ZP and ZN, and the
+   core driven by ideal currents there, added with their phases. The chain's own run cancels part of the
+   front end's share in the core, which ideal sources at ZP and ZN cannot show, so the model read 2 to 5
+   times the chain's ripple (1.07 against 0.38 uA/V at tt). The model bench now takes the ripple from
+   the whole chain at gain 1 and zero input, as the psr bench does, runs the model with a 1 MHz sine on
+   VDDA, and prints both (row model_ripple, at most 20 % apart).
 
 Strings in a case statement
    Icarus 13 fails at run time on a case statement over a string (vvp stops on an operand width

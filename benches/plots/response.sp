@@ -10,7 +10,7 @@ set num_threads=1
 save i(vload)
 * ICTRL 1, 6.25 and 12.5 uA
 alter ictrl dc = 1u
-ac dec 20 1k 100meg
+ac dec 20 1k 200meg
 let magnitude = abs(i(vload))
 let phase_deg = ph(i(vload)) * 180 / pi
 wrdata response_low.txt magnitude phase_deg
@@ -18,7 +18,7 @@ let gain_low = magnitude[0]
 print gain_low
 
 alter ictrl dc = 6.25u
-ac dec 20 1k 100meg
+ac dec 20 1k 200meg
 let magnitude = abs(i(vload))
 let phase_deg = ph(i(vload)) * 180 / pi
 wrdata response_half.txt magnitude phase_deg
@@ -26,7 +26,7 @@ let gain_half = magnitude[0]
 print gain_half
 
 alter ictrl dc = 12.5u
-ac dec 20 1k 100meg
+ac dec 20 1k 200meg
 let magnitude = abs(i(vload))
 let phase_deg = ph(i(vload)) * 180 / pi
 wrdata response_full.txt magnitude phase_deg
