@@ -8,6 +8,11 @@ BOOLA cal: power-up, reset released at the end of the supply ramp, offset trimme
 .param iin_ac=0 iin_amp=0 vdda_ac=0 ramp=1 ramp_time=10u cload=2p
 .include surround.spice
 
+* 1 TOhm from every node to ground. The comparator's source node floats while STROBE is low, and at
+* ff 105 C only leakage sets its level, which took the trapezoidal rule about 11 Newton iterations a time
+* point against 4 elsewhere, and a run six times as long. No figure moves by more than 0.05 nA with it.
+.option rshunt=1e12
+
 * calibration logic in Icarus, between bridges with real edges
 .model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/boola_cal_cosim.vvp"]
 * One threshold for the inputs: a band between two would hand Icarus an x on every edge, and 0 to x

@@ -207,6 +207,15 @@ Icarus time reversal with a digital clock
    an analog pulse through 500 ohm, whose edges are breakpoints, and the time saving came instead from a
    100 ns step limit and the default tolerance outside the thd bench.
 
+Calibration runs at ff 105 C
+   A cal run at ff 105 C took 440 to 1,200 s against about 100 s at the other corners. From a few
+   microseconds after reset the trapezoidal rule needed about 11 Newton iterations a time point there,
+   against 4 elsewhere. Comparing every node with and without a shunt to ground showed the comparator's
+   source node, which floats while STROBE is low and whose level only leakage sets at 105 C. Gear's
+   method halved the iterations but stopped on a time step too small once the conveyor was extracted. A
+   1 TOhm shunt from every node to ground (rshunt in the cal bench) brings the run to about 75 s and moves
+   no figure by more than 0.05 nA (one mismatch sample at tt and at ff 105 C, with and without it).
+
 Operating points that never converge directly
    Every operating point of the whole chain runs dynamic gmin stepping, also at the second point of a
    DC sweep, which starts from the first point's solution. With the core's schematic in its place, a

@@ -27,11 +27,7 @@ xshiftstrobe VDDD VSSD VDDA VSSA STROBE STROBEH STROBEB boola_lsup
 xcalsw VDDA VSSA OUTC IOUT RCAL VCAL CALH CALB boola_calsw
 xcmp VDDA VSSA VDDD VSSD RCAL VCAL STROBEH CMP boola_cmp
 
-* wire load estimates between blocks
-cwire_iin IIN VSSA 50f
-cwire_sg SG VSSA 30f
-cwire_zp ZP VSSA 20f
-cwire_zn ZN VSSA 20f
+* wire load estimates between the blocks that are not drawn yet
 cwire_outc OUTC VSSA 40f
 cwire_rcal RCAL VSSA 20f
 cwire_vcal VCAL VSSA 20f
