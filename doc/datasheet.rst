@@ -99,11 +99,12 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure comes from one run of ``.ci/run`` on a clean clone of commit 7044c26 (``signoff run signoff/boola.toml``),
+Every figure comes from one run of ``.ci/run`` on a clean clone of commit 77c1b1b (``signoff run signoff/boola.toml``),
 at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). "Least" and
 "greatest" are over the four corners, and "tt" is the typical corner (for rows with mismatch samples, the worst sample
-there). The transistor figures simulate the drawn core from its Magic extraction (capacitance only) and the other cells
-from their xschem netlists. That run ended SIGNOFF PASS for both configurations, boola and core.
+there). The transistor figures simulate the drawn blocks (the core, the conveyor, the splitter and the trim DAC) from
+their Magic extractions (capacitance only) and the other cells from their xschem netlists. That run ended SIGNOFF PASS
+for all three configurations, boola, core and frontend.
 
 .. list-table::
    :header-rows: 1
@@ -120,109 +121,133 @@ from their xschem netlists. That run ended SIGNOFF PASS for both configurations,
      - 0.984
      - 0.986
      - 1.016
-     - extracted core
+     - extracted blocks
    * - THD at 100 uA peak, 10 kHz, gain 0.5 (%), row thd
      - at most 0.5
-     - 0.211
-     - 0.229
-     - 0.241
-     - extracted core
+     - 0.209
+     - 0.228
+     - 0.240
+     - extracted blocks
    * - THD as above, 5 mismatch samples at tt (%), row thd_mismatch
      - at most 0.5
-     - 0.212
+     - 0.229
      -
      - 0.288
-     - extracted core
+     - extracted blocks
    * - THD at tt (%), row thd_typical, stretch
      - at most 0.25
      -
-     - 0.229
+     - 0.228
      -
-     - extracted core
+     - extracted blocks
    * - Control linearity, 1 to 12.5 uA (%), row control_linearity
      - at most 12
      - 1.60
      - 1.81
      - 3.08
-     - extracted core
+     - extracted blocks
    * - Offset after calibration at gain 1, 5 samples a corner (uA), row offset
      - at most 1.5
-     - 0.04
-     - 0.45 (worst at tt)
-     - 0.48
-     - extracted core
+     - 0.00
+     - 0.41 (worst at tt)
+     - 0.47
+     - extracted blocks
    * - Offset before trim, 5 samples a corner (uA), reported
      - none
-     - 0.19
-     - 2.32 (worst at tt)
-     - 3.39
-     - extracted core
+     - 0.00
+     - 4.07 (worst at tt)
+     - 5.39
+     - extracted blocks
    * - Offset after calibration read at gain 0.5, 5 samples a corner (uA), reported
      - none
-     - 0.13
-     - 2.30 (worst at tt)
-     - 3.34
-     - extracted core
+     - 0.07
+     - 3.82 (worst at tt)
+     - 5.21
+     - extracted blocks
    * - Supply ripple at 1 MHz, gain 1 (uA/V), row ripple
      - at most 5
-     - 0.11
-     - 0.38
-     - 0.85
-     - extracted core
+     - 0.88
+     - 0.88
+     - 0.90
+     - extracted blocks
    * - -3 dB bandwidth at gain 1 (kHz), rows bandwidth and bandwidth_stretch
      - at least 400, stretch 1000
-     - 1694
-     - 1956
-     - 2288
-     - extracted core
+     - 1709
+     - 1968
+     - 2287
+     - extracted blocks
+   * - Front-end peaking above 1 MHz (dB), row frontend_peaking
+     - at most 3
+     - 0.71
+     - 0.95
+     - 2.26
+     - extracted blocks
    * - Input resistance at 1 kHz, worst of 3 cases (Ohm), row input_resistance
      - at most 10
-     - 0.83
-     - 1.09
-     - 1.77
-     - extracted core
+     - 2.55
+     - 3.24
+     - 5.14
+     - extracted blocks
    * - Power at zero input, 3.3 V (mW), row power
      - at most 5, tt
      -
-     - 3.98
+     - 4.13
      -
-     - extracted core
-   * - OTA loop phase margin, worst of 3 cases (deg), row ota_phase_margin
+     - extracted blocks
+   * - OTA loop phase margin, worst of 3 cases at 5 pF (deg), row ota_phase_margin
      - at least 55
-     - 61.2
-     - 63.0
-     - 66.5
-     - extracted core
-   * - Drain-loop phase margin, worst of 4 cases (deg), row vds_phase_margin
+     - 80.4
+     - 82.8
+     - 85.2
+     - extracted blocks
+   * - OTA loop gain margin, worst of 9 cases (dB), row ota_gain_margin
+     - at least 10
+     - 14.1
+     - 15.4
+     - 16.9
+     - extracted blocks
+   * - Drain-loop phase margin, both sides, worst of 4 cases (deg), row vds_phase_margin
      - at least 55
      - 69.6
-     - 75.9
+     - 75.8
      - 79.3
-     - extracted core
+     - extracted blocks
+   * - Drain-loop gain margin, both sides, worst of 4 cases (dB), row vds_gain_margin
+     - at least 10
+     - 14.9
+     - 18.3
+     - 21.5
+     - extracted blocks
    * - Start-up, worse of 2 cases (us), row startup
      - at most 20
-     - 5.59
-     - 5.81
-     - 6.06
-     - extracted core
+     - 6.3
+     - 6.5
+     - 6.8
+     - extracted blocks
    * - Model gain at 7.5 uA against the chain (%), row model_gain
      - at most 3
      - 0.22
      - 1.55
      - 2.27
-     - model against extracted core
+     - model, extracted blocks
+   * - Model ripple at 1 MHz against the chain (%), row model_ripple
+     - at most 20
+     - 0.04
+     - 0.04
+     - 0.04
+     - model, extracted blocks
    * - Logic testbench failures, row logic_bench
      - 0
      -
      - 0
      -
-     - Icarus, model
+     - Icarus
    * - Calibrations checked, row logic_checked
      - at least 100
      -
      - 121
      -
-     - Icarus, model
+     - Icarus
    * - Unknown outputs after reset, row logic_reset
      - 0
      -
@@ -253,77 +278,30 @@ The same run reports these figures, which no row limits:
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - THD at gain 1, 100 uA peak (%)
-     - 0.168
-     - 0.178
-     - 0.146
-     - 0.160
-   * - ICTRL for gain 0.50 (uA)
-     - 6.26
-     - 6.27
-     - 6.08
-     - 6.22
-   * - TI gate headroom below VDDA (V)
-     - 1.02
-     - 0.79
-     - 0.41
-     - 1.24
-   * - OTA margin with 8 pF on IIN (deg)
-     - 59.3
-     - 61.6
-     - 64.0
-     - 56.2
-   * - Gain at ICTRL 1 uA, 5 samples
-     - 0.072 to 0.093
-     - 0.070 to 0.091
-     - 0.073 to 0.095
-     - 0.076 to 0.094
-   * - Trim codes found, 5 samples
-     - 29 to 36
-     - 29 to 38
-     - 30 to 35
-     - 29 to 35
-   * - Residual at gain 1, signed, 5 samples (uA)
-     - -0.45 to -0.06
-     - -0.46 to -0.13
-     - -0.48 to -0.16
-     - -0.42 to -0.04
-   * - Offset after calibration read at ICTRL 1 uA, worst of 5 (uA)
-     - 21.8
-     - 33.1
-     - 16.5
-     - 14.5
-   * - Front end's share of the ripple (uA/V)
-     - 0.16
-     - 0.44
-     - 0.18
-     - 0.32
-
 Conditions of use
 -----------------
 
 Source capacitance at IIN
-   The conveyor's loop keeps at least 55 degrees of margin with up to 8 pF on IIN at every corner (ota_loop
-   bench, pm_cmax_deg, worst 56.2 degrees at ff_hot). The pin's own wiring counts against this.
+   With 0.5 to 8 pF on IIN the conveyor's loop keeps at least 77 degrees of phase margin and 14 dB of gain
+   margin at every crossing of -180 degrees up to 1 GHz, at every corner and in each (input, trim code)
+   case (ota_loop bench, pm_cmax_deg, pm_cmin_deg and gm_min_db). The pin's own wiring counts against
+   this.
 
 Offset at gains other than 1
    Calibration runs at gain 1 and cancels, at the input, an offset that is mostly an output current of the
    drain loops. Read at the input that residue grows as (1 - gain) / gain. In the CI run the worst of five
-   samples a corner after calibration was 0.48 uA at gain 1, 3.3 uA at gain 0.5 and 33 uA at ICTRL = 1 uA
-   (gain 0.08, ss_cold), an output current of about 2.6 uA. Calibrating at the low gain instead does not
+   samples a corner after calibration was 0.47 uA at gain 1, 5.2 uA at gain 0.5 and 111 uA at ICTRL = 1 uA
+   (ss_cold, in a sample whose gain there was 0.046), an output current of about 5 uA. Calibrating at the
+   low gain instead does not
    work: that offset lies beyond the trim's +16 and -15.5 uA, and at gain 0.08 one LSB moves the 200 kOhm
    node by only 8 mV, less than the comparator's 10 mV offset budget. Calibrate at ICTRL = 12.5 uA. At low
-   gain the output offset of 1 to 3 uA stays, and the load (for example a sensor's DC servo) must absorb it.
+   gain an output offset of a few microamperes stays, and the load (for example a sensor's DC servo) must
+   absorb it.
 
 Reset and calibration timing
    Hold RST_N low until VDDA, VDDD, IREF and ICTRL are up, and release it no earlier than the end of the
-   supply ramp. The chain starts within 4.3 us of the ramp's end, and within 6.1 us of the references' arrival
-   when they come 20 us later (startup bench, both cases); boola_cal waits 22 cycles before its first decision, so a
+   supply ramp. The chain starts within 5.1 us of the ramp's end, and within 6.8 us of the references' arrival
+   when they come 20 us later (startup bench, both cases). boola_cal waits 22 cycles before its first decision, so a
    chain still starting when RST_N rises is covered. CAL falls 58 cycles (58 us at 1 MHz) after RST_N
    rises, and the output is settled within 80 us of it. While BUSY is high IIN must carry no signal and
    ICTRL must sit at 12.5 uA.
@@ -400,7 +378,19 @@ Untrimmed input offset of 30 fixed-seed mismatch samples at tt (doc/mismatch.rst
 
 .. image:: layout.png
 
-The drawn core, boola_core (the TI pair and the gm stage), about 313,000 um2.
+The drawn core, boola_core (the TI pair and the gm stage), 314,140 um2.
+
+.. image:: layout_ccii.png
+
+The drawn conveyor, boola_ccii, 21,904 um2.
+
+.. image:: layout_split.png
+
+The drawn splitter, boola_split, 10,376 um2.
+
+.. image:: layout_trim.png
+
+The drawn trim DAC, boola_trim, 31,671 um2.
 
 Calibration
 -----------

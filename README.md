@@ -57,35 +57,42 @@ transconductance KP cancels between the two stages.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7044c26
-(`signoff run signoff/boola.toml`), which ended SIGNOFF PASS for both configurations. The core is its
-Magic extraction (capacitance only), and the other cells are xschem netlists with junction areas, with
-estimated wire loads between the blocks. The corners are the specification's: tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). Rows with mismatch give the worst of
-five fixed-seed samples. The model's row compares the model with the whole chain at the same corner, and
-the logic's rows come from Icarus and OpenROAD. doc/datasheet.rst gives the same figures with their
-least, typical and greatest values.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 77c1b1b
+(`signoff run signoff/boola.toml`), which ended SIGNOFF PASS for all three configurations. The core,
+the conveyor, the splitter and the trim DAC are their Magic extractions (capacitance only), and the
+bias, comparator, level shifters and calibration switch are xschem netlists with junction areas, with
+estimated wire loads on the nets between them and the drawn blocks. The corners are the
+specification's: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V,
+105 C). Rows with mismatch give the worst of five fixed-seed samples. The model's rows compare the
+model with the whole chain at the same corner, and the logic's rows come from Icarus and OpenROAD. Rows
+named without a limit of the specification (ota_gain_margin, vds_gain_margin, frontend_peaking,
+model_ripple) are the project's own, kept in signoff/boola.toml beside the locked ones.
+doc/datasheet.rst gives the same figures with their least, typical and greatest values.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.986 | 0.984 | 1.016 | 0.985 |
-| thd at gain 0.5 (%) | at most 0.5 | 0.229 | 0.241 | 0.211 | 0.222 |
-| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.288 | | | |
-| thd_typical, stretch (%) | at most 0.25 | 0.229 | | | |
+| thd at gain 0.5 (%) | at most 0.5 | 0.228 | 0.240 | 0.209 | 0.218 |
+| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.288 |  |  |  |
+| thd_typical, stretch (%) | at most 0.25 | 0.228 |  |  |  |
 | control_linearity (%) | at most 12 | 1.81 | 2.13 | 1.60 | 3.08 |
-| offset after calibration, 5 samples (uA) | at most 1.5 | 0.45 | 0.46 | 0.48 | 0.42 |
-| ripple at 1 MHz (uA/V) | at most 5 | 0.38 | 0.85 | 0.26 | 0.11 |
-| bandwidth (kHz) | at least 400, stretch 1000 | 1956 | 1694 | 1920 | 2288 |
-| input_resistance at 1 kHz, worst of 3 cases (ohm) | at most 10 | 1.09 | 0.83 | 1.48 | 1.77 |
-| power (mW) | at most 5, tt | 3.98 | | | |
-| ota_phase_margin, worst of 3 cases (deg) | at least 55 | 63.0 | 64.4 | 66.5 | 61.2 |
-| vds_phase_margin, worst of 4 cases (deg) | at least 55 | 75.9 | 79.3 | 73.3 | 69.6 |
-| startup, worse of 2 cases (us) | at most 20 | 5.8 | 6.1 | 5.9 | 5.6 |
+| offset after calibration, 5 samples (uA) | at most 1.5 | 0.41 | 0.47 | 0.45 | 0.43 |
+| ripple at 1 MHz (uA/V) | at most 5 | 0.88 | 0.90 | 0.89 | 0.89 |
+| bandwidth (kHz) | at least 400, stretch 1000 | 1968 | 1709 | 1917 | 2287 |
+| front-end peaking above 1 MHz (dB), frontend_peaking | at most 3 | 0.95 | 0.71 | 2.26 | 1.22 |
+| input_resistance at 1 kHz, worst of 3 cases (ohm) | at most 10 | 3.24 | 2.55 | 4.17 | 5.14 |
+| power (mW) | at most 5, tt | 4.13 |  |  |  |
+| ota_phase_margin, worst of 3 cases at 5 pF (deg) | at least 55 | 82.8 | 84.7 | 85.2 | 80.4 |
+| ota_gain_margin, worst of 9 cases (dB) | at least 10 | 15.4 | 16.9 | 14.4 | 14.1 |
+| vds_phase_margin, worst of 2 sides and 4 cases (deg) | at least 55 | 75.8 | 79.3 | 73.3 | 69.6 |
+| vds_gain_margin, worst of 2 sides and 4 cases (dB) | at least 10 | 18.3 | 21.5 | 16.6 | 14.9 |
+| startup, worse of 2 cases (us) | at most 20 | 6.5 | 6.8 | 6.7 | 6.3 |
 | model_gain, model against chain at 7.5 uA (%) | at most 3 | 1.55 | 1.11 | 0.22 | 2.27 |
-| logic_bench, logic_checked (Icarus) | 0 failures, at least 100 | 0, 121 | | | |
-| logic_reset, unknown outputs (Icarus) | 0 | 0 | | | |
-| flow_violations (OpenROAD) | 0 | 0 | | | |
-| flow setup / hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 5.24 / 0.29 slow, 5.06 / 0.13 fast | | | |
+| model_ripple, model against chain at 1 MHz (%) | at most 20 | 0.04 | 0.04 | 0.04 | 0.04 |
+| logic_bench, logic_checked (Icarus) | 0 failures, at least 100 | 0, 121 |  |  |  |
+| logic_reset, unknown outputs (Icarus) | 0 | 0 |  |  |  |
+| flow_violations (OpenROAD) | 0 | 0 |  |  |  |
+| flow setup / hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 5.24 / 0.29 slow, 5.06 / 0.13 fast |  |  |  |
 
 The startup figure is the worse of two cases with IREF and ICTRL from the benches' PMOS sources: the
 references rising with the supply (counted from the end of the 10 us ramp) and the references arriving
@@ -95,21 +102,23 @@ these figures, which no row limits:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| offset before trim, worst of 5 samples (uA) | 2.32 | 3.39 | 1.97 | 1.54 |
-| offset at gain 0.5 after calibration, worst of 5 (uA) | 2.30 | 3.34 | 2.12 | 1.46 |
-| offset at ICTRL = 1 uA after calibration, worst of 5 (uA) | 21.8 | 33.1 | 16.5 | 14.5 |
-| residual at gain 1, signed, over 5 samples (uA) | -0.45 to -0.06 | -0.46 to -0.13 | -0.48 to -0.16 | -0.42 to -0.04 |
-| trim codes found over 5 samples | 29 to 36 | 29 to 38 | 30 to 35 | 29 to 35 |
-| gain at ICTRL = 1 uA over 5 samples | 0.072 to 0.093 | 0.070 to 0.091 | 0.073 to 0.095 | 0.076 to 0.094 |
+| offset before trim, worst of 5 samples (uA) | 4.07 | 5.39 | 3.40 | 3.17 |
+| offset at gain 0.5 after calibration, worst of 5 (uA) | 3.82 | 5.21 | 3.07 | 3.06 |
+| offset at ICTRL = 1 uA after calibration, worst of 5 (uA) | 69.7 | 110.6 | 50.7 | 41.4 |
+| residual at gain 1, signed, over 5 samples (uA) | -0.41 to -0.09 | -0.47 to -0.00 | -0.45 to -0.01 | -0.43 to -0.32 |
+| trim codes found over 5 samples | 25 to 40 | 24 to 42 | 26 to 39 | 26 to 38 |
+| gain at ICTRL = 1 uA over 5 samples | 0.048 to 0.098 | 0.046 to 0.098 | 0.050 to 0.099 | 0.055 to 0.097 |
 | ICTRL for gain 0.50 (uA) | 6.26 | 6.27 | 6.08 | 6.22 |
-| THD at gain 1, 100 uA peak (%) | 0.168 | 0.178 | 0.146 | 0.160 |
+| THD at gain 1, 100 uA peak (%) | 0.166 | 0.180 | 0.148 | 0.154 |
 | TI gate headroom below VDDA (V) | 1.02 | 0.79 | 0.41 | 1.24 |
-| OTA margin with 8 pF on IIN, worst of 3 cases (deg) | 59.3 | 61.6 | 64.0 | 56.2 |
-| front-end share of the ripple (uA/V) | 0.16 | 0.44 | 0.18 | 0.32 |
-| start-up with the references, from the ramp's end / late, from their arrival (us) | 3.0 / 5.8 | 4.3 / 6.1 | 4.0 / 5.9 | 1.9 / 5.6 |
+| OTA margin with 8 pF / 0.5 pF on IIN, worst of 3 cases (deg) | 80.3 / 86.5 | 82.9 / 87.3 | 83.4 / 87.9 | 77.0 / 85.6 |
+| drain-loop margin, P side / N side (deg) | 75.8 / 77.4 | 79.3 / 82.4 | 73.3 / 74.3 | 69.6 / 69.8 |
+| front-end share of the ripple (uA/V) | 0.11 | 0.20 | 0.27 | 0.25 |
+| ripple, chain / model (uA/V) | 0.881 / 0.880 | 0.897 / 0.897 | 0.887 / 0.886 | 0.892 / 0.891 |
+| start-up with the references, from the ramp's end / late, from their arrival (us) | 3.7 / 6.5 | 5.1 / 6.8 | 4.7 / 6.7 | 2.6 / 6.3 |
 
-The mismatch draws differ from those of the schematic runs, because the extracted devices carry other
-names. The offset at low gain is the drain loops' output offset divided by the gain (see Calibration),
+The mismatch draws differ from those of the schematic runs and of earlier releases, because the
+extracted devices carry other names and each drawn finger gets its own draw. The offset at low gain is the drain loops' output offset divided by the gain (see Calibration),
 and the gain at ICTRL = 1 uA spreads over the samples because the ICTRL / 8 copies and the steering set
 it.
 
@@ -131,12 +140,39 @@ crossing) found every block working at all eight corners of its configuration. T
 the OTA loop's 58.4 degrees at ff_cold, the TI gate headroom of 0.41 V at ss_hot_rc_low and a THD at gain
 0.5 of 0.275 % at ff_cold.
 
-The whole of `.ci/run` took 25 min 46 s on 8 cores and 175 CPU-minutes (user plus sys) for commit
-7044c26, with an empty HOME, almost all of it in `signoff run`. The last run, of commit afd1a12 (same
-circuits and benches, the same figures to every digit), took 29 min 24 s and 197 CPU-minutes, over the
-180 CPU-minutes that a 2-core machine needs to finish inside CI's 120 minutes. The CPU time moves by a
-tenth or more between runs with the load on this machine's host (185 and 236 CPU-minutes for earlier runs
-of nearly the same work), so the budget is not held with margin; signoff/pending lists it.
+## CI time
+
+The whole of `.ci/run` took 17 min 53 s on 8 cores and 94.3 CPU-minutes (user plus sys, from `time`)
+for commit 77c1b1b on a clean clone with an empty HOME, against the 30 minutes and 180 CPU-minutes
+that let a 2-core machine finish inside CI's 120 minutes. The table gives each bench's share, the sum
+of its runs' times in that run (each run is one ngspice or command process, so its time is its CPU
+time). The rest, about 1.5 minutes, is the build, the unit tests, DRC, LVS and extraction.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| boola | cal | 20 | 36.2 |
+| boola | thd | 9 | 12.2 |
+| boola | ota_loop | 4 | 4.1 |
+| boola | vds_loop | 4 | 3.9 |
+| boola | model | 4 | 3.4 |
+| boola | ctrl | 4 | 3.3 |
+| boola | startup | 4 | 2.2 |
+| boola | gain | 4 | 1.9 |
+| boola | rin | 4 | 1.2 |
+| boola | flow | 1 | 1.1 |
+| boola | psr, power, bw, logic, reset | 11 | 1.6 |
+| boola | faults (fault_miller, fault_steering, no_bias_startup, fault_comparator_sense) | 17 | 8.1 |
+| core | core_loop, fault_centroid | 4 | 1.9 |
+| frontend | split | 4 | 9.0 |
+| frontend | trim, ccii_loop, fault_dac_weight | 8 | 2.6 |
+
+The CI run of commit 38d943a took 32 min 11 s and 223 CPU-minutes. Three changes brought it down, with
+no row, sample or corner dropped. Each trim DAC unit is one 4.24/20 device instead of ten 4.24/2 slices
+in series, which cut the time that ngspice spends expanding the chain's netlist from about 40 s to under
+10 s a run. Every chain deck runs with the KLU solver (about a fifth faster, the same figures). The cal
+bench shunts every node with 1 TOhm, without which its runs at ff 105 C took up to ten times as long
+(doc/failures.rst). Every operating point of the whole chain still runs gmin stepping, which costs
+about 2 s each; the split bench's 464-point sweep is the largest case, at over 2 minutes a corner.
 
 ## Calibration
 
@@ -161,7 +197,8 @@ between -0.5 uA (one LSB) and zero. The cal bench prints it signed (residual_ua)
 offset after the same calibration at gain 0.5 and at ICTRL = 1 uA (gain 0.08). Those two are larger,
 because most of what calibration cancels at gain 1 is an output current of the drain loops, which the
 trim corrects at the input. Referred to the input it grows as (1 - gain) / gain. At ICTRL = 1 uA it is
-an output current of about 1 to 3 uA, which reads as 15 to 35 uA at the input (results table).
+an output current of up to about 5 uA in the five samples a corner of the CI run, which reads as 41 to
+111 uA at the input (results table, worst sample of each corner).
 
 Calibrating at a low gain does not help. The offset there lies beyond the trim's reach (+16 and
 -15.5 uA), and at gain 0.08 one LSB moves the 200 kOhm node by only 8 mV, less than the comparator's
@@ -375,6 +412,24 @@ fingers. On a copy with fault_miller applied and the drawn conveyor listed as a 
 signoff/boola.toml, `signoff sim signoff/boola.toml ota_loop --corner ff_hot` gives a phase margin of
 42.6 deg on the extraction, below the row's 55.
 
+## Area
+
+The drawn blocks' areas, as `signoff run` reports them for commit 77c1b1b (boola_core from
+signoff/core.toml, the others from signoff/frontend.toml):
+
+| Block | Area (um2) | Extracted wiring capacitance (pF) |
+|---|---|---|
+| boola_core | 314,140 | 11.28 |
+| boola_ccii | 21,904 | 1.25 |
+| boola_split | 10,376 | 0.76 |
+| boola_trim | 31,671 | 4.78 |
+| total | 378,091 | |
+
+The plan's target for the whole macro is 0.45 mm2 with the core as first drawn, which leaves about
+72,000 um2 for the bias, the comparator, the eight level shifters, the calibration switch and the top's
+own wiring, none of them drawn yet. The core's folding for the second gain range is meant to bring the
+macro down further.
+
 ## Where the design departs from the plan
 
 The design follows the architecture except where simulation showed that its circuit could not work.
@@ -429,7 +484,9 @@ The SKY130 kit is expected in $PDK_ROOT (default /opt/pdk).
 ## Pending
 
 Everything not met is listed in signoff/pending, which `make test` prints after the sign-off. Every row
-of the specification is built and met at every corner. Two targets of the architecture stay open, each
-measured: the output compliance at 3.0 V (about +-1.1 V from mid-supply against the +-1.15 V aimed at)
-and the output mirrors' share of the untrimmed offset (1.94 uA sigma against a 1.5 uA share of the
-3 uA budget, which the whole chain meets at 2.76 uA).
+of the specification is built and met at every corner, and so is every row of the project's own, on
+the extracted core and front end. Two targets of the architecture stay open, each measured: the output
+compliance at 3.0 V (about +-1.1 V from mid-supply against the +-1.15 V aimed at) and the output
+mirrors' share of the untrimmed offset (1.94 uA sigma against a 1.5 uA share of the 3 uA budget, which
+the whole chain meets at 2.76 uA). The bias, the comparator, the level shifters, the calibration switch
+and the top are not drawn yet, and the core is not yet folded (about 160,000 um2 aimed at).
