@@ -340,9 +340,9 @@ Typical curves
 --------------
 
 Each plot is made by ``make plots`` (scripts/plots.tcl, gnuplot) after ``make records``, and its title
-says whether it comes from the transistors or the model. They were made on the sources of commit 2e4340c,
-whose circuits equal those of the CI run above, with the model's records of doc/records.rst (revision
-5a370ff).
+says whether it comes from the transistors or the model. They were made on the sources of commit 0ddc4bb,
+whose circuits equal those of the CI run above, with the drawn blocks extracted, and with the model's
+records of doc/records.rst (the same revision).
 
 .. image:: plot_gain.png
 
@@ -357,7 +357,11 @@ THD at gain 0.5 against input amplitude, from the model's cubic transfers. At 10
 
 .. image:: plot_response.png
 
-Frequency response at gains 0.08, 0.5 and 1 into the specified load, at tt.
+Frequency response at gains 0.08, 0.5 and 1 into the specified load, at tt, to 200 MHz. Above 10 MHz the
+response falls without a peak. Near 20 to 30 MHz it flattens into a shoulder about 20 dB below the
+low-frequency gain at gain 1, and beyond 40 MHz it falls steeply, with a notch between 100 and 150 MHz
+more than 75 dB down. The bump near 18 MHz that the conveyor's poorly damped loop gave the earlier
+design is gone (front-end peaking 0.7 to 2.3 dB in the CI run, against about 7 dB before).
 
 .. image:: plot_supply.png
 

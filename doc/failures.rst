@@ -104,7 +104,7 @@ Ripple after the N side's break pins
    Bringing the N side's drain loop out on break pins of its own (XN and XNG, so that vds_loop and
    core_loop can open both sides) gave XNG a spine of its own in the left bay, and the two sides' loads
    to nodes that do not follow VDDA no longer matched. With XNG's spine between XPG and XN the ripple at
-   tt rose from 0.38 to 0.74 uA/V (psr, core extracted, one run a place), and next to VDDA it read
+   tt rose from 0.38 to 0.74 uA/V (psr, core extracted, front end as schematics, one run a place), and next to VDDA it read
    1.04 uA/V. Between XP and VBL it reads 0.62 uA/V, which the layout keeps. The limit is 5 uA/V. The
    core's redraw for the second gain range must balance the four spines again.
 

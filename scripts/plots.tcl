@@ -207,7 +207,7 @@ set lines {}
 foreach {name value label} {low 1 0.08 half 6.25 0.5 full 12.5 1} {
     lappend lines "'[bench_file response tt response_$name.txt]' using 1:(20*log10(\$2)) with lines title 'ICTRL $value uA, gain $label'"
 }
-plot plot_response "set title 'Frequency response into 10 kOhm and 2 pF, tt (transistors, core extracted)'
+plot plot_response "set title 'Frequency response into 10 kOhm and 2 pF, tt (transistors, drawn blocks extracted)'
 set logscale x
 set format x '%.0s%c'
 set xlabel 'Frequency (Hz)'
@@ -219,7 +219,7 @@ set lines {}
 foreach corner $corners {
     lappend lines "'[bench_file supply $corner supply.txt]' using 1:2 with lines lc rgb '[dict get $colours $corner]' title '$corner'"
 }
-plot plot_supply "set title 'Output current per volt of VDDA ripple, gain 1 (transistors, core extracted)'
+plot plot_supply "set title 'Output current per volt of VDDA ripple, gain 1 (transistors, drawn blocks extracted)'
 set logscale xy
 set format x '%.0s%c'
 set xlabel 'Frequency (Hz)'

@@ -128,7 +128,7 @@ after calibration. The drawn core alone passes `signoff run signoff/core.toml` (
 clean, 313,000 um2, 11.2 pF of extracted wiring capacitance, and a drain-loop margin of 75.9, 79.3, 73.3
 and 69.6 degrees at tt, ss_cold, ss_hot and ff_hot on the extracted netlist.
 
-`make records` (doc/records.rst, revision 5a370ff) runs the model at each corner with the parameters
+`make records` (doc/records.rst, revision 0ddc4bb) runs the model at each corner with the parameters
 that the model bench gives there: the control law in 0.25 uA steps is within 3.03 % of a straight line,
 THD at gain 0.5 and 100 uA is 0.20 to 0.22 % (against 0.21 to 0.24 % on the transistors), and 1,000
 calibrations a corner over offsets from -24 to +24 uA end at the right code every time. `make plots`
@@ -282,8 +282,9 @@ one side's capacitance to nodes that do not follow VDDA exceeds the other's, bec
 little gain left there and the two sides' errors must cancel at the output. Their spines therefore lie
 over an n-well on VDDA, the M_b row runs XP and XN between VDDA shield tracks, and the spines run
 VDDA, XPG, XN, XP, XNG, VBL, with XN's, the longer, between XPG and XP. XNG got its own spine when the
-N side was given break pins, and that moved the ripple at tt from 0.38 to 0.62 uA/V; of the places
-tried for it, this one left the least. How the first floorplan missed the balance is in doc/failures.rst.
+N side was given break pins, and that moved the ripple at tt from 0.38 to 0.62 uA/V with the front
+end still as schematics (psr, one run a place). Of the places tried for it, this one left the least.
+With the front end drawn the ripple is 0.88 to 0.90 uA/V at the four corners (results table). How the first floorplan missed the balance is in doc/failures.rst.
 
 ## The drawn splitter
 
