@@ -409,9 +409,9 @@ NC2, in parallel with Cc.
 The schematic without its wire-load estimates (`signoff sim signoff/frontend.toml ccii_loop --corner tt
 --schematic`) gives 83.0 deg and 18.2 dB at tt, so the drawn conveyor keeps its loop. The split
 transfer at tt comes back to the schematic's 1.0030, since M_S and its copies now have the same
-fingers. On a copy with fault_miller applied and the drawn conveyor listed as a cell of
-signoff/boola.toml, `signoff sim signoff/boola.toml ota_loop --corner ff_hot` gives a phase margin of
-42.6 deg on the extraction, below the row's 55.
+fingers. With fault_miller applied, `signoff sim signoff/boola.toml ota_loop --corner ff_hot` gives a
+phase margin of 43.2 deg on the extraction, below the row's 55, and the faults check of the CI run of
+commit 77c1b1b found the fault caught.
 
 ## Area
 
