@@ -55,11 +55,12 @@ layout: $(CORE_LVS)
 		cp build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
 	done
 
-# pictures of the drawn blocks for the documents (generated here and committed)
+# picture of the drawn core for the documents (generated here and committed)
 doc/layout.png: layout/layout_png.py layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_core.gds $@
 
-# pictures of the drawn front-end blocks, doc/layout_trim.png and doc/layout_split.png (generated, committed)
+# pictures of the drawn front-end blocks, doc/layout_ccii.png, doc/layout_split.png and doc/layout_trim.png
+# (generated here and committed)
 doc/layout_%.png: layout/layout_png.py layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/boola_$*.gds $@
 

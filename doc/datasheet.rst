@@ -309,7 +309,7 @@ Reset and calibration timing
 Output compliance
    With 100 uA sourced or sunk at gain 1, the output holds its current up to the pin voltages below, from
    mid-supply, before its output resistance falls under 100 kOhm (compliance bench of ``make plots``, 0.2 V
-   steps, transistors with the core extracted, commit 2e4340c). The architecture's target was VDDA / 2 +-
+   steps, transistors with the drawn blocks extracted, commit 0ddc4bb). The architecture's target was VDDA / 2 +-
    1.15 V at 3.0 V, which the 0.2 V steps show only to 1.1 V; it stays listed in signoff/pending. Over that
    range the output current moves by up to 1 uA a volt at ss_cold, its output resistance being about 1 MOhm.
 

@@ -147,19 +147,7 @@ rect metal1 [expr {$x_rd1 - 25}] [expr {$y_rd - 1230}] [expr {$x_rd2 + 25}] [exp
 # CC1 over CC2 beyond the resistors: bottom plates (metal3) joined by a bar on their left that takes
 # NC2 from the pair's track; top plates (metal4) joined by a bar that runs down to the first sink row's
 # IIN track, so that IIN's wiring stays clear of SG.
-set handle [open miller.mag r]
-set text [read $handle]
-close $handle
-set layer ""
-set plate {1e9 1e9 -1e9 -1e9}
-foreach line [split $text \n] {
-    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-    if {$layer eq "metal3" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-        lassign $plate left bottom right top
-        set plate [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
-    }
-}
-lassign $plate plate_left plate_bottom plate_right plate_top
+lassign [layer_box miller metal3] plate_left plate_bottom plate_right plate_top
 set x_cc [expr {$x_rd2 + 1000 - $plate_left}]
 set y_cc1 [expr {$pair_top - $plate_top}]
 set y_cc2 [expr {$y_cc1 - ($plate_top - $plate_bottom) - 300}]

@@ -65,19 +65,7 @@ foreach first {1 5} {
 
 # Supply ripple replica CRP beside the copies, where their row is shorter than the mirror's: its bottom
 # plate (metal3) rises to a ZN track above the rows, its top plate (metal4) to VDDA's spine
-set handle [open ripple_capacitor.mag r]
-set text [read $handle]
-close $handle
-set layer ""
-set plate {1e9 1e9 -1e9 -1e9}
-foreach line [split $text \n] {
-    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-    if {$layer eq "metal3" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-        lassign $plate left bottom right top
-        set plate [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
-    }
-}
-lassign $plate plate_left plate_bottom plate_right plate_top
+lassign [layer_box ripple_capacitor metal3] plate_left plate_bottom plate_right plate_top
 set x_capacitor [expr {$copies_right + 800 - $plate_left}]
 set y_capacitor [expr {[lindex $copies_edges 1] - 300 - $plate_top}]
 place ripple_capacitor $x_capacitor $y_capacitor

@@ -82,6 +82,28 @@ proc device {name type params} {
         outer $outer_right outer_y $outer_top ring [expr {$ring_left + 23}]]
 }
 
+# Bounding box of one layer of a saved cell, in internal units (a MIM capacitor's bottom plate, say)
+proc layer_box {name layer} {
+    set handle [open $name.mag r]
+    set text [read $handle]
+    close $handle
+    set scale [expr {[regexp {magscale 1 2} $text] ? 1 : 2}]
+    set current ""
+    set box {1e9 1e9 -1e9 -1e9}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> current]} continue
+        if {$current eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lassign $box left bottom right top
+            set box [list [expr {min($left, $x1 * $scale)}] [expr {min($bottom, $y1 * $scale)}] \
+                [expr {max($right, $x2 * $scale)}] [expr {max($top, $y2 * $scale)}]]
+        }
+    }
+    if {[lindex $box 0] > [lindex $box 2]} {
+        error "cell $name has no $layer"
+    }
+    return $box
+}
+
 proc place {cell x y} {
     box values $x $y $x $y
     getcell $cell child 0 0 parent ll

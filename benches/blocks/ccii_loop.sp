@@ -64,7 +64,6 @@ foreach case 1 2 3
   let pm = 180 + phase_unity
   let unity_mhz = unity / 1e6
   let dc_gain_db = loop_db[0]
-
   echo "pm_{$label}_deg = $&pm"
   echo "unity_{$label}_mhz = $&unity_mhz"
   echo "dc_gain_{$label}_db = $&dc_gain_db"

@@ -61,7 +61,10 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 77
 (`signoff run signoff/boola.toml`), which ended SIGNOFF PASS for all three configurations. The core,
 the conveyor, the splitter and the trim DAC are their Magic extractions (capacitance only), and the
 bias, comparator, level shifters and calibration switch are xschem netlists with junction areas, with
-estimated wire loads on the nets between them and the drawn blocks. The corners are the
+estimated wire loads on the calibration path's nets (OUTC, RCAL, VCAL). The top's own wiring between the
+drawn blocks (IIN, SG, ZP, ZN) is not drawn yet, and its estimates left the top with the blocks'
+drawing, so it stays out of these figures until the top is drawn and extracted. IIN sees the bench's
+source capacitance, which ota_loop sweeps from 0.5 to 8 pF. The corners are the
 specification's: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V,
 105 C). Rows with mismatch give the worst of five fixed-seed samples. The model's rows compare the
 model with the whole chain at the same corner, and the logic's rows come from Icarus and OpenROAD. Rows
@@ -139,6 +142,11 @@ mismatch record.
 crossing) found every block working at all eight corners of its configuration. The closest figures are
 the OTA loop's 58.4 degrees at ff_cold, the TI gate headroom of 0.41 V at ss_hot_rc_low and a THD at gain
 0.5 of 0.275 % at ff_cold.
+
+doc/crossings.rst and doc/mismatch.rst predate this release's conveyor and its one-device DAC units,
+and neither has been rerun since (signoff/pending). Of the crossings only the conveyor's loop was run
+again, on its redesigned schematic at all eight corners of the block configuration: at least 17.1 dB
+of gain margin and 79.0 degrees of phase margin.
 
 ## CI time
 
