@@ -2,7 +2,9 @@
 // The input current and the trim current pass a cubic front end (conveyor and splitter) into the
 // differential current d of the TI pair; the core turns d into the output current with a gain that
 // follows the gm stage's square-root steering law, then two poles and the supply feedthrough follow.
-// In calibration mode the pin is open and the comparator reads the sign of the core's current.
+// RANGE = 1 selects the low range, where one of the eight output units carries the signal: its own gain
+// factor, output offset and pole replace the full-scale ones. In calibration mode the pin is open and the
+// comparator reads the sign of the core's current.
 // The defaults are the design's nominal values. The model bench replaces the block figures (I0, FE*, K*,
 // B*, TRIM_W*, F_*, RIPPLE_A_PER_V) at each corner; the supply thresholds, the start-up time (about the
 // startup bench's figure) and the comparator's offset and delay keep their defaults.
@@ -29,6 +31,10 @@ module boola #(
   parameter real B2_HALF = 0.0,
   parameter real B3_HALF = 0.0,
 
+  // low range: y = K0_LOW + K1_LOW (d + B2 d^2 + B3 d^3), one output unit of eight
+  parameter real K0_LOW = 0.0,
+  parameter real K1_LOW = 0.25,
+
   // trim DAC bit weights, code 32 is zero
   parameter real TRIM_W0 = 0.5e-6,
   parameter real TRIM_W1 = 1.0e-6,
@@ -40,6 +46,7 @@ module boola #(
   // poles, supply feedthrough at 1 MHz, start-up
   parameter real F_FRONT = 5.0e6,
   parameter real F_CORE = 3.0e6,
+  parameter real F_CORE_LOW = 3.0e6,
   parameter real RIPPLE_A_PER_V = 0.5e-6,
   parameter real F_RIPPLE_HIGHPASS = 10.0e3,
   parameter real VDDA_MIN = 2.8,
@@ -64,7 +71,8 @@ module boola #(
   input  logic [5:0] TRIM,
   input  logic       CAL,
   input  logic       STROBE,
-  output logic       CMP
+  output logic       CMP,
+  input  logic       RANGE
 );
 
   localparam real PI = 3.141592653589793;
@@ -76,8 +84,8 @@ module boola #(
     return $sqrt(I0 + i) - $sqrt(I0 - i);
   endfunction
 
-  function automatic real core_gain(input real ictrl);
-    return K1_FULL * steering(ictrl) / steering(ICTRL_FULL);
+  function automatic real core_gain(input real ictrl, input logic low);
+    return (low ? K1_LOW : K1_FULL) * steering(ictrl) / steering(ICTRL_FULL);
   endfunction
 
   // Terms other than the gain are read between the two measured control points.
@@ -119,7 +127,7 @@ module boola #(
 
   // signal path, integrated in fixed steps
   real x, d_static, d_front, y_static, y_core, vdda_slow, ripple;
-  real a_front, a_core, a_ripple;
+  real a_front, a_core, a_core_low, a_ripple;
 
   initial begin
     d_front = 0.0;
@@ -127,6 +135,7 @@ module boola #(
     vdda_slow = 0.0;
     a_front = 1.0 - $exp(-2.0 * PI * F_FRONT * STEP_NS * 1.0e-9);
     a_core = 1.0 - $exp(-2.0 * PI * F_CORE * STEP_NS * 1.0e-9);
+    a_core_low = 1.0 - $exp(-2.0 * PI * F_CORE_LOW * STEP_NS * 1.0e-9);
     a_ripple = 1.0 - $exp(-2.0 * PI * F_RIPPLE_HIGHPASS * STEP_NS * 1.0e-9);
   end
 
@@ -137,10 +146,10 @@ module boola #(
       x = IIN + trim_current(TRIM);
       d_static = FE0 + FE1 * x + FE2 * x * x + FE3 * x * x * x;
       d_front += a_front * (d_static - d_front);
-      y_static = between(K0_HALF, K0_FULL, ICTRL) + core_gain(ICTRL) * (d_front
+      y_static = (RANGE ? K0_LOW : between(K0_HALF, K0_FULL, ICTRL)) + core_gain(ICTRL, RANGE) * (d_front
                + between(B2_HALF, B2_FULL, ICTRL) * d_front * d_front
                + between(B3_HALF, B3_FULL, ICTRL) * d_front * d_front * d_front);
-      y_core += a_core * (y_static - y_core);
+      y_core += (RANGE ? a_core_low : a_core) * (y_static - y_core);
     end else begin
       d_front = 0.0;
       y_core = 0.0;

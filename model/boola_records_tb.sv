@@ -24,7 +24,7 @@ module boola_records_tb;
     .VDDA(vdda), .VSSA(0.0), .VDDD(vddd), .VSSD(0.0),
     .IIN(iin), .IOUT(iout), .ICTRL(ictrl), .IREF(10.0e-6),
     .TRIM(use_logic ? trim : trim_forced), .CAL(use_logic ? cal : 1'b0),
-    .STROBE(use_logic ? strobe : 1'b0), .CMP(cmp)
+    .STROBE(use_logic ? strobe : 1'b0), .CMP(cmp), .RANGE(1'b0)
   );
 
   boola_cal calibration (

@@ -20,7 +20,7 @@ module boola_ripple_tb;
   ) dut (
     .VDDA(vdda), .VSSA(0.0), .VDDD(vddd), .VSSD(0.0),
     .IIN(0.0), .IOUT(iout), .ICTRL(12.5e-6), .IREF(10.0e-6),
-    .TRIM(6'd32), .CAL(1'b0), .STROBE(1'b0), .CMP(cmp)
+    .TRIM(6'd32), .CAL(1'b0), .STROBE(1'b0), .CMP(cmp), .RANGE(1'b0)
   );
 
   initial begin

@@ -33,7 +33,7 @@ module boola_cal_tb;
   ) analog (
     .VDDA(vdda), .VSSA(0.0), .VDDD(vddd), .VSSD(0.0),
     .IIN(iin), .IOUT(iout), .ICTRL(12.5e-6), .IREF(10.0e-6),
-    .TRIM(trim), .CAL(cal), .STROBE(strobe), .CMP(cmp)
+    .TRIM(trim), .CAL(cal), .STROBE(strobe), .CMP(cmp), .RANGE(1'b0)
   );
 
   boola_cal calibration (
