@@ -3,7 +3,7 @@ BOOLA psr: output current per volt of VDDA ripple, gain 1, zero input, clock sto
 * output by the core's own transfer from that voltage. The rest of the output ripple is the core's.
 .param iin_dc=0 ictrl_dc=12.5u
 .param iin_ac=0 iin_amp=0 vdda_ac=1 ramp=0 ramp_time=10u cload=2p
-.param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+.param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 range=0
 .include surround.spice
 .include static_digital.spice
 

@@ -1,7 +1,7 @@
 BOOLA rin: input resistance at 1 kHz, at the three (input, trim code) cases of the conveyor's loop
 .param iin_dc=0 ictrl_dc=12.5u
 .param iin_ac=1 iin_amp=0 vdda_ac=0 ramp=0 ramp_time=10u cload=2p
-.param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+.param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 range=0
 .include surround.spice
 .include static_digital.spice
 

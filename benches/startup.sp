@@ -1,7 +1,7 @@
 BOOLA startup: +50 uA in, supplies ramp in 10 us from zero, references with the supply and 20 us late
 .param iin_dc=50u ictrl_dc=12.5u
 .param iin_ac=0 iin_amp=0 vdda_ac=0 ramp=1 ramp_time=10u cload=2p
-.param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+.param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 range=0
 .include surround.spice
 .include static_digital.spice
 

@@ -3,13 +3,14 @@
 .include ../build/bench/boola_bench.spice
 
 * the top, with each block's VDDA fed through its own 0 V source, for per-block currents and ripple
-xdut VDDA 0 VDDD 0 IIN IOUT ICTRL IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL STROBE CMP SENSE XP XPG XN XNG
-+ SUP_bias SUP_ccii SUP_split SUP_core SUP_trim SUP_shift0 SUP_shift1 SUP_shift2 SUP_shift3 SUP_shift4
-+ SUP_shift5 SUP_shiftcal SUP_shiftstrobe SUP_calsw SUP_cmp boola_bench
+xdut VDDA 0 VDDD 0 IIN IOUT ICTRL IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL STROBE CMP RANGE SENSE XP XPG XN XNG
++ SUP_bias SUP_ccii SUP_split SUP_core SUP_shiftrange SUP_trim SUP_shift0 SUP_shift1 SUP_shift2 SUP_shift3
++ SUP_shift4 SUP_shift5 SUP_shiftcal SUP_shiftstrobe SUP_calsw SUP_cmp boola_bench
 vsup_bias VDDA SUP_bias dc 0 ac 0
 vsup_ccii VDDA SUP_ccii dc 0 ac 0
 vsup_split VDDA SUP_split dc 0 ac 0
 vsup_core VDDA SUP_core dc 0 ac 0
+vsup_shiftrange VDDA SUP_shiftrange dc 0 ac 0
 vsup_trim VDDA SUP_trim dc 0 ac 0
 vsup_shift0 VDDA SUP_shift0 dc 0 ac 0
 vsup_shift1 VDDA SUP_shift1 dc 0 ac 0

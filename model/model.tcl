@@ -275,7 +275,7 @@ set chain [simulate chain [string map $fill {BOOLA model: whole chain at 7.5 uA 
 @PREAMBLE@
 .param iin_dc=0 ictrl_dc=7.5u
 .param iin_ac=0 iin_amp=0 vdda_ac=1 ramp=0 ramp_time=10u cload=2p
-.param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+.param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 range=0
 @SURROUND@
 @STATIC@
 .control

@@ -2,7 +2,7 @@
 
 .include boola_core.spice
 
-.subckt boola VDDA VSSA VDDD VSSD IIN IOUT ICTRL IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL STROBE CMP
+.subckt boola VDDA VSSA VDDD VSSD IIN IOUT ICTRL IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL STROBE CMP RANGE
 
 * bias and input conveyor
 xbias VDDA VSSA IREF VBN VCN VBP VCP VREF VTIG VCAL boola_bias
@@ -10,7 +10,10 @@ xccii VDDA VSSA IIN IIN VREF VBN VCN VBP VCP SG boola_ccii
 xsplit VDDA VSSA SG VBN VCN VBP VCP ZP ZN boola_split
 
 * transimpedance and transconductance core
-xcore VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP XN XN boola_core
+xcore VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP XN XN RANGEH RANGEB boola_core
+
+* gain range select
+xshiftrange VDDD VSSD VDDA VSSA RANGE RANGEH RANGEB boola_lsup
 
 * trim DAC and its level shifters
 xtrim VDDA VSSA IIN VBN VCN VBP VCP T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 boola_trim

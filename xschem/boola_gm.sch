@@ -39,10 +39,11 @@ one ICTRL diode unit} -1370 -440 0 0 0.2 0.2 {}
 T {CC sets the loop crossover,
 RZ a zero for margin at ff_hot} -985 -545 0 0 0.2 0.2 {}
 
-T {Output copy} -860 -900 0 0 0.35 0.35 {}
-T {1:1 copy of the loop device} -720 -810 0 0 0.2 0.2 {}
-T {cascode, as on the loop device} -720 -710 0 0 0.2 0.2 {}
-T {144 uA} -790 -640 0 0 0.3 0.3 {}
+T {Output copy, eight units} -860 -900 0 0 0.35 0.35 {}
+T {unit 0, always on} -900 -860 0 0 0.2 0.2 {}
+T {units 7:1, cascodes off
+in the low range} -600 -860 0 0 0.2 0.2 {}
+T {8 x 18 uA, 1 x 18 uA low} -790 -640 0 0 0.3 0.3 {}
 
 T {Output mirror, 1:1} -140 -380 0 0 0.35 0.35 {}
 T {W/L 160, small V_DS,sat for swing} -160 -340 0 0 0.2 0.2 {}
@@ -74,6 +75,9 @@ T {sets V_DS of the NMOS
 mirror near V_DS,sat} 990 250 0 0 0.2 0.2 {}
 T {bias units, 10 uA} 560 290 0 0 0.2 0.2 {}
 T {bias units, 10 uA} 990 50 0 0 0.2 0.2 {}
+T {Range switches} 1160 -60 0 0 0.35 0.35 {}
+T {VCPS is VCPO in range 0 and VDDA in the
+low range; they carry only gate charge} 1160 220 0 0 0.2 0.2 {}
 
 
 N -1820 -560 -1740 -560 {lab=ZP}
@@ -106,9 +110,10 @@ N -1020 -60 0 -60 {lab=G}
 N -1100 -600 -1240 -600 {lab=XP}
 N -1100 -560 -1000 -560 {lab=XP}
 N -1000 -620 -1000 -650 {lab=CZP}
-N -800 -770 -800 -730 {lab=FP}
+N -800 -770 -800 -730 {lab=FP0}
 N -800 -670 -800 -300 {lab=OUT}
-N -800 -300 -500 -300 {lab=OUT}
+N -800 -300 -600 -300 {lab=OUT}
+N -600 -300 -500 -300 {lab=OUT}
 N -500 -300 -200 -300 {lab=OUT}
 N -500 -300 -500 -260 {lab=OUT}
 
@@ -142,9 +147,10 @@ N 1020 -60 0 -60 {lab=G}
 N 1100 -600 1240 -600 {lab=XN}
 N 1100 -560 1000 -560 {lab=XN}
 N 1000 -620 1000 -650 {lab=CZN}
-N 800 -770 800 -730 {lab=FN}
+N 800 -770 800 -730 {lab=FN0}
 N 800 -670 800 -300 {lab=NM}
-N 800 -300 500 -300 {lab=NM}
+N 800 -300 600 -300 {lab=NM}
+N 600 -300 500 -300 {lab=NM}
 N 500 -300 200 -300 {lab=NM}
 
 N -200 -240 -200 -210 {lab=NOM}
@@ -431,8 +437,8 @@ C {devices/lab_pin.sym} -1020 -590 0 0 {name=l27 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 -680 0 0 {name=CCP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1000 -710 0 1 {name=l28 sig_type=std_logic lab=VDDA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -820 -800 0 0 {name=MOP
-W=600
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -820 -800 0 0 {name=MOP0
+W=75
 L=1.5
 nf=1
 mult=1
@@ -446,8 +452,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} -800 -830 0 1 {name=l29 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -800 -800 0 1 {name=l30 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -820 -700 0 0 {name=MOCP
-W=600
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -820 -700 0 0 {name=MOCP0
+W=75
 L=1
 nf=1
 mult=1
@@ -664,8 +670,8 @@ C {devices/lab_pin.sym} 1020 -590 0 1 {name=l59 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -680 0 0 {name=CCN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -710 0 1 {name=l60 sig_type=std_logic lab=VDDA}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 820 -800 0 1 {name=MON
-W=600
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 820 -800 0 1 {name=MON0
+W=75
 L=1.5
 nf=1
 mult=1
@@ -679,8 +685,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -830 0 0 {name=l61 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 800 -800 0 0 {name=l62 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 820 -700 0 1 {name=MOCN
-W=600
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 820 -700 0 1 {name=MOCN0
+W=75
 L=1
 nf=1
 mult=1
@@ -1086,3 +1092,105 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 900 290 0 1 {name=l107 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 900 260 0 1 {name=l108 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -620 -800 0 0 {name=MOP[7:1]
+W=75
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -620 -700 0 0 {name=MOCP[7:1]
+W=75
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} -600 -830 0 1 {name=lrP1 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -600 -800 0 1 {name=lrP2 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -640 -800 0 0 {name=lrP3 sig_type=std_logic lab=XPG}
+C {devices/lab_pin.sym} -600 -700 0 1 {name=lrP4 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -640 -700 0 0 {name=lrP5 sig_type=std_logic lab=VCPS}
+N -600 -770 -600 -730 {lab=FPS[7:1]}
+C {devices/lab_pin.sym} -600 -750 0 1 {name=lrP6 sig_type=std_logic lab=FPS[7:1]}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -800 0 1 {name=MON[7:1]
+W=75
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -700 0 1 {name=MOCN[7:1]
+W=75
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 600 -830 0 0 {name=lrN1 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 600 -800 0 0 {name=lrN2 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 640 -800 0 1 {name=lrN3 sig_type=std_logic lab=XNG}
+C {devices/lab_pin.sym} 600 -700 0 0 {name=lrN4 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 640 -700 0 1 {name=lrN5 sig_type=std_logic lab=VCPS}
+N 600 -770 600 -730 {lab=FNS[7:1]}
+C {devices/lab_pin.sym} 600 -750 0 0 {name=lrN6 sig_type=std_logic lab=FNS[7:1]}
+N -600 -670 -600 -300 {lab=OUT}
+N 600 -670 600 -300 {lab=NM}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 40 0 0 {name=MSU
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 160 0 0 {name=MSP
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1260 10 0 1 {name=ls1 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1260 40 0 1 {name=ls2 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1260 160 0 1 {name=ls3 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1260 190 0 1 {name=ls4 sig_type=std_logic lab=VCPO}
+N 1260 70 1260 130 {lab=VCPS}
+C {devices/lab_pin.sym} 1260 100 0 1 {name=ls5 sig_type=std_logic lab=VCPS}
+C {devices/ipin.sym} 1220 40 0 0 {name=p15 lab=RANGEB}
+C {devices/ipin.sym} 1220 160 0 0 {name=p16 lab=RANGEH}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -140 120 -140 {}
-L 4 -120 160 120 160 {}
-L 4 -120 -140 -120 160 {}
-L 4 120 -140 120 160 {}
+L 4 -120 200 120 200 {}
+L 4 -120 -140 -120 200 {}
+L 4 120 -140 120 200 {}
 T {@symname} -60 -180 0 0 0.3 0.3 {}
 T {@name} -60 -158 0 0 0.2 0.2 {}
 B 5 -142.5 -122.5 -137.5 -117.5 {name=VDDA dir=inout}
@@ -55,3 +55,9 @@ T {XN} -115 114 0 0 0.2 0.2 {}
 B 5 -142.5 137.5 -137.5 142.5 {name=XNG dir=in}
 L 4 -140 140 -120 140 {}
 T {XNG} -115 134 0 0 0.2 0.2 {}
+B 5 -142.5 157.5 -137.5 162.5 {name=RANGEH dir=in}
+L 4 -140 160 -120 160 {}
+T {RANGEH} -115 154 0 0 0.2 0.2 {}
+B 5 -142.5 177.5 -137.5 182.5 {name=RANGEB dir=in}
+L 4 -140 180 -120 180 {}
+T {RANGEB} -115 174 0 0 0.2 0.2 {}

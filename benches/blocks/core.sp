@@ -9,7 +9,9 @@ xsplit VDDA 0 SG VBN VCN VBP VCP ZP ZN boola_split
 * core on its own supply branch
 .include ../../spice/boola_core.spice
 vsup_core VDDA VDDC 0
-xcore VDDC 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XP XN XN boola_core
+xcore VDDC 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XP XN XN RANGEH RANGEB boola_core
+vrangeh RANGEH 0 0
+vrangeb RANGEB 0 {vdd}
 
 * wire loads of the top between the blocks
 cwire_iin IIN 0 50f

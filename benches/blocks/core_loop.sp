@@ -11,7 +11,9 @@ xbias VDDA 0 IREF VBN VCN VBP VCP VREF VTIG VCAL boola_bias
 xccii VDDA 0 IIN IIN VREF VBN VCN VBP VCP SG boola_ccii
 xsplit VDDA 0 SG VBN VCN VBP VCP ZP ZN boola_split
 .include ../../spice/boola_core.spice
-xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG XN XNG boola_core
+xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG XN XNG RANGEH RANGEB boola_core
+vrangeh RANGEH 0 0
+vrangeb RANGEB 0 {vdd}
 
 * wire loads of the top between the blocks
 cwire_iin IIN 0 50f
