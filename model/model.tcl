@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # Model bench: block simulations at the corner give the model's parameters, Icarus runs the model at
-# ICTRL = 7.5 uA and with a 1 MHz supply ripple, and the whole chain is simulated at the same points for
-# comparison.
+# ICTRL = 7.5 uA in both ranges and with a 1 MHz supply ripple, and the whole chain is simulated at the
+# same points for comparison.
 #
 # tclsh model/model.tcl, from the project's root, under signoff (SIGNOFF_DIR, SIGNOFF_HEADER,
-# SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VDDD). Prints the parameters, gain_error_pct and
-# ripple_error_pct.
+# SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VDDD). Prints the parameters, gain_error_pct,
+# gain_low_error_pct and ripple_error_pct.
 
 set root [pwd]
 source [file join $root scripts waveform.tcl]
@@ -94,7 +94,16 @@ set references [inline [file join $root benches references.spice]]
 
 set preamble ".include $header\n.include $netlist\n"
 set supply "vdda VDDA 0 dc {vdd} ac 0\nxbias VDDA 0 IREF VBN VCN VBP VCP VREF VTIG VCAL boola_bias\n"
-set fill [list @PREAMBLE@ $preamble @REFERENCES@ $references @SUPPLY@ $supply @VDD@ $vdd]
+set fill [list @PREAMBLE@ $preamble @REFERENCES@ $references @SUPPLY@ $supply @VDD@ $vdd @VDDD@ $vddd]
+
+# control lines for a -3 dB corner, 10 kHz reference
+proc bandwidth {response name} {
+    return [join [list "ac dec 20 10k 1g" "let response_db = db($response)" \
+        "meas ac reference_db find response_db at=10k" "let corner_db = response_db * 0 + reference_db - 3" \
+        "meas ac $name when response_db=corner_db fall=1" "print $name"] \n]
+}
+lappend fill @FRONT_F3DB@ [bandwidth {i(vzp) - i(vzn)} front_f3db] \
+    @CORE_F3DB@ [bandwidth i(vload) core_f3db] @CORE_LOW_F3DB@ [bandwidth i(vload) core_low_f3db]
 
 # front end: conveyor and splitter into the core's TI pair, sensed by 0 V sources
 set front [simulate front [string map $fill {BOOLA model: front end, input current to the TI pair's differential current
@@ -108,7 +117,9 @@ xccii VDDA 0 IIN IIN VREF VBN VCN VBP VCP SG boola_ccii
 xsplit VDDA 0 SG VBN VCN VBP VCP ZPS ZNS boola_split
 vzp ZPS ZP 0
 vzn ZNS ZN 0
-xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP XN XN boola_core
+xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP XN XN RANGEH RANGEB boola_core
+vrangeh RANGEH 0 0
+vrangeb RANGEB 0 {vdd}
 vout OUTC MID 0
 vmid MID 0 {vdd / 2}
 
@@ -130,12 +141,7 @@ print ibn
 
 * bandwidth
 alter @iin[acmag] = 1
-ac dec 20 10k 1g
-let response_db = db(i(vzp) - i(vzn))
-meas ac reference_db find response_db at=10k
-let corner_db = response_db * 0 + reference_db - 3
-meas ac front_f3db when response_db=corner_db fall=1
-print front_f3db
+@FRONT_F3DB@
 .endc
 .end
 }]]
@@ -209,7 +215,9 @@ set core [simulate core [string map $fill {BOOLA model: core, TI pair's differen
 ibp 0 ZP dc @IBP@
 ibn 0 ZN dc @IBN@
 idiff ZN ZP dc 0 ac 0
-xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP XN XN boola_core
+xcore VDDA 0 ZP ZN VTIG ICTRL VBN VCN VBP VCP OUTC XP XP XN XN RANGEH RANGEB boola_core
+vrangeh RANGEH 0 0
+vrangeb RANGEB 0 {vdd}
 xcalsw VDDA 0 OUTC IOUT RCAL VCAL CALH CALB boola_calsw
 vcalh CALH 0 0
 vcalb CALB 0 {vdd}
@@ -241,12 +249,14 @@ alter ictrl dc = 12.5u
 
 * bandwidth into the load
 alter @idiff[acmag] = 1
-ac dec 20 10k 1g
-let response_db = db(i(vload))
-meas ac reference_db find response_db at=10k
-let corner_db = response_db * 0 + reference_db - 3
-meas ac core_f3db when response_db=corner_db fall=1
-print core_f3db
+@CORE_F3DB@
+
+* low range at full control: transfer and bandwidth
+alter vrangeh dc = @VDD@
+alter vrangeb dc = 0
+dc idiff -30u 30u 10u
+wrdata core_low.txt i(vload)
+@CORE_LOW_F3DB@
 .endc
 .end
 }]]
@@ -262,13 +272,14 @@ proc core_terms {name} {
 }
 lassign [core_terms core_full.txt] k0_full k1_full b2_full b3_full
 lassign [core_terms core_half.txt] k0_half k1_half b2_half b3_half
+lassign [core_terms core_low.txt] k0_low k1_low b2_low b3_low
 
 # the eight source units of M_a each carry half of a VBN unit's current
 set i0 [expr {4.0 * [figure $core unit_current]}]
 
-# The whole chain at 7.5 uA, as the gain bench measures it, and its supply ripple at 1 MHz, as the psr
-# bench measures it. The ripple is taken from the chain because the front end's and the core's shares
-# partly cancel there, which blocks driven by ideal sources do not show.
+# The whole chain at 7.5 uA in both ranges, as the gain bench measures it, and its supply ripple at
+# 1 MHz, as the psr bench measures it. The ripple is taken from the chain because the front end's and the
+# core's shares partly cancel there, which blocks driven by ideal sources do not show.
 lappend fill @SURROUND@ [inline [file join $root benches surround.spice]] \
     @STATIC@ [inline [file join $root benches static_digital.spice]]
 set chain [simulate chain [string map $fill {BOOLA model: whole chain at 7.5 uA control
@@ -286,6 +297,13 @@ let iout = i(vload)
 let chain_gain = (iout[1] - iout[0]) / 20u
 print chain_gain
 
+alter vrange dc = @VDDD@
+dc iin -10u 10u 20u
+let iout = i(vload)
+let chain_gain_low = (iout[1] - iout[0]) / 20u
+print chain_gain_low
+alter vrange dc = 0
+
 alter ictrl dc = 12.5u
 ac lin 3 0.9meg 1.1meg
 let chain_ripple = mag(i(vload)[1])
@@ -294,14 +312,16 @@ print chain_ripple
 .end
 }]]
 set chain_gain [figure $chain chain_gain]
+set chain_gain_low [figure $chain chain_gain_low]
 set ripple [figure $chain chain_ripple]
 
 # model parameters for this corner
 set parameters [dict create \
     I0 $i0 FE0 $fe0 FE1 $fe1 FE2 $fe2 FE3 $fe3 \
     K0_FULL $k0_full K1_FULL $k1_full B2_FULL $b2_full B3_FULL $b3_full \
-    K0_HALF $k0_half B2_HALF $b2_half B3_HALF $b3_half \
-    F_FRONT [figure $front front_f3db] F_CORE [figure $core core_f3db] RIPPLE_A_PER_V $ripple]
+    K0_HALF $k0_half B2_HALF $b2_half B3_HALF $b3_half K0_LOW $k0_low K1_LOW $k1_low \
+    F_FRONT [figure $front front_f3db] F_CORE [figure $core core_f3db] \
+    F_CORE_LOW [figure $core core_low_f3db] RIPPLE_A_PER_V $ripple]
 foreach bit {0 1 2 3 4 5} weight $weights {
     dict set parameters TRIM_W$bit $weight
 }
@@ -329,7 +349,8 @@ proc model_run {bench figure args} {
     }
     return $value
 }
-set model_gain [model_run gain model_gain +ictrl=7.5e-6]
+set model_gain [model_run gain model_gain +ictrl=7.5e-6 +range=0]
+set model_gain_low [model_run gain model_gain +ictrl=7.5e-6 +range=1]
 set model_ripple [model_run ripple model_ripple]
 
 # figures
@@ -340,13 +361,19 @@ foreach {name value} [list \
         core_gain_full $k1_full \
         core_gain_half $k1_half \
         core_offset_ua [expr {$k0_full * 1e6}] \
+        core_gain_low $k1_low \
+        core_offset_low_ua [expr {$k0_low * 1e6}] \
         trim_lsb_ua [expr {[lindex $weights 0] * 1e6}] \
         trim_msb_ua [expr {[lindex $weights 5] * 1e6}] \
         front_f3db_mhz [expr {[figure $front front_f3db] / 1e6}] \
         core_f3db_mhz [expr {[figure $core core_f3db] / 1e6}] \
+        core_low_f3db_mhz [expr {[figure $core core_low_f3db] / 1e6}] \
         chain_gain_7p5 $chain_gain \
         model_gain_7p5 $model_gain \
         gain_error_pct [expr {100.0 * abs($model_gain - $chain_gain) / abs($chain_gain)}] \
+        chain_gain_low_7p5 $chain_gain_low \
+        model_gain_low_7p5 $model_gain_low \
+        gain_low_error_pct [expr {100.0 * abs($model_gain_low - $chain_gain_low) / abs($chain_gain_low)}] \
         chain_ripple_uapv [expr {$ripple * 1e6}] \
         model_ripple_uapv [expr {$model_ripple * 1e6}] \
         ripple_error_pct [expr {100.0 * abs($model_ripple - $ripple) / $ripple}]] {
