@@ -1,15 +1,16 @@
 #!/usr/bin/env tclsh
 # Model bench: block simulations at the corner give the model's parameters, Icarus runs the model at
 # ICTRL = 7.5 uA in both ranges and with a 1 MHz supply ripple, and the whole chain is simulated at the
-# same points for comparison.
+# same points for comparison. The model then runs in the sensor's amplitude loop.
 #
 # tclsh model/model.tcl, from the project's root, under signoff (SIGNOFF_DIR, SIGNOFF_HEADER,
 # SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VDDD). Prints the parameters, gain_error_pct,
-# gain_low_error_pct and ripple_error_pct.
+# gain_low_error_pct, ripple_error_pct and the loop's figures, and writes the loop's listings.
 
 set root [pwd]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts fit.tcl]
+source [file join $root scripts settling.tcl]
 
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -334,24 +335,61 @@ dict for {name value} $parameters {
 puts $channel [join $entries ",\n"]
 close $channel
 
-# the model in Icarus: its gain at the same point, and its ripple as the psr bench reads it
-proc model_run {bench figure args} {
+# the model in Icarus: its gain at the same point, its ripple as the psr bench reads it, and the sensor's
+# amplitude loop with boola_cal
+proc model_run {bench sources args} {
     set vvp [file join $::run $bench.vvp]
-    if {[catch {exec iverilog -g2012 -I $::run -o $vvp \
+    if {[catch {exec iverilog -g2012 -I $::run -o $vvp {*}$sources \
             [file join $::root model boola.sv] [file join $::root model boola_${bench}_tb.sv] 2>@1} message]} {
         error "iverilog failed on $bench: $message"
     }
     if {[catch {exec vvp -n $vvp +vdda=$::vdd +vddd=$::vddd {*}$args} output]} {
         error "the model's $bench run failed: $output"
     }
+    return $output
+}
+proc model_figure {output figure} {
     if {![regexp -line "^$figure = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
         error "the model printed no $figure: $output"
     }
     return $value
 }
-set model_gain [model_run gain model_gain +ictrl=7.5e-6 +range=0]
-set model_gain_low [model_run gain model_gain +ictrl=7.5e-6 +range=1]
-set model_ripple [model_run ripple model_ripple]
+set model_gain [model_figure [model_run gain {} +ictrl=7.5e-6 +range=0] model_gain]
+set model_gain_low [model_figure [model_run gain {} +ictrl=7.5e-6 +range=1] model_gain]
+set model_ripple [model_figure [model_run ripple {}] model_ripple]
+
+# the amplitude loop: settling over every case and step, and range changes at the boundary
+set listing [file join $run loop.txt]
+set boundary_listing [file join $run loop_boundary.txt]
+set output [model_run loop [list [file join $root rtl boola_cal.sv]] +out=$listing +boundary=$boundary_listing]
+if {![regexp -line {^loop phases: (\d+) and (\d+)$} $output -> sweep_count boundary_count]} {
+    error "the loop bench did not finish: $output"
+}
+set sweep [settling::summary $listing 1e4 0.5 0.01]
+set boundary [settling::summary $boundary_listing 1e4 0.5 0.01]
+if {[llength $sweep] != $sweep_count || [llength $boundary] != $boundary_count} {
+    error "the loop listings hold [llength $sweep] and [llength $boundary] phases where the bench ran\
+        $sweep_count and $boundary_count"
+}
+set settle_periods 0
+set amplitude_error 0.0
+set range_changes 0
+foreach phase [concat $sweep $boundary] {
+    set settle_periods [expr {max($settle_periods, [dict get $phase periods])}]
+    set amplitude_error [expr {max($amplitude_error, [dict get $phase error_pct])}]
+}
+dict for {case changes} [settling::case_changes $boundary] {
+    set range_changes [expr {max($range_changes, $changes)}]
+}
+foreach phase $sweep {
+    puts [settling::describe $phase]
+}
+foreach phase $boundary {
+    puts "[settling::describe $phase], boundary case [dict get $phase case]"
+}
+dict for {case changes} [settling::case_changes $boundary] {
+    puts "loop: boundary case $case changed range $changes times"
+}
 
 # figures
 foreach {name value} [list \
@@ -376,6 +414,9 @@ foreach {name value} [list \
         gain_low_error_pct [expr {100.0 * abs($model_gain_low - $chain_gain_low) / abs($chain_gain_low)}] \
         chain_ripple_uapv [expr {$ripple * 1e6}] \
         model_ripple_uapv [expr {$model_ripple * 1e6}] \
-        ripple_error_pct [expr {100.0 * abs($model_ripple - $ripple) / $ripple}]] {
+        ripple_error_pct [expr {100.0 * abs($model_ripple - $ripple) / $ripple}] \
+        loop_settle_periods $settle_periods \
+        loop_amplitude_error_pct $amplitude_error \
+        loop_range_changes $range_changes] {
     puts [format "%s = %.6g" $name $value]
 }

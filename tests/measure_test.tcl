@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Tests of the THD, ripple, control linearity, loop margin and polynomial fit measurements on cases with a known answer.
+# Tests of the THD, ripple, control linearity, loop margin, polynomial fit and loop settling measurements on
+# cases with a known answer.
 # A case named in misses.txt that fails is reported as a listed miss and does not fail the run.
 
 set here [file dirname [file normalize [info script]]]
@@ -9,6 +10,7 @@ source [file join $root scripts ripple.tcl]
 source [file join $root scripts linearity.tcl]
 source [file join $root scripts fit.tcl]
 source [file join $root scripts margins.tcl]
+source [file join $root scripts settling.tcl]
 
 set misses {}
 if {[file exists [file join $here misses.txt]]} {
@@ -203,6 +205,55 @@ check fit_garbled_pair {
 }
 check fit_all_at_zero {
     fails {fit::polynomial {{0 0} {0 1} {0 2} {0 3} {0 4}} 3} "*x = 0*"
+}
+
+# settling of the amplitude loop
+proc settling_of {name} {
+    return [settling::summary [case $name] 1e4 0.5 0.01]
+}
+check settling_known_periods {
+    lassign [settling_of settling_known.txt] first second third
+    near [dict get $first periods] 6 0
+    near [dict get $second periods] 6 0
+    near [dict get $third periods] 20 0
+}
+check settling_known_errors {
+    lassign [settling_of settling_known.txt] first second third
+    near [dict get $first error_pct] 0.039 0.001
+    near [dict get $second error_pct] 0.3 0.001
+    near [dict get $third error_pct] 2.0 0.001
+}
+check settling_amplitude_through_drift {
+    set phase [lindex [settling::phases [case settling_known.txt]] 0]
+    set amplitudes [settling::amplitudes [dict get $phase rows] 1e4]
+    near [llength $amplitudes] 20 0
+    near [lindex $amplitudes 0] 0.7 1e-9
+    near [lindex $amplitudes end] [expr {0.5 * (1.0 + 0.4 * 0.5 ** 19)}] 1e-9
+}
+check settling_end_state_and_ranges {
+    set summary [settling_of settling_known.txt]
+    lassign $summary first second third
+    near [dict get $first range] 1 0
+    near [dict get $third range] 0 0
+    near [dict get $second ictrl] 2.4e-6 1e-12
+    near [dict get $second capacitance] 1.2e-10 1e-16
+    near [dict get $second kind] 1 0
+    near [dict get $first changes] 3 0
+    set changes [settling::case_changes $summary]
+    near [dict get $changes 0] 3 0
+    near [dict get $changes 1] 0 0
+}
+check settling_garbled {
+    fails {settling_of settling_garbled.txt} "*not a number*"
+}
+check settling_uneven_samples {
+    fails {settling_of settling_uneven.txt} "*uneven samples*"
+}
+check settling_part_of_a_period {
+    fails {settling_of settling_partial.txt} "*periods*"
+}
+check settling_missing_file {
+    fails {settling_of no_such_listing.txt} "*cannot read*"
 }
 
 puts ""

@@ -106,3 +106,51 @@ loop loop_6db.txt loop_6db
 loop loop_12db.txt loop_12db
 loop loop_shelf.txt loop_shelf
 loop loop_garbled.txt loop_6db 1e8 "2.0e8 0.1 zero"
+
+# Listings of the amplitude loop bench, 10 samples a period of 10 kHz. The sensor voltage is a sine of the
+# given amplitude in each period, starting at its centre, with a 0.5 % third harmonic, a DC of 0.3 V and
+# a drift of 200 V/s; ranges are given a period.
+proc listing_phase {case kind capacitance start amplitudes ranges {ictrl 2e-6}} {
+    global pi
+    set lines {}
+    set samples 10
+    set period 1e-4
+    set count [llength $amplitudes]
+    for {set n 0} {$n <= $count} {incr n} {
+        set amplitude [lindex $amplitudes [expr {min($n, $count - 1)}]]
+        set range [lindex $ranges [expr {min($n, $count - 1)}]]
+        for {set k 0} {$k < $samples} {incr k} {
+            if {$n == $count && $k > 0} break
+            set t [expr {$start + ($n + $k / double($samples)) * $period}]
+            set angle [expr {2.0 * $pi * $k / $samples}]
+            set v [expr {0.3 + 200.0 * ($t - $start) + $amplitude * (sin($angle) + 0.005 * sin(3.0 * $angle))}]
+            lappend lines [format "%d %d %.6e %.9e %.9e %.6e %d" $case $kind $capacitance $t $v $ictrl $range]
+        }
+    }
+    return $lines
+}
+
+proc repeated {value count} {
+    return [lrepeat $count $value]
+}
+
+# Case 0 from the start: 0.5 V (1 + 0.4 / 2^n), within 1 % from period 6 on, ranges 0 1 0 1 (three
+# changes). Case 0 after a step up: inside 1 % at periods 2 and 3, out at 4 and 5, inside from 6 on at
+# -0.3 %. Case 1 ends 2 % high.
+set first {}
+set ranges {}
+for {set n 0} {$n < 20} {incr n} {
+    lappend first [expr {0.5 * (1.0 + 0.4 * 0.5 ** $n)}]
+    lappend ranges [expr {($n >= 3 && $n < 10) || $n >= 12 ? 1 : 0}]
+}
+set second [concat [repeated 0.55 2] [repeated 0.5025 2] [repeated 0.4925 2] [repeated 0.4985 14]]
+set lines [listing_phase 0 0 1e-10 2e-4 $first $ranges]
+lappend lines {*}[listing_phase 0 1 1.2e-10 2.2e-3 $second [repeated 1 20] 2.4e-6]
+lappend lines {*}[listing_phase 1 0 5e-11 4.4e-3 [repeated 0.51 20] [repeated 0 20]]
+write_file [file join $here settling_known.txt] $lines
+
+write_file [file join $here settling_garbled.txt] [lreplace $lines 30 30 "0 0 1.0e-10 2.3e-04 overflow 2.0e-06 0"]
+set uneven [lindex $lines 40]
+lset uneven 3 [format %.9e [expr {[lindex $uneven 3] + 2e-6}]]
+write_file [file join $here settling_uneven.txt] [lreplace $lines 40 40 $uneven]
+write_file [file join $here settling_partial.txt] [lrange $lines 0 194]
