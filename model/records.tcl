@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Records on the model, written up as doc/records.rst: the control law in fine steps, THD against input
-# amplitude and many calibrations, at each corner with the parameters that the model bench gives there
+# amplitude, many calibrations and the amplitude loop's settling, at each corner with the parameters that
+# the model bench gives there
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -8,6 +9,7 @@ source scripts/waveform.tcl
 source scripts/linearity.tcl
 source scripts/thd.tcl
 source scripts/figures.tcl
+source scripts/settling.tcl
 
 set corners {tt ss_cold ss_hot ff_hot}
 set work build/records
@@ -56,7 +58,8 @@ set summary {}
 foreach corner $corners {
     set run $work/$corner/spec/model/$corner
     set bench [read_figures $run/command.log]
-    foreach name {gain_error_pct chain_gain_7p5 model_gain_7p5} {
+    foreach name {gain_error_pct chain_gain_7p5 model_gain_7p5 gain_low_error_pct chain_gain_low_7p5
+            model_gain_low_7p5 loop_settle_periods loop_amplitude_error_pct loop_range_changes} {
         if {![dict exists $bench $name]} {
             fail "the model bench at $corner printed no $name (see $work/$corner.log)"
         }
@@ -112,9 +115,13 @@ foreach corner $corners {
         fail "only [llength $rows] calibrations at $corner"
     }
 
+    # the amplitude loop, from the model bench's listings
+    set loop [settling::summary $run/loop.txt 1e4 0.5 0.01]
+    set boundary [settling::summary $run/loop_boundary.txt 1e4 0.5 0.01]
+
     dict set summary $corner [dict create bench $bench linearity $linearity gains $gains \
         distortion $distortion count [llength $rows] wrong $wrong worst $worst \
-        low_end $low_end high_end $high_end]
+        low_end $low_end high_end $high_end loop $loop boundary $boundary]
 }
 
 # the page
@@ -128,18 +135,23 @@ lappend page "Records on the model" "====================" ""
 lappend page {The records below are too long for CI, so they run on the real-number model of the analog top
 (model/boola.sv) in Icarus. At each corner the model bench simulates the blocks on transistors, with the
 core extracted, and writes the model's parameters. The same bench compares the model's gain at
-ICTRL = 7.5 uA with the whole chain's, which is the check that the specification holds the model to
-(row model_gain, at most 3 %). The figures here come from the model unless a column says otherwise.}
+ICTRL = 7.5 uA in each range with the whole chain's, which is the check that the specification holds
+the model to (rows model_gain and model_gain_low_range, at most 3 %). The figures here come from the
+model unless a column says otherwise.}
 lappend page ""
 lappend page "They were made by ``make records`` (model/records.tcl) on revision $revision, with\n$calibrations calibrations a corner." ""
 
 lappend page "Model against transistors" "-------------------------" ""
 lappend page ".. list-table::" "   :header-rows: 1" ""
-lappend page "   * - Corner" "     - Chain gain at 7.5 uA (transistors)" "     - Model gain at 7.5 uA" "     - Error (%)"
+lappend page "   * - Corner" "     - Range" "     - Chain gain at 7.5 uA (transistors)" "     - Model gain at 7.5 uA" \
+    "     - Error (%)"
 foreach corner $corners {
     set bench [dict get $summary $corner bench]
-    lappend page "   * - $corner" "     - [cell [dict get $bench chain_gain_7p5] %.4f]" \
-        "     - [cell [dict get $bench model_gain_7p5] %.4f]" "     - [cell [dict get $bench gain_error_pct] %.2f]"
+    foreach {range suffix} {0 "" 1 _low} {
+        lappend page "   * - $corner" "     - $range" "     - [cell [dict get $bench chain_gain${suffix}_7p5] %.4f]" \
+            "     - [cell [dict get $bench model_gain${suffix}_7p5] %.4f]" \
+            "     - [cell [dict get $bench gain${suffix}_error_pct] %.2f]"
+    }
 }
 lappend page ""
 
@@ -202,6 +214,55 @@ if {[llength $misses] > 0} {
 } else {
     lappend page "No calibration ended at a wrong code." ""
 }
+
+lappend page "Amplitude loop" "--------------" ""
+lappend page {The model bench also runs the model in the amplitude loop of the sensor ASIC
+(model/boola_loop_tb.sv), with boola_cal doing both calibrations. A 10 kHz sine of 100 uA peak drives
+IIN, and IOUT drives a sensor capacitance C_S whose node is held at mid-supply by a servo with a 50 Hz
+corner. Once a period, a controller reads the node's peak detector and sets ICTRL and the range for
+0.5 V peak. It changes to the low range when the gain falls below 0.09 and back when it rises above
+0.11. Each case starts from reset at ICTRL = 1 uA in range 0, so the first change into the low range
+runs its calibration. C_S then steps by 20 %, inward at the ends of the sweep and up and then down
+between them.}
+lappend page ""
+lappend page {The periods to settle are counted from reset or from the step to the first period after which
+the sensor's amplitude (the fundamental of each period) stays within 1 % of 0.5 V. The error is the
+worst of the phase's last ten periods, and ICTRL and the range are read at its end. The specification
+asks for settling within 50 periods.}
+lappend page ""
+lappend page ".. list-table::" "   :header-rows: 1" ""
+lappend page "   * - Corner" "     - C_S (pF)" "     - From" "     - Periods to settle" "     - ICTRL (uA)" "     - Range" \
+    "     - Error (%)"
+set starts {0 reset 1 "step up" -1 "step down"}
+foreach corner $corners {
+    foreach phase [dict get $summary $corner loop] {
+        lappend page "   * - $corner" "     - [cell [expr {[dict get $phase capacitance] * 1e12}] %.0f]" \
+            "     - [dict get $starts [dict get $phase kind]]" "     - [dict get $phase periods]" \
+            "     - [cell [expr {[dict get $phase ictrl] * 1e6}] %.3f]" "     - [dict get $phase range]" \
+            "     - [cell [dict get $phase error_pct] %.3f]"
+    }
+}
+lappend page ""
+lappend page {Two more cases place C_S where the settled gain lies on a switching point, found from the model's
+gain there, and reach it by a 20 % step from the range that the loop would leave. The case at the upper
+point enters the low range once on its way there, so it may change range twice in all. The
+specification allows at most two changes.}
+lappend page ""
+lappend page ".. list-table::" "   :header-rows: 1" ""
+lappend page "   * - Corner" "     - Switching point" "     - C_S (pF)" "     - Periods to settle" "     - ICTRL (uA)" \
+    "     - Range" "     - Range changes"
+foreach corner $corners {
+    set boundary [dict get $summary $corner boundary]
+    set changes [settling::case_changes $boundary]
+    foreach phase $boundary {
+        if {[dict get $phase kind] == 0} continue
+        lappend page "   * - $corner" "     - [expr {[dict get $phase kind] < 0 ? {gain 0.09} : {gain 0.11}}]" \
+            "     - [cell [expr {[dict get $phase capacitance] * 1e12}] %.1f]" "     - [dict get $phase periods]" \
+            "     - [cell [expr {[dict get $phase ictrl] * 1e6}] %.3f]" "     - [dict get $phase range]" \
+            "     - [dict get $changes [dict get $phase case]]"
+    }
+}
+lappend page ""
 
 set handle [open $document w]
 puts $handle [join $page \n]
