@@ -187,7 +187,8 @@ Review of the signed-off design
 The design that first ended SIGNOFF PASS on both configurations was reviewed by rerunning CI on a clean
 clone, reading its netlists, layout and run folders, and simulating cases of the reviewer's own (the
 conveyor's loop to 200 MHz, both drain loops broken in the extracted core). The plan's later sections,
-for the CI budget and the whole macro drawn, were reviewed by reading and hand calculation (W3, W4).
+for the CI budget, the whole macro drawn, the second gain range and the model in the amplitude loop, were
+reviewed by reading and hand calculation (W1 to W4).
 
 .. list-table::
    :header-rows: 1
@@ -228,9 +229,9 @@ for the CI budget and the whole macro drawn, were reviewed by reading and hand c
      - The drawn core is 546.5 x 573.5 um with 11 % of it in gate, because the one-line feed rows and
        the M_a row set its width.
      - costs area
-     - Not yet fixed: the long rows are folded into two lines each when the core is redrawn for the
-       second gain range.
-     - core.area_um2, printed by signoff run signoff/core.toml
+     - The core is redrawn for the low range's switched units with its long rows folded into two lines
+       each, every common-centroid pattern kept.
+     - core.area_um2, printed by signoff run signoff/core.toml, and the README's floorplan table
    * - X5
      - vds_loop and core_loop broke only the P side's drain loop.
      - coverage
@@ -238,6 +239,24 @@ for the CI budget and the whole macro drawn, were reviewed by reading and hand c
        side in turn and print pm_p_deg, pm_n_deg and the worse. Both also print the gain margin over the
        whole band. The N side's new spine moved the ripple (doc/failures.rst).
      - vds_loop (rows vds_phase_margin and vds_gain_margin), core_loop (row core_vds_phase_margin)
+   * - W1
+     - The low range's offset could not hold on the range-0 trim. The output copies' and NMOS mirror's
+       mismatch is 1.35 % sigma of the 144 uA branch, and with one copy unit of eight left on, 0.45 to
+       0.64 uA sigma remains at the output, so five samples pass a corner by chance.
+     - blocks offset_low_range
+     - boola_cal keeps a trim code for each range. The range-1 code is searched the first time RANGE_REQ
+       rises after reset (one LSB is 62.5 nA at the output and 12.5 mV on the 200 kOhm), and the row is
+       0.25 uA after that search.
+     - cal bench (rows offset_low_range and range_change, 5 samples a corner), logic bench, reset test,
+       fault_range_code
+   * - W2
+     - The amplitude loop's sweep ends needed gains outside both ranges (3.2 nF + 20 % needs gain 1.21,
+       32 pF - 20 % needs 0.008), and at 3.2 nF full scale reaches only 0.490 V.
+     - blocks those loop cases
+     - The sweep runs from 50 pF to 2.5 nF with the steps inward at the ends, and the testbench's
+       controller clamps ICTRL to 1 to 12.5 uA.
+     - the amplitude-loop testbench in the model bench (rows loop_settle_periods,
+       loop_amplitude_error_pct and loop_range_changes)
    * - W3
      - A macro of 0.35 mm2 leaves too little beside the 313,000 um2 core for the other blocks.
      - blocks the area target
@@ -281,6 +300,13 @@ departure below was chosen for the design's sake, and no row was eased for it.
      - 2.0 to 2.7 MHz at 12.5 uA and 0.13 to 0.23 MHz at 1 uA. The loop is compensated by a capacitor
        and a zero resistor at M_b's drain, which gives at least 70.7 degrees of margin, and the chain's
        -3 dB bandwidth is still above 1.8 MHz at every corner.
+   * - Low range: the NMOS output mirror follows the copies with seven of eight units off
+     - The mirror stays whole and runs at one eighth of its current density in the low range. A
+       unit turned off at its cascode would still hang its gate on the mirror node (in triode, with its
+       whole channel capacitance), so the node would carry about 1.4 times its capacitance at one eighth
+       of the transconductance. The whole mirror keeps all of its area for matching, and its pole is
+       not the bandwidth's limit: the low range's -3 dB bandwidth is 2.07 MHz at tt against 2.20 MHz in
+       range 0 (bw bench, schematic core). Only the PMOS copies are switched.
    * - Trim DAC with a 16 uA NMOS sink of its own
      - The NMOS sink copies eight of the DAC's own PMOS units four times, so code 32 gives zero current
        at every corner instead of drifting by up to 1.5 uA.

@@ -50,21 +50,22 @@ proc linearity::percent {pairs} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh linearity.tcl NAME FILE"
+    if {[llength $argv] < 2 || [llength $argv] % 2} {
+        puts stderr "usage: tclsh linearity.tcl NAME FILE ?NAME FILE ...?"
         exit 2
     }
-    lassign $argv name path
-    set pairs {}
-    if {[catch {
-        foreach row [waveform::read [waveform::locate $path]] {
-            if {[llength $row] != 2} {error "expected two columns, got [llength $row]"}
-            lappend pairs $row
+    foreach {name path} $argv {
+        set pairs {}
+        if {[catch {
+            foreach row [waveform::read [waveform::locate $path]] {
+                if {[llength $row] != 2} {error "expected two columns, got [llength $row]"}
+                lappend pairs $row
+            }
+            linearity::percent $pairs
+        } result]} {
+            puts stderr "linearity: $name: $result"
+            exit 1
         }
-        linearity::percent $pairs
-    } result]} {
-        puts stderr "linearity: $name: $result"
-        exit 1
+        puts [format "%s = %.5g" $name $result]
     }
-    puts [format "%s = %.5g" $name $result]
 }
