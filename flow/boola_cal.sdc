@@ -14,13 +14,14 @@ set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # drivers and loads
-# CLK and RST_N come from the digital core beside the IP. CMP is driven by the comparator's output inverter
-# (2 um / 1 um at 0.15 um), about the strength of inv_2.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK RST_N}]
+# CLK, RST_N and RANGE_REQ come from the digital core beside the IP. CMP is driven by the comparator's output
+# inverter (2 um / 1 um at 0.15 um), about the strength of inv_2.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK RST_N RANGE_REQ}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports CMP]
 
 # TRIM, CAL and STROBE each drive one boola_lsup input (two 1.8 V gates and one 4 um / 0.5 um 5 V gate,
-# about 15 fF) and a wire to the analog top. BUSY goes to the digital core.
+# about 15 fF) and a wire to the analog top. RANGE goes to the analog top too and is given the same load.
+# BUSY goes to the digital core.
 set_load 0.02 [all_outputs]
 
 # outputs
@@ -49,3 +50,10 @@ set_input_delay -clock clk -min 2.0 [get_ports CMP]
 set_input_delay -clock clk 0.0 [get_ports RST_N]
 set_max_delay -ignore_clock_latency 5.0 -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
+
+# RANGE_REQ
+# Changes at any time and goes only into a two-flop synchroniser (RANGE's flop is a second stage beside it).
+# As for RST_N, the first flop has a whole period to resolve, hold is cut and only the wire is bounded.
+set_input_delay -clock clk 0.0 [get_ports RANGE_REQ]
+set_max_delay -ignore_clock_latency 5.0 -from [get_ports RANGE_REQ]
+set_false_path -hold -from [get_ports RANGE_REQ]

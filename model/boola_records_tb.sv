@@ -28,8 +28,8 @@ module boola_records_tb;
   );
 
   boola_cal calibration (
-    .CLK(clk), .RST_N(rst_n), .CMP(cmp),
-    .TRIM(trim), .CAL(cal), .STROBE(strobe), .BUSY(busy)
+    .CLK(clk), .RST_N(rst_n), .CMP(cmp), .RANGE_REQ(1'b0),
+    .TRIM(trim), .CAL(cal), .STROBE(strobe), .BUSY(busy), .RANGE()
   );
 
   always #(PERIOD / 2) clk = ~clk;
