@@ -62,12 +62,9 @@ module boola_loop_tb;
   );
 
   boola_cal calibration (
-    .CLK(clk), .RST_N(rst_n), .CMP(cmp),
-    .TRIM(trim), .CAL(cal), .STROBE(strobe), .BUSY(busy)
+    .CLK(clk), .RST_N(rst_n), .CMP(cmp), .RANGE_REQ(range_request),
+    .TRIM(trim), .CAL(cal), .STROBE(strobe), .BUSY(busy), .RANGE(range_active)
   );
-
-  // range straight from the controller until boola_cal keeps a code for each range
-  assign range_active = range_request;
 
   always #500.0 clk = ~clk;
 
