@@ -3,8 +3,10 @@
 BOOLA is a current-controlled current amplifier for the excitation loop of a capacitive-sensor ASIC, built
 from the 5 V devices of SKY130 (nfet_g5v0d10v5, pfet_g5v0d10v5) on a 3.0 to 3.6 V analog supply. A current
 into IIN comes out of IOUT multiplied by a gain that follows the control current, gain = ICTRL / 12.5 uA
-over 1 to 12.5 uA. It holds THD under 0.5 % across a +-100 uA input and trims its own input offset at
-power-up with a 6-bit DAC, a StrongARM comparator and a small SAR sequencer on the 1.8 V logic supply.
+over 1 to 12.5 uA, or ICTRL / 100 uA in the low range that the RANGE pin selects. It holds THD under
+0.5 % across a +-100 uA input and trims its own input offset at power-up with a 6-bit DAC, a StrongARM
+comparator and a small SAR sequencer on the 1.8 V logic supply, with a trim code of its own for the
+low range.
 
 We convert the input current to a differential voltage across two triode NMOS resistors and convert it
 back with a triode NMOS transconductor of the same device type and length, whose drain voltage is held by
@@ -22,7 +24,7 @@ transconductance KP cancels between the two stages.
                                                                                                            |
                                  IOUT <---[boola_calsw: pin switch | 200 kOhm to VCAL]<---------------------+
                                                              |
-                                                  RCAL --[boola_cmp]--> CMP --> boola_cal (SAR) --> TRIM, CAL, STROBE
+                                                  RCAL --[boola_cmp]--> CMP --> boola_cal (SAR) --> TRIM, CAL, STROBE, RANGE
 ```
 
 | Cell | Contents |
@@ -31,10 +33,10 @@ transconductance KP cancels between the two stages.
 | boola_ccii | two-stage Miller OTA with an NMOS input pair, cascoded class-A output M_S and its 160 uA sink, drawn in Magic by layout/boola_ccii.tcl |
 | boola_split | cascoded quarter-size copies of M_S and the references that give I_P and I_N, drawn in Magic by layout/boola_split.tcl |
 | boola_ti | the two triode NMOS transimpedance loads, eight interleaved units |
-| boola_gm | level shifters, triode gm pair, drain regulation loops with their feeds, ICTRL steering, output mirrors |
+| boola_gm | level shifters, triode gm pair, drain regulation loops with their feeds, ICTRL steering, output copies in eight units with the range switches, output mirror |
 | boola_trim | binary PMOS trim DAC, (code - 32) x 0.5 uA into IIN, drawn in Magic by layout/boola_trim.tcl |
 | boola_cmp | StrongARM comparator with SR latch and a VDDD output |
-| boola_lsup | VDDD to VDDA level shifter (eight in the top) |
+| boola_lsup | VDDD to VDDA level shifter (nine in the top) |
 | boola_calsw | pin switch, calibration switch and the 200 kOhm res_high_po |
 | boola_core | boola_ti and boola_gm (spice/boola_core.spice), drawn in Magic by layout/boola_core.tcl |
 | boola | the analog top (spice/boola.spice) |
@@ -54,6 +56,7 @@ transconductance KP cancels between the two stages.
 | CAL | in | 1 routes the core output to the 200 kOhm and opens IOUT |
 | STROBE | in | comparator clock, evaluates while high |
 | CMP | out | comparator decision, 1 when current flows out of the core |
+| RANGE | in | 1 selects the low range, gain ICTRL / 100 uA |
 
 ## Results
 
@@ -210,9 +213,51 @@ an output current of up to about 5 uA in the five samples a corner of the CI run
 
 Calibrating at a low gain does not help. The offset there lies beyond the trim's reach (+16 and
 -15.5 uA), and at gain 0.08 one LSB moves the 200 kOhm node by only 8 mV, less than the comparator's
-offset budget of 10 mV. boola_cal must therefore run at ICTRL = 12.5 uA, and at low gain the output
-offset stays for the load to absorb. The second gain range planned in the architecture gets a trim code
-of its own for this reason.
+offset budget of 10 mV. boola_cal must therefore run at ICTRL = 12.5 uA, and at low gain in range 0 the
+output offset stays for the load to absorb. An application that needs small currents with a small
+offset uses the low range, which has a trim code of its own.
+
+The first time RANGE_REQ is high after the range-0 search, boola_cal searches the low range's code in
+the same way, with RANGE = 1, ICTRL held at 12.5 uA and the input at zero by the digital core while
+BUSY is high. One LSB is then 62.5 nA at the output and 12.5 mV on the 200 kOhm, above the comparator's
+offset budget.
+
+| Step of the low range's search | Cycles at 1 MHz |
+|---|---|
+| RANGE_REQ through two flops | 2 |
+| RANGE = 1 and BUSY = 1, then CAL = 1 and settling | 9 |
+| six bits as above | 36 |
+| CAL = 0, BUSY = 0, code held | |
+
+BUSY is high for 45 us. From then on RANGE follows RANGE_REQ through the two flops and TRIM shows the
+active range's code, and no further search runs until the next reset. If RANGE_REQ is already high at
+reset, the low range's search follows the range-0 search at once and BUSY falls 102.5 us after reset.
+The range-0 search and its timing are as before, so the offset row's read at 80 us is unchanged.
+
+## The low range
+
+RANGE = 1 divides the output by eight, so the gain is ICTRL / 100 uA, 0.01 to 0.125 over the control
+range. The two ranges overlap from gain 0.08 to 0.125, where an amplitude loop can change range with
+hysteresis.
+
+| RANGE | Gain | Output at +-100 uA input | Core supply current at tt, zero input |
+|---|---|---|---|
+| 0 | ICTRL / 12.5 uA, 0.08 to 1 | +-8 to +-100 uA | 725 uA |
+| 1 | ICTRL / 100 uA, 0.01 to 0.125 | +-1 to +-12.5 uA | 471 uA |
+
+The drain loops' output copies MOP and MON (600/1.5 um, 144 uA each at zero input) are each eight units
+of 75 um with a cascode unit of their own. Units 7 to 1 have their cascode gates on VCPS, which two small
+PMOS switches tie to VCPO in range 0 and to VDDA in the low range, where those units carry no current.
+The switches carry only gate charge. The loop devices and the gate nodes XP and XN are as before, so the
+loops see the low range only through the switched units' gate capacitance (vds_loop opens both loops in
+both ranges). The NMOS output mirror stays whole and runs at one eighth of its density in the low range,
+because a unit turned off at its cascode would still hang its gate on the mirror node, and its pole is
+not the bandwidth's limit (doc/design_review.rst, departures from the plan).
+
+A range change at zero input settles within about 2 us, counted from the RANGE_REQ edge through the two
+flops. The switched cascodes move about 1 pC into the output, mostly in the first 200 ns when the seven
+units turn on (cal bench, range_charge_to_full_pc and range_charge_to_low_pc). Into a sensor of 50 pF
+that is a step of about 20 mV, which its DC servo removes.
 
 ## Model and logic
 
