@@ -281,18 +281,38 @@ gain law takes only I_0 and the full-scale gain, so a slip in the steering shows
 planted fault fault_steering, which doubles the ICTRL copies into M_b in the schematic and the layout
 alike, passes LVS and moves the error to 12 % at tt.
 
+In the low range the model takes the core's gain factor, output offset and pole from the core's sweep
+and bandwidth in RANGE = 1 at 12.5 uA (K1_LOW, K0_LOW, F_CORE_LOW), and the bench compares it with the
+whole chain at 7.5 uA in that range too (row model_gain_low_range).
+
+The model also runs inside a model of the sensor's amplitude loop (model/boola_loop_tb.sv, in the same
+bench and at the same corner's parameters), with boola_cal driving RANGE. A 10 kHz sine of +-100 uA goes
+into IIN, and IOUT drives a sensor capacitance C_S whose node a DC servo (50 Hz corner) holds at
+mid-supply. A peak detector reads the sensor voltage once a period and an integrating controller sets
+ICTRL, clamped to 1 to 12.5 uA, in log terms so that its loop gain does not follow C_S. It asks for the
+low range below gain 0.09 and for range 0 above 0.11, inside the overlap of the two ranges, and while
+BUSY is high it holds ICTRL at 12.5 uA and the excitation at zero. The first change into the low range
+therefore runs the range-1 search, which the loop sees as 45 us with IOUT open. Each case starts from
+reset at ICTRL = 1 uA in range 0 with C_S from 50 pF to 2.5 nF, and then takes a 20 % step of C_S
+(inward at the ends of the sweep, both ways between them). scripts/settling.tcl reads the listing and
+prints the periods to settle within 1 % of 0.5 V peak, the settled error and the range changes in two
+cases placed at the switching points. The controller and the sensor belong to the testbench, not to
+BOOLA.
+
 boola_cal has three benches of its own, each a command bench with no corner:
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| logic | tb/boola_cal_tb.sv in Icarus around the model: 121 calibrations over seeded offsets across and beyond the trim range, one after a reset held through the supply ramp and eleven with a reset in mid-search, each checked for its code and the residual current | logic_bench, logic_checked |
-| reset | tb/boola_cal_reset.sv: every output bit checked for x or z at every clock edge from the first edge of reset, from an unknown start | logic_reset |
+| logic | tb/boola_cal_tb.sv in Icarus around the model: 120 cases over seeded input offsets and low-range output offsets, in six sequences (plain, RANGE_REQ high at reset, RANGE_REQ toggled in either search, reset in either search), each followed by four more changes of RANGE_REQ. A monitor checks TRIM, RANGE, CAL and BUSY every cycle, each code against the largest that leaves its own range's output current negative, and the output current after each search and range change | logic_bench, logic_checked |
+| reset | tb/boola_cal_reset.sv: every output bit checked for x or z at every clock edge from the first edge of reset, from an unknown start, with RANGE_REQ unknown before reset, high during it and toggled after both searches | logic_reset |
 | flow | flow/boola_cal_flow.tcl: the stock OpenROAD flow on sky130hd at 1 MHz, its KLayout DRC, then routing violations and slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | flow_* |
 
 CMP is sampled once per bit, a whole clock period after STROBE rises, and the comparator's latch holds it
 until the next strobe, so it needs no synchroniser; flow/boola_cal.sdc gives its input delay from the
 comparator's decision time. The planted fault fault_comparator_sense inverts the comparator's sense in
-boola_cal and must fail logic_bench.
+boola_cal and must fail logic_bench, and fault_range_code, which puts the range-0 code on TRIM while
+RANGE = 1 once both searches are done, must fail it too. RANGE_REQ passes two flops before it reaches
+the state machine, since the digital core may change it at any time.
 
 `make records` runs the long records on the model at each corner (doc/records.rst): the control law in
 0.25 uA steps, THD against amplitude at gain 0.5, and 1,000 calibrations over seeded offsets.
