@@ -4,7 +4,8 @@
 # The core is a stack of rows. Each row is one line of generator units on a common axis, with its gate
 # tracks (metal2) on the side of the gate contacts, its source and drain tracks on the other side, and
 # a tap strip outside each. Every net that has tracks in more than one row is joined by a metal3 spine
-# in the bay to the left of the rows.
+# in the bay to the left of the rows. A long array is folded into two lines. Where a unit stands beside
+# the device it feeds, their middle net shares a track slot with the other stacks' middle nets.
 
 source [file join [file dirname [info script]] drawing.tcl]
 
@@ -13,14 +14,12 @@ device ti_unit sky130_fd_pr__nfet_g5v0d10v5 {w 0.75 l 2 nf 2 guard 0 botc 0}
 device ti_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 0.75 l 2 nf 1 guard 0 botc 0}
 device gm_unit sky130_fd_pr__nfet_g5v0d10v5 {w 11.9 l 2 nf 2 guard 0 botc 0}
 device gm_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 11.9 l 2 nf 1 guard 0 botc 0}
-device loop_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1.5 nf 5 guard 0 botc 0}
-device loop_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1.5 nf 1 guard 0 botc 0}
-device cascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1 nf 5 guard 0 botc 0}
-device cascode_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 1 nf 1 guard 0 botc 0}
+device loop_unit sky130_fd_pr__pfet_g5v0d10v5 {w 18.75 l 1.5 nf 4 guard 0 botc 0}
+device loop_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 18.75 l 1.5 nf 1 guard 0 botc 0}
+device cascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 18.75 l 1 nf 4 guard 0 botc 0}
 device mirror_unit sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 2 nf 4 guard 0 botc 0}
 device mirror_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 2 nf 1 guard 0 botc 0}
 device ncascode_unit sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 1 nf 4 guard 0 botc 0}
-device ncascode_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 20 l 1 nf 1 guard 0 botc 0}
 device steer_unit sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 20 nf 1 guard 0 botc 0}
 device steer_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 12 l 20 nf 1 guard 0 botc 0}
 device turn_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 4 nf 1 guard 0 botc 0}
@@ -36,7 +35,7 @@ device source_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 2 nf 1 guard 0 botc 0}
 device source_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 2 nf 1 guard 0 botc 0}
 device qp_unit sky130_fd_pr__pfet_g5v0d10v5 {w 7 l 2 nf 1 guard 0 botc 0}
 device pcascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 1 nf 1 guard 0 botc 0}
-device pcascode_dummy sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 1 nf 1 guard 0 botc 0}
+device switch_unit sky130_fd_pr__pfet_g5v0d10v5 {w 4 l 0.5 nf 1 guard 0 botc 0}
 device qn_unit sky130_fd_pr__nfet_g5v0d10v5 {w 3 l 2 nf 1 guard 0 botc 0}
 device qs_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 2 nf 1 guard 0 botc 0}
 device qc_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 1 nf 1 guard 0 botc 0}
@@ -46,6 +45,7 @@ device loop_capacitor sky130_fd_pr__cap_mim_m3_1 {w 6 l 6}
 
 load boola_core -silent
 set row_right 0
+set spacing 800
 
 # Matched row: the gm pair in two halves around the TI pair, each array in common centroid (P N N P)
 # with a dummy at each end, so that a gradient of KP falls alike on both stages.
@@ -64,64 +64,85 @@ set edges [row 0 top n VSSA {
     {gm_dummy VSSA}
 }]
 
-# Drain loops: the loop devices M47P, M47N and their output copies MOP, MON, six units of 100 um each,
-# in a two-row common centroid (A B C D D C B A A B C D over D C B A A B C D D C B A), then their
-# cascodes in the same pattern.
-set spacing 800
-proc loop_unit {kind} {
-    set nets {A {XPG net1} B {XPG net3} C {XNG net4} D {XNG net6}}
-    lassign [dict get $nets $kind] gate drain
-    return [list loop_unit $gate VDDA $drain VDDA $drain VDDA $drain]
-}
-proc cascode_unit {kind} {
-    set nets {A {net1 DP} B {net3 OUT} C {net4 DN} D {net6 NM}}
-    lassign [dict get $nets $kind] source drain
-    return [list cascode_unit VCPO $source $drain $source $drain $source $drain]
-}
-foreach pattern {{A B C D D C B A A B C D} {D C B A A B C D D C B A}} {
-    set units [list {loop_dummy VDDA}]
-    foreach kind $pattern { lappend units [loop_unit $kind] }
-    lappend units {loop_dummy VDDA}
-    set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
-}
-foreach pattern {{A B C D D C B A A B C D} {D C B A A B C D D C B A}} {
-    set units [list {cascode_dummy VDDA}]
-    foreach kind $pattern { lappend units [cascode_unit $kind] }
-    lappend units {cascode_dummy VDDA}
-    set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
-}
-
-# NMOS output mirror of side N and its cascodes, two units of 80 um a device (D O O D)
-proc mirror_row {top cell gate nets} {
-    set units [list [list ${cell}_dummy VSSA]]
-    foreach side {D O O D} {
-        lassign [dict get $nets $side] source drain
-        lappend units [list ${cell}_unit $gate $source $drain $source $drain $source]
+# Drain loops: M47P (A), MOP (B), M47N (C) and MON (D), eight 75 um units each, every unit beside
+# its cascode on its own middle net. Two lines, the second the first turned about the array's centre
+# with P and N swapped, so that each device and each side's mirror image share one centroid. The
+# always-on units MOP0 and MON0 sit at the centre, one on each line.
+set loop_nets {A {XPG net1 VCPO DP} B {XPG FPS VCPS OUT} C {XNG net4 VCPO DN} D {XNG FNS VCPS NM}}
+set loop_pattern {B A C D D C A B B A C D D C A B}
+set swapped {A C B D C A D B}
+set lines [list $loop_pattern [lreverse [lmap kind $loop_pattern {dict get $swapped $kind}]]]
+set count 1
+set units_of {}
+foreach line {0 1} {
+    set units {{loop_dummy VDDA}}
+    foreach kind [lindex $lines $line] position [lsearch -all [lindex $lines $line] *] {
+        lassign [dict get $loop_nets $kind] gate middle cascode_gate drain
+        if {$kind in {B D}} {
+            # MOP0 at the centre of line 0 and MON0 where the turn takes it; the switched units
+            # numbered alike on both sides
+            set base [expr {$line == 0 ? $position : 15 - $position}]
+            if {$base == 7} {
+                set middle [dict get {B net3 D net6} $kind]
+                set cascode_gate VCPO
+            } else {
+                if {![dict exists $units_of $base]} { dict set units_of $base $count; incr count }
+                set middle "$middle\[[dict get $units_of $base]\]"
+            }
+        }
+        set device [list loop_unit $gate VDDA $middle VDDA $middle VDDA]
+        set cascode [list cascode_unit $cascode_gate $middle $drain $middle $drain $middle]
+        if {$position < 8} {
+            lappend units $device $cascode
+        } else {
+            lappend units $cascode $device
+        }
     }
-    lappend units [list ${cell}_dummy VSSA]
-    return [row $top over n VSSA $units]
+    lappend units {loop_dummy VDDA}
+    set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units {} {OUT DP net1 VDDA ~ net4 DN NM} \
+        {gates {VCPS XPG XNG VCPO} full {XPG XNG}}]
 }
-set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] mirror NM {D {VSSA net8} O {VSSA net7}}]
-set edges [mirror_row [expr {[lindex $edges 0] - $spacing}] ncascode VCNO {D {net8 NM} O {net7 OUT}}]
 
-# ICTRL steering: the diode MC and its copy MCA, eight two-device stacks each, in common centroid over
-# two rows, with the one-stack copies MCXP and MCXN at the rows' starts, next to the spines, so that
-# the drain-loop nodes XP and XN run no farther than they must. A stack is its upper device (drain
-# on the named net) beside its lower one, joined by its own middle net.
+# NMOS output mirror of side N beside its cascodes, two stacks of 80 um a device (D O O D)
+set units {{mirror_dummy VSSA}}
+foreach side {D O O D} position {0 1 2 3} {
+    lassign [dict get {D {net8 NM} O {net7 OUT}} $side] middle drain
+    set device [list mirror_unit NM VSSA $middle VSSA $middle VSSA]
+    set cascode [list ncascode_unit VCNO $middle $drain $middle $drain $middle]
+    if {$position < 2} {
+        lappend units $device $cascode
+    } else {
+        lappend units $cascode $device
+    }
+}
+lappend units {mirror_dummy VSSA}
+set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units {} {VSSA ~ NM ~ OUT}]
+
+# ICTRL steering: the diode MC and its copy MCA, eight two-device stacks each, as a 4 x 4 common
+# centroid over four lines, with the one-stack copies MCXP and MCXN at the starts of the middle lines,
+# next to the spines, so that XP and XN run no farther than they must. A stack is its upper device
+# (drain on the named net) beside its lower one, joined by its own middle net.
 set steering {C {ICTRL CK} A {CA CAK} P {XP XPK} N {XN XNK}}
 set count {C 0 A 0}
-foreach pattern {{P C A A C C A A C} {N A C C A A C C A}} {
+foreach pattern {{- C A A C} {P A C C A} {N A C C A} {- C A A C}} {
     set units {{steer_dummy VSSA}}
+    set order {~ ICTRL CA VSSA}
     foreach kind $pattern {
+        if {$kind eq "-"} {
+            lappend units {steer_dummy VSSA} {steer_dummy VSSA}
+            continue
+        }
         lassign [dict get $steering $kind] drain middle
         if {[dict exists $count $kind]} {
             set middle "$middle\[[dict get $count $kind]\]"
             dict incr count $kind
+        } else {
+            set order [list $drain {*}$order]
         }
         lappend units [list steer_unit ICTRL $drain $middle] [list steer_unit ICTRL $middle VSSA]
     }
     lappend units {steer_dummy VSSA}
-    set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units]
+    set edges [row [expr {[lindex $edges 0] - $spacing}] over n VSSA $units {} $order]
 }
 
 # ICTRL turned up: the PMOS diode MPD and its copy MPG into M_a, eight units each (D G G D)
@@ -132,31 +153,69 @@ foreach kind {D G G D D G G D D G G D D G G D} {
 lappend units {turn_dummy VDDA}
 set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
 
-# M_a, eight units, around the two M_b in their isolated p-wells; each M_b's body is its source,
-# the last column of its unit
-set units {{ma_dummy VSSA}}
-foreach kind {A A A A P N A A A A} {
-    switch $kind {
-        A { lappend units {ma_unit G G VSSA} }
-        P { lappend units {mb_iso G XP DP} }
-        N { lappend units {mb_iso G XN DN} }
+# M_a, eight units, around the two M_b in their isolated p-wells, one line a side; each M_b's body is
+# its source, the last column of its unit. Deep n-well keeps 4.5 um from every other n-well and 6.3 um
+# from the other deep n-well. XP and XN run between VDDA tracks, away from DP, DN and G, since
+# capacitance from them to any node but VDDA turns supply ripple into output current.
+set x_edges {}
+foreach side {P N} {
+    set units {{ma_dummy VSSA}}
+    foreach kind {A A M A A} {
+        if {$kind eq "A"} {
+            lappend units {ma_unit G G VSSA}
+        } else {
+            lappend units [list mb_iso G X$side D$side]
+        }
     }
+    lappend units {ma_dummy VSSA}
+    set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over n VSSA $units VDDA \
+        [list D$side G VSSA =VDDA X$side VDDA] [list full [list VDDA X$side]]]
+    dict set x_edges $side [list [dict get $row_tracks column,X$side] [dict get $row_tracks column,VDDA] $row_end]
 }
-lappend units {ma_dummy VSSA}
-# deep n-well keeps 4.5 um from every other n-well. XP and XN run between VDDA tracks, away from DP,
-# DN and G, since capacitance from them to any node but VDDA turns supply ripple into output current.
-set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over n VSSA $units VDDA {DP DN G VSSA =VDDA XP VDDA XN =VDDA}]
+
+# Drain-loop compensation beside each side's M_b line: the zero resistor, turned along the line,
+# from the end of X's own track, and the MIM capacitor after it, its top plate to the line's VDDA track
+lassign [layer_box loop_capacitor metal3] plate_left plate_bottom plate_right plate_top
+dict for {side found} $x_edges {
+    lassign $found y_x y_vdda end
+    set x_resistor [expr {$end + 800 + 4582}]
+    box values $x_resistor $y_x $x_resistor $y_x
+    getcell zero_resistor child 0 0 parent ll 90
+
+    # X to the resistor's near end
+    set near [expr {$x_resistor - 4200}]
+    rect metal2 [expr {$end - 100}] [expr {$y_x - 32}] $near [expr {$y_x + 32}]
+    via1 $near $y_x
+
+    # far end to the bottom plate by a metal3 tab. The generator also brings the bottom plate up to
+    # metal4 along one edge, so the cell is mirrored to turn that edge towards the resistor.
+    set far [expr {$x_resistor + 4200}]
+    set x_capacitor [expr {$far + 300 - $plate_left}]
+    box values $x_capacitor $y_x $x_capacitor $y_x
+    getcell loop_capacitor child 0 0 parent ll h
+    via1 $far $y_x
+    via2 $far $y_x
+    rect metal3 [expr {$far - 40}] [expr {$y_x - 100}] [expr {$x_capacitor + $plate_left + 100}] [expr {$y_x + 100}]
+
+    # top plate to VDDA past the bottom plate's far edge
+    set tie [expr {$x_capacitor + $plate_right + 450}]
+    rect metal2 [expr {$end - 100}] [expr {$y_vdda - 32}] $tie [expr {$y_vdda + 32}]
+    via2 $tie $y_vdda
+    via3 $tie $y_vdda
+    rect metal4 [expr {$x_capacitor + $plate_right - 200}] [expr {$y_vdda - 100}] [expr {$tie + 50}] [expr {$y_vdda + 100}]
+}
 
 # Current feeds of M_a (I_0 / 8 each, eight stacks) and of M_b (one stack a side), and the two stacks
-# of their gate line's diode VBL: two series devices a stack, in common centroid over two rows, with
-# the P side's stack over the N side's at the centre and the diode's stacks at opposite ends. Their
-# cascodes follow in the same pattern.
-set feeds {}
-set k 0
+# of their gate line's diode VBL: two series devices and their cascode a stack, in common centroid
+# over four lines, with the P side's stack over the N side's at the centre and the diode's stacks at
+# opposite corners.
+set k 1
 set r 1
-foreach pattern {{R S S P S S} {S S N S S R}} {
+set first 1
+foreach pattern {{R S S} {S P S} {S N S} {S S R}} {
     set units {{feed_dummy VDDA}}
-    set cascodes {{pcascode_dummy VDDA}}
+    set drains {}
+    set side {}
     foreach kind $pattern {
         switch $kind {
             S {
@@ -171,18 +230,16 @@ foreach pattern {{R S S P S S} {S S N S S R}} {
                 set drain VBL
                 incr r
             }
-            P { lassign {BPJ BPM XP} middle top drain }
-            N { lassign {BNJ BNM XN} middle top drain }
+            P { lassign {BPJ BPM XP XP} middle top drain side }
+            N { lassign {BNJ BNM XN XN} middle top drain side }
         }
-        lappend units [list feed_unit VBL $middle VDDA $middle VDDA] [list feed_unit VBL $top $middle $top $middle]
-        lappend cascodes [list pcascode_unit VCP $drain $top]
+        if {$drain ni [list {*}$drains $side]} { lappend drains $drain }
+        lappend units [list feed_unit VBL VDDA $middle VDDA $middle] [list feed_unit VBL $middle $top $middle $top] \
+            [list pcascode_unit VCP $top $drain]
     }
     lappend units {feed_dummy VDDA}
-    lappend cascodes {pcascode_dummy VDDA}
-    lappend feeds $units $cascodes
-}
-foreach units $feeds {
-    set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p VDDA $units]
+    set edges [row [expr {[lindex $edges 0] - ($first ? 2 : 1) * $spacing}] over p VDDA $units {} [list {*}$drains VDDA {*}$side ~ ~]]
+    set first 0
 }
 
 # Level shifters: each side's source followers in an n-well of their own, on their source
@@ -195,62 +252,29 @@ foreach side {P N} {
     set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p G$side $units]
 }
 
-# PMOS bias units: the level shifters' 10 uA sources and the wide-swing cascode gates' feed
+# PMOS bias units, each beside its cascode: the level shifters' 10 uA sources and the feed of the NMOS
+# cascode gate; then the wide-swing cascode gates' diode and the range switches. The switches' nets
+# take the middle tracks, which their short units reach.
 set units {{source_dummy VDDA}}
-foreach net {FSP[1] FSN[1] FSP[0] FSN[0] net11} {
-    lappend units [list source_unit VBP $net VDDA]
+foreach {source drain} {FSP[1] GP FSN[1] GN FSP[0] GP FSN[0] GN net11 VCNO} {
+    lappend units [list source_unit VBP $source VDDA] [list pcascode_unit VCP $drain $source]
 }
-lappend units {qp_unit VCPO VCPO VDDA} {source_dummy VDDA}
-set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p VDDA $units]
-
-set units {{pcascode_dummy VDDA}}
-foreach {drain source} {GP FSP[1] GN FSN[1] GP FSP[0] GN FSN[0] VCNO net11} {
-    lappend units [list pcascode_unit VCP $drain $source]
-}
-lappend units {pcascode_dummy VDDA}
-set edges [row [expr {[lindex $edges 0] - $spacing}] over p VDDA $units]
+lappend units {qp_unit VCPO VCPO VDDA} {switch_unit RANGEB VCPS VDDA} {switch_unit RANGEH VCPO VCPS} {source_dummy VDDA}
+set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p VDDA $units {} {GP GN VCPS VDDA VCPO ~ VCNO}]
 
 # NMOS cascode-gate diode, and the 10 uA sinks of the PMOS cascode gate and of VBL
 set units {{small_dummy VSSA} {qn_unit VCNO VCNO VSSA} {qs_unit VBN net10 VSSA} {qc_unit VCN VCPO net10}
     {qs_unit VBN net9 VSSA} {qc_unit VCN VBL net9} {small_dummy VSSA}}
 set edges [row [expr {[lindex $edges 0] - $spacing}] top n VSSA $units]
 
-# Drain-loop compensation: the zero resistor from XP (XN) and the MIM capacitor to VDDA, below the
-# rows. The N side sits lower, so that no wire of one side crosses the other's terminals.
-set base [expr {[lindex $edges 0] - $spacing - 4800}]
-foreach side {P N} x_resistor {600 1400} x_capacitor {3500 5500} drop {0 1500} {
-    set y [expr {$base - $drop}]
-    place zero_resistor $x_resistor $y
-    place loop_capacitor $x_capacitor [expr {$y - 4200}]
-
-    # resistor's upper end to X, through the spine bay
-    via1 $x_resistor [expr {$y + 4200}]
-    lappend tracks(X$side) [list [expr {$y + 4200}] $x_resistor]
-
-    # lower end to the capacitor's bottom plate, by a metal3 tab left of it
-    set bottom_y [expr {$y - 4200}]
-    set tab [expr {$x_capacitor - 786 - 150}]
-    via1 $x_resistor $bottom_y
-    rect metal2 $x_resistor [expr {$bottom_y - 32}] $tab [expr {$bottom_y + 32}]
-    rect metal3 [expr {$tab - 50}] [expr {$bottom_y - 100}] [expr {$x_capacitor - 700}] [expr {$bottom_y + 100}]
-    via2 $tab $bottom_y
-
-    # top plate to VDDA in metal4 over everything else
-    lappend tracks(VDDA) [list $bottom_y -1e9]
-    set vdda_y($side) $bottom_y
-}
-
 # ports of boola_core first, then every inner net that has tracks in more than one row
-set ports {VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG XN XNG}
+set ports {VDDA VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT XP XPG XN XNG RANGEH RANGEB}
 set inner {}
 foreach net [lsort [array names tracks]] {
     if {$net ni $ports && [llength $tracks($net)] > 1} { lappend inner $net }
 }
 # The drain loops' gate nodes must follow VDDA, so their spines sit between VDDA and VBL, which does.
-# XN's spine is the longer, so it runs beside XPG and XP. With the order XP, XN the N side carried about
-# 7 fF more than the P side (1.45 against 0.39 uA/V of ripple at tt). Of the places tried for XNG's spine,
-# between XP and VBL left the least ripple (0.62 uA/V at tt, against 0.74 to 1.04 elsewhere).
-set order {VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT VDDA XPG XN XP XNG VBL}
+set order {VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT RANGEH RANGEB VDDA XPG XN XP XNG VBL}
 foreach net $inner {
     if {$net ni $order} { lappend order $net }
 }
@@ -275,11 +299,6 @@ foreach track $tracks(VDDA) {
     if {$left > -1e8} {
         tap n [expr {$spine_x(VDDA) - 150}] [expr {$ty - 150}] [expr {$spine_x(VDDA) + 300}] [expr {$ty + 150}]
     }
-}
-foreach side {P N} x_capacitor {3500 5500} {
-    set y $vdda_y($side)
-    rect metal4 [expr {$spine_x(VDDA) - 50}] [expr {$y - 100}] [expr {$x_capacitor - 200}] [expr {$y + 100}]
-    via3 $spine_x(VDDA) $y
 }
 
 save boola_core

@@ -138,12 +138,16 @@ set gap 126
 # *dummy ties its gate and columns to the body net. pads is top or bottom, the side of the gate contacts,
 # or over: gate contacts on top and the source and drain tracks over the units' own diffusion, for
 # units tall enough to carry them. type n or p sets the taps; body is their net. extra adds tracks, and
-# order, where given, sets the source and drain tracks' order. Returns the y of the row's two outer edges, and
-# leaves the row's axis and placed units in row_axis and row_units. The first unit's left edge is at
-# row_origin.
+# order, where given, sets the source and drain tracks' order. A ~ in order is a track slot shared by
+# the nets that the order leaves out: each has a short track from its first to its last via and no
+# spine, so such a net must stay inside the row. options may give gates, the gate tracks' order, and
+# full, nets whose tracks run the row's whole length. Returns the y of the row's two outer edges, and
+# leaves the row's axis, placed units, tracks and right edge in row_axis, row_units, row_tracks and
+# row_end. The first unit's left edge is at row_origin.
 set row_origin 0
-proc row {top pads type body units {extra {}} {order {}}} {
-    global geometry track_pitch track_clearance gap tracks row_right row_origin
+set local_nets {}
+proc row {top pads type body units {extra {}} {order {}} {options {}}} {
+    global geometry track_pitch track_clearance gap tracks row_right row_origin local_nets
 
     # units along x
     set x $row_origin
@@ -185,10 +189,60 @@ proc row {top pads type body units {extra {}} {order {}}} {
         set pads top
         lappend column_nets $body {*}$extra
     }
+    if {[dict exists $options gates]} {
+        if {[lsort [dict get $options gates]] ne [lsort $gate_nets]} { error "gate order [dict get $options gates] is not of the nets $gate_nets" }
+        set gate_nets [dict get $options gates]
+    }
+    set full [expr {[dict exists $options full] ? [dict get $options full] : {}}]
+    set locals {}
     if {$order ne ""} {
-        set named [lsearch -all -inline -not -glob $order =*]
-        if {[lsort $named] ne [lsort $column_nets]} { error "track order $order is not of the nets $column_nets" }
+        set named [lsearch -all -inline -not -glob $order {[=~]*}]
+        set locals [lmap net $column_nets {expr {$net in $named ? [continue] : $net}}]
+        foreach net $named {
+            if {$net ni $column_nets} { error "track order $order is not of the nets $column_nets" }
+        }
+        if {[llength $locals] && "~" ni $order} { error "track order $order is not of the nets $column_nets" }
         set column_nets $order
+    }
+
+    # local nets into the shared slots, left to right, each slot taking the next net that starts past its end
+    set spans [dict create]
+    foreach unit $placed {
+        set rest [lassign $unit ux cell gate]
+        if {[string match *dummy $cell]} continue
+        foreach offset [dict get $geometry($cell) columns] net $rest {
+            if {$net ni $locals} continue
+            set cx [expr {$ux + $offset}]
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] x1 x2
+                dict set spans $net [list [expr {min($x1, $cx)}] [expr {max($x2, $cx)}]]
+            } else {
+                dict set spans $net [list $cx $cx]
+            }
+        }
+    }
+    set slot_ends [lmap entry [lsearch -all -inline $order ~] {expr {-1e9}}]
+    set slot_of [dict create]
+    foreach net [lsort -command [list apply {{spans a b} {
+            expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}}} $spans] $locals] {
+        if {$net in $local_nets || [info exists tracks($net)]} { error "net $net is local to this row but also used elsewhere" }
+        lappend local_nets $net
+        lassign [dict get $spans $net] x1 x2
+        set chosen -1
+        set slot 0
+        foreach end $slot_ends {
+            if {$x1 - $end >= 150} {
+                set chosen $slot
+                break
+            }
+            incr slot
+        }
+        if {$chosen < 0} { error "no free slot for the local net $net" }
+        lset slot_ends $chosen $x2
+        dict set slot_of $net $chosen
+    }
+    foreach net [concat $gate_nets $column_nets] {
+        if {$net in $local_nets} { error "net $net is local to another row" }
     }
     set upper [llength [expr {$pads eq "top" ? $gate_nets : $column_nets}]]
     set y [expr {$top - ($height + $track_clearance + $upper * $track_pitch + 270)}]
@@ -203,10 +257,14 @@ proc row {top pads type body units {extra {}} {order {}}} {
     set index 0
     set g $geometry([lindex $placed 0 1])
     set middle [expr {$y + ([dict get $g bottom] + [dict get $g top]) / 2}]
+    set slot 0
     foreach net $column_nets {
         if {[string match =* $net]} {
             # a shield: an extra track of the named net, with no via
             set key shield,[string range $net 1 end],$index
+        } elseif {$net eq "~"} {
+            set key slot,$slot
+            incr slot
         } else {
             set key column,$net
         }
@@ -226,6 +284,10 @@ proc row {top pads type body units {extra {}} {order {}}} {
         # columns on the body net go to the tap strip's own track
         dict set track_y column,$body [expr {$column_edge - $sign * 85}]
     }
+    dict for {net slot} $slot_of {
+        dict set track_y column,$net [dict get $track_y slot,$slot]
+    }
+    foreach key [dict keys $track_y slot,*] { dict unset track_y $key }
 
     foreach unit $placed {
         set rest [lassign $unit ux cell gate]
@@ -309,7 +371,13 @@ proc row {top pads type body units {extra {}} {order {}}} {
     # each track ends just past its last via, to keep its coupling to its neighbours small
     dict for {key ty} $track_y {
         set net [lindex [split $key ,] 1]
+        if {[dict exists $slot_of $net]} {
+            lassign [dict get $spans $net] x1 x2
+            rect metal2 [expr {$x1 - 50}] [expr {$ty - 32}] [expr {$x2 + 50}] [expr {$ty + 32}]
+            continue
+        }
         set end [expr {[info exists via_x($ty)] ? [tcl::mathfunc::max {*}$via_x($ty)] + 100 : $right}]
+        if {$net in $full} { set end $right }
         rect metal2 $left [expr {$ty - 32}] $end [expr {$ty + 32}]
         lappend tracks($net) [list $ty $left]
     }
@@ -330,6 +398,8 @@ proc row {top pads type body units {extra {}} {order {}}} {
     # the row's axis and units, for a script that adds to the row
     set ::row_axis $y
     set ::row_units $placed
+    set ::row_tracks $track_y
+    set ::row_end $right
 
     set low [expr {min($gate_edge, $column_edge) - 170}]
     set high [expr {max($gate_edge, $column_edge) + 170}]
