@@ -108,6 +108,15 @@ Ripple after the N side's break pins
    1.04 uA/V. Between XP and VBL it reads 0.62 uA/V, which the layout keeps. The limit is 5 uA/V. The
    core's redraw for the second gain range must balance the four spines again.
 
+Ripple after the core's folding
+   With the core folded and redrawn for the second gain range, the ripple at tt was 0.96 uA/V (psr, one
+   run, front end extracted). XP and XN were placed as mirror images in every folded array, yet whichever
+   of their two spines ran outside the other carried about 1.6 fF more to quiet nets, most of it to DN
+   and VSSA, because DN's spine came right after VBL. Five more nets that follow VDDA (CA, VCPO, VCPS,
+   net1 and net4) now come after VBL, and the n-well under the spines reaches as far past VBL as past
+   VDDA. The two sides' capacitance to quiet nets now differs by 0.10 fF, and the ripple at tt is
+   0.87 uA/V.
+
 Start-up figure and trapezoidal ringing
    With the extracted core the startup row read 17.5 us at ss -40 C in the CI run of a202163, against 4.2
    to 5.9 us before. The output alternated by about +-1 uA from one 100 ns step to the next for over 10

@@ -274,7 +274,10 @@ foreach net [lsort [array names tracks]] {
     if {$net ni $ports && [llength $tracks($net)] > 1} { lappend inner $net }
 }
 # The drain loops' gate nodes must follow VDDA, so their spines sit between VDDA and VBL, which does.
-set order {VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT RANGEH RANGEB VDDA XPG XN XP XNG VBL}
+# Past VBL come further nets that follow VDDA, so that the outer X spine is no nearer a quiet spine
+# than the inner one. With DN next to VBL, whichever of XP and XN ran outside carried about 1.6 fF
+# more to quiet nets than the other.
+set order {VSSA ZP ZN VTIG ICTRL VBN VCN VBP VCP OUT RANGEH RANGEB VDDA XPG XN XP XNG VBL CA VCPO VCPS net1 net4}
 foreach net $inner {
     if {$net ni $order} { lappend order $net }
 }
@@ -292,7 +295,7 @@ foreach net {XPG XNG XP XN VBL VDDA} {
         if {$left > -1e8} { lappend ys $ty }
     }
 }
-rect nwell [expr {$spine_x(VBL) - 150}] [expr {[tcl::mathfunc::min {*}$ys] - 400}] \
+rect nwell [expr {$spine_x(VBL) - 400}] [expr {[tcl::mathfunc::min {*}$ys] - 400}] \
     [expr {$spine_x(VDDA) + 400}] [expr {[tcl::mathfunc::max {*}$ys] + 400}]
 foreach track $tracks(VDDA) {
     lassign $track ty left
