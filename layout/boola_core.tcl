@@ -67,7 +67,8 @@ set edges [row 0 top n VSSA {
 # Drain loops: M47P (A), MOP (B), M47N (C) and MON (D), eight 75 um units each, every unit beside
 # its cascode on its own middle net. Two lines, the second the first turned about the array's centre
 # with P and N swapped, so that each device and each side's mirror image share one centroid. The
-# always-on units MOP0 and MON0 sit at the centre, one on each line.
+# always-on units MOP0 and MON0 sit at the centre, one on each line. XPG and XNG take the middle gate
+# tracks and run the whole line, so that both have the same length and neighbours.
 set loop_nets {A {XPG net1 VCPO DP} B {XPG FPS VCPS OUT} C {XNG net4 VCPO DN} D {XNG FNS VCPS NM}}
 set loop_pattern {B A C D D C A B B A C D D C A B}
 set swapped {A C B D C A D B}
