@@ -193,6 +193,16 @@ Figures lost between plots
    them. The startup and ota_loop benches read zero-length vectors and printed nothing. They now carry such
    values in control variables (`set name = $&vector`).
 
+Supply ramp stalling on the schematic core
+   With the range level shifter added to the top, the power and startup benches' supply-ramp transients
+   stalled at time steps near 1e-19 s between 4 and 11 us when the core was simulated from its
+   schematic (tt). They run as before on the extracted core, which every chain bench in CI uses. The
+   stall went away with the shifter replaced by ideal levels, or with a 1 TOhm shunt on every node, and
+   stayed with the range switches removed or 20 fF on RANGEH and RANGEB, so some node of the shifter or
+   of the core floats while the supplies are low. It is not found yet. Runs on the schematic core
+   (make mismatch, the plot benches) may need `.option rshunt=1e12`, which moves no figure of the cal
+   bench by more than 0.05 nA.
+
 Input current missing from transients
    The input source carried its DC value only for the operating point, and a sine of zero offset in the
    transient. The startup bench therefore saw no input, the chain sat at zero output and read 1000 us.
