@@ -2,11 +2,12 @@ BOOLA current-controlled current amplifier
 ==========================================
 
 BOOLA amplifies a current by a gain that a control current sets, gain = ICTRL / 12.5 uA over ICTRL from
-1 to 12.5 uA (gain 0.08 to 1). It is made for the excitation loop of a capacitive-sensor ASIC, where it
-sets the amplitude of the sine current, and it holds THD under 0.5 % across a +-100 uA input. It is built
+1 to 12.5 uA (gain 0.08 to 1), or ICTRL / 100 uA (gain 0.01 to 0.125) in the low range that the RANGE pin
+selects. It is made for the excitation loop of a capacitive-sensor ASIC, where it sets the amplitude of
+the sine current, and it holds THD under 0.5 % across a +-100 uA input. It is built
 from the 5 V devices of SKY130 (nfet_g5v0d10v5, pfet_g5v0d10v5) on a 3.0 to 3.6 V analog supply, and
-trims its own input offset at every reset with a 6-bit DAC, a StrongARM comparator and a small SAR
-sequencer (boola_cal) on the 1.8 V logic supply.
+trims its own offset with a 6-bit DAC, a StrongARM comparator and a small SAR sequencer (boola_cal) on the
+1.8 V logic supply, with a code of its own for each range.
 
 The input current is converted to a differential voltage across two triode NMOS loads and converted back
 by a triode NMOS transconductor of the same device type and length, whose drain voltage is regulated at a
@@ -26,7 +27,7 @@ Block diagram
                                                                                                      |
                                    IOUT <---[pin switch | 200 kOhm to VCAL]<-------------------------+
                                                      |
-                                          [StrongARM comparator]--> CMP --> boola_cal --> TRIM, CAL, STROBE
+                                          [StrongARM comparator]--> CMP --> boola_cal --> TRIM, CAL, STROBE, RANGE
 
 Pins
 ----
@@ -67,9 +68,12 @@ Pins
    * - CMP
      - out
      - comparator decision, 1 when current flows out of the core
+   * - RANGE
+     - in
+     - gain range, 1 selects the low range (gain ICTRL / 100 uA)
 
-boola_cal takes CLK (1 MHz), RST_N and CMP, and drives TRIM[5:0], CAL, STROBE and BUSY, all in the VDDD
-domain.
+boola_cal takes CLK (1 MHz), RST_N, CMP and RANGE_REQ, and drives TRIM[5:0], CAL, STROBE, BUSY and RANGE,
+all in the VDDD domain.
 
 Operating conditions
 --------------------
@@ -425,6 +429,31 @@ negative, so the residual lies between -0.5 uA (one LSB) and zero, and is held u
      - 58
 
 The calibration needs the input open (no current into IIN) and ICTRL at 12.5 uA while BUSY is high.
+
+The low range has a trim code of its own, because the range-0 code cancels an offset of which the output
+copies' share scales with the copies, and one unit of eight leaves a different residue. The first time
+RANGE_REQ is high after the range-0 search, boola_cal raises RANGE and BUSY, waits nine cycles with CAL
+high and searches the six bits again, 45 cycles in all. One LSB is then 62.5 nA at the output and 12.5 mV
+on the 200 kOhm. After that search RANGE follows RANGE_REQ through two flops and TRIM shows the active
+range's code. No further search runs until the next reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step of the low range's search
+     - Cycles at 1 MHz
+   * - RANGE_REQ through two flops
+     - 2
+   * - RANGE = 1, BUSY = 1, then CAL = 1 and settling
+     - 9
+   * - six bits as above
+     - 36
+   * - CAL = 0, BUSY = 0, code held
+     -
+
+If RANGE_REQ is high already at reset, the low range's search follows the range-0 search at once and
+BUSY falls 102.5 us after RST_N rises. A change of RANGE_REQ during either search takes effect when the
+search ends.
 
 Model
 -----

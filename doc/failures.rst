@@ -56,6 +56,15 @@ TI gate replica headroom
 Transconductor core
 -------------------
 
+Range switch too weak for the supply ripple
+   The first cut tied VCPS, the cascode gate of the seven switched output units, to VCPO through one
+   4/0.5 PMOS with its gate at ground. At ss -40 C its on-resistance with the gates and wiring of VCPS
+   made a pole near 1 MHz, so VCPS lagged VCPO, and the extracted chain's ripple rose from 0.90 to
+   1.69 uA/V (CI run of 49e37e6), although it stayed at 0.87 at tt. Shorting VCPS to VCPO in the
+   extracted netlist gave 0.89, a 40 um PMOS 1.03 and a 1 pF capacitor to VDDA 1.52. An NMOS of 4/0.5
+   in parallel, its gate on RANGEB, makes the switch a transmission gate and brings the ripple to 0.79
+   to 0.93 uA/V at the four corners (psr, drawn core extracted).
+
 Drain regulation starved at low control current
    With M_b sized as the V_DS reference and carrying I_0 - ICTRL, its current also flows into the gm
    device's drain. At ICTRL = 1 uA the gm device carries only about 12 uA at 10 mV of V_DS, less than the

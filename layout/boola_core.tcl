@@ -37,6 +37,7 @@ device qp_unit sky130_fd_pr__pfet_g5v0d10v5 {w 7 l 2 nf 1 guard 0 botc 0}
 device pcascode_unit sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 1 nf 1 guard 0 botc 0}
 device switch_unit sky130_fd_pr__pfet_g5v0d10v5 {w 4 l 0.5 nf 1 guard 0 botc 0}
 device qn_unit sky130_fd_pr__nfet_g5v0d10v5 {w 3 l 2 nf 1 guard 0 botc 0}
+device nswitch_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 0.5 nf 1 guard 0 botc 0}
 device qs_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 2 nf 1 guard 0 botc 0}
 device qc_unit sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 1 nf 1 guard 0 botc 0}
 device small_dummy sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 2 nf 1 guard 0 botc 0}
@@ -263,9 +264,10 @@ foreach {source drain} {FSP[1] GP FSN[1] GN FSP[0] GP FSN[0] GN net11 VCNO} {
 lappend units {qp_unit VCPO VCPO VDDA} {switch_unit RANGEB VCPS VDDA} {switch_unit RANGEH VCPO VCPS} {source_dummy VDDA}
 set edges [row [expr {[lindex $edges 0] - 2 * $spacing}] over p VDDA $units {} {GP GN VCPS VDDA VCPO ~ VCNO}]
 
-# NMOS cascode-gate diode, and the 10 uA sinks of the PMOS cascode gate and of VBL
+# NMOS cascode-gate diode, the 10 uA sinks of the PMOS cascode gate and of VBL, and the NMOS half of
+# the range switch from VCPO to VCPS
 set units {{small_dummy VSSA} {qn_unit VCNO VCNO VSSA} {qs_unit VBN net10 VSSA} {qc_unit VCN VCPO net10}
-    {qs_unit VBN net9 VSSA} {qc_unit VCN VBL net9} {small_dummy VSSA}}
+    {qs_unit VBN net9 VSSA} {qc_unit VCN VBL net9} {nswitch_unit RANGEB VCPS VCPO} {small_dummy VSSA}}
 set edges [row [expr {[lindex $edges 0] - $spacing}] top n VSSA $units]
 
 # ports of boola_core first, then every inner net that has tracks in more than one row

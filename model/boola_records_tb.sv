@@ -1,5 +1,6 @@
-// Long records on the model: the control law, THD against input amplitude, many calibrations and one
-// calibration's sequence. +record=law|thd|cal|sequence picks one and +out=FILE names its listing. The
+// Long records on the model: the control law in both ranges, THD against input amplitude, many
+// calibrations and one calibration's sequence. +record=law|law_low|thd|cal|sequence picks one and
+// +out=FILE names its listing. The
 // model's parameters come from boola_params.svh, written by the model bench at one corner.
 
 `timescale 1ns / 1ps
@@ -16,6 +17,7 @@ module boola_records_tb;
   logic [5:0] trim;
   logic [5:0] trim_forced;
   logic use_logic = 1'b0;
+  logic range_forced = 1'b0;
 
   boola #(
 `include "boola_params.svh"
@@ -24,7 +26,7 @@ module boola_records_tb;
     .VDDA(vdda), .VSSA(0.0), .VDDD(vddd), .VSSD(0.0),
     .IIN(iin), .IOUT(iout), .ICTRL(ictrl), .IREF(10.0e-6),
     .TRIM(use_logic ? trim : trim_forced), .CAL(use_logic ? cal : 1'b0),
-    .STROBE(use_logic ? strobe : 1'b0), .CMP(cmp), .RANGE(1'b0)
+    .STROBE(use_logic ? strobe : 1'b0), .CMP(cmp), .RANGE(range_forced)
   );
 
   boola_cal calibration (
@@ -84,7 +86,8 @@ module boola_records_tb;
     #(dut.T_START_NS + 5000.0);
 
     // gain against control current, 1 to 12.5 uA in 0.25 uA steps
-    if (record == "law") begin
+    if (record == "law" || record == "law_low") begin
+      range_forced = record == "law_low";
       for (int step = 0; step <= 46; step++) begin
         control = 1.0e-6 + 0.25e-6 * step;
         measure_gain(control, gain);

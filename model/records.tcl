@@ -70,7 +70,7 @@ foreach corner $corners {
     if {[catch {exec iverilog -g2012 -I $run -o $image rtl/boola_cal.sv model/boola.sv model/boola_records_tb.sv 2>@1} message]} {
         fail "iverilog at $corner: $message"
     }
-    set records {law thd cal}
+    set records {law law_low thd cal}
     if {$corner eq "tt"} {lappend records sequence}
     foreach record $records {
         puts "$record at $corner"
@@ -85,6 +85,12 @@ foreach corner $corners {
     set gains [dict create]
     foreach row $law {
         dict set gains [format %.2f [expr {[lindex $row 0] * 1e6}]] [lindex $row 1]
+    }
+    set law_low [read_rows $work/$corner/law_low.txt 2]
+    set linearity_low [linearity::percent $law_low]
+    set gains_low [dict create]
+    foreach row $law_low {
+        dict set gains_low [format %.2f [expr {[lindex $row 0] * 1e6}]] [lindex $row 1]
     }
 
     # THD of the last period at each amplitude
@@ -120,6 +126,7 @@ foreach corner $corners {
     set boundary [settling::summary $run/loop_boundary.txt 1e4 0.5 0.01]
 
     dict set summary $corner [dict create bench $bench linearity $linearity gains $gains \
+        linearity_low $linearity_low gains_low $gains_low \
         distortion $distortion count [llength $rows] wrong $wrong worst $worst \
         low_end $low_end high_end $high_end loop $loop boundary $boundary]
 }
@@ -156,16 +163,20 @@ foreach corner $corners {
 lappend page ""
 
 lappend page "Control law" "-----------" ""
-lappend page {Gain against ICTRL from 1 to 12.5 uA in 0.25 uA steps. Linearity is the largest deviation from the
-least-squares straight line through all 47 points, in percent of the line's value; the specification's
-row holds the transistors to 12 % over six points.}
+lappend page {Gain against ICTRL from 1 to 12.5 uA in 0.25 uA steps, in range 0 and in the low range. Linearity
+is the largest deviation from the least-squares straight line through all 47 points, in percent of the
+line's value; the specification's row holds the transistors to 12 % over six points in range 0.}
 lappend page ""
 lappend page ".. list-table::" "   :header-rows: 1" ""
-lappend page "   * - Corner" "     - Gain at 1 uA" "     - Gain at 7.5 uA" "     - Gain at 12.5 uA" "     - Linearity (%)"
+lappend page "   * - Corner" "     - Range" "     - Gain at 1 uA" "     - Gain at 7.5 uA" "     - Gain at 12.5 uA" \
+    "     - Linearity (%)"
 foreach corner $corners {
-    set gains [dict get $summary $corner gains]
-    lappend page "   * - $corner" "     - [cell [dict get $gains 1.00] %.4f]" "     - [cell [dict get $gains 7.50] %.4f]" \
-        "     - [cell [dict get $gains 12.50] %.4f]" "     - [cell [dict get $summary $corner linearity] %.2f]"
+    foreach {range suffix} {0 "" 1 _low} {
+        set gains [dict get $summary $corner gains$suffix]
+        lappend page "   * - $corner" "     - $range" "     - [cell [dict get $gains 1.00] %.4f]" \
+            "     - [cell [dict get $gains 7.50] %.4f]" "     - [cell [dict get $gains 12.50] %.4f]" \
+            "     - [cell [dict get $summary $corner linearity$suffix] %.2f]"
+    }
 }
 lappend page ""
 

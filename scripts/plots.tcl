@@ -22,7 +22,7 @@ foreach tool {gnuplot signoff} {
     }
 }
 foreach corner $corners {
-    foreach name {law.txt thd.txt} {
+    foreach name {law.txt law_low.txt thd.txt} {
         if {![file exists $records/$corner/$name]} {
             fail "$records/$corner/$name is missing: run make records first"
         }
@@ -188,8 +188,10 @@ foreach corner $corners {
     set colour [dict get $colours $corner]
     lappend lines "'$records/$corner/law.txt' using (\$1*1e6):2 with lines lc rgb '$colour' title '$corner, model'"
     lappend lines "'[bench_file ctrl $corner ctrl_gain.txt]' using (\$1*1e6):2 with points pt 7 lc rgb '$colour' title '$corner, transistors'"
+    lappend lines "'$records/$corner/law_low.txt' using (\$1*1e6):2 with lines dt 2 lc rgb '$colour' notitle"
+    lappend lines "'[bench_file ctrl $corner ctrl_gain_low.txt]' using (\$1*1e6):2 with points pt 6 lc rgb '$colour' notitle"
 }
-plot plot_gain "set title 'Gain against ICTRL'
+plot plot_gain "set title 'Gain against ICTRL, range 0 (solid) and the low range (dashed)'
 set xlabel 'ICTRL (uA)'
 set ylabel 'Gain (A/A)'
 plot [join $lines {, }]"

@@ -77,7 +77,9 @@ T {bias units, 10 uA} 560 290 0 0 0.2 0.2 {}
 T {bias units, 10 uA} 990 50 0 0 0.2 0.2 {}
 T {Range switches} 1160 -60 0 0 0.35 0.35 {}
 T {VCPS is VCPO in range 0 and VDDA in the
-low range; they carry only gate charge} 1160 220 0 0 0.2 0.2 {}
+low range; they carry only gate charge. MSN
+keeps VCPS on VCPO at 1 MHz where MSP alone
+is weak (ss -40 C), for the supply ripple} 1160 220 0 0 0.2 0.2 {}
 
 
 N -1820 -560 -1740 -560 {lab=ZP}
@@ -1194,3 +1196,20 @@ N 1260 70 1260 130 {lab=VCPS}
 C {devices/lab_pin.sym} 1260 100 0 1 {name=ls5 sig_type=std_logic lab=VCPS}
 C {devices/ipin.sym} 1220 40 0 0 {name=p15 lab=RANGEB}
 C {devices/ipin.sym} 1220 160 0 0 {name=p16 lab=RANGEH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 160 0 0 {name=MSN
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 160 0 1 {name=ls6 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1380 160 0 0 {name=ls7 sig_type=std_logic lab=RANGEB}
+N 1260 130 1420 130 {lab=VCPS}
+N 1260 190 1420 190 {lab=VCPO}

@@ -246,9 +246,11 @@ hysteresis.
 | 1 | ICTRL / 100 uA, 0.01 to 0.125 | +-1 to +-12.5 uA | 471 uA |
 
 The drain loops' output copies MOP and MON (600/1.5 um, 144 uA each at zero input) are each eight units
-of 75 um with a cascode unit of their own. Units 7 to 1 have their cascode gates on VCPS, which two small
-PMOS switches tie to VCPO in range 0 and to VDDA in the low range, where those units carry no current.
-The switches carry only gate charge. The loop devices and the gate nodes XP and XN are as before, so the
+of 75 um with a cascode unit of their own. Units 7 to 1 have their cascode gates on VCPS, which a
+transmission gate (MSP and MSN) ties to VCPO in range 0 and a PMOS switch (MSU) ties to VDDA in the low
+range, where those units carry no current. The switches carry only gate charge, but VCPS must follow
+VCPO at 1 MHz, or the seven cascodes turn supply ripple into output current: with the PMOS pass alone
+the ripple at ss_cold was 1.69 uA/V (doc/failures.rst). The loop devices and the gate nodes XP and XN are as before, so the
 loops see the low range only through the switched units' gate capacitance (vds_loop opens both loops in
 both ranges). The NMOS output mirror stays whole and runs at one eighth of its density in the low range,
 because a unit turned off at its cascode would still hang its gate on the mirror node, and its pole is
@@ -341,7 +343,7 @@ share one track slot, each with a short track of its own and no spine. The pictu
 | feeds of M_a and M_b, four lines | stacks R S S, S P S, S N S, S S R, each two series devices and their cascode | the feeds of M_a and M_b, and VBL's diode, in common centroid |
 | level shifters, two rows | MFP and MFN, each side in an n-well on its own source | |
 | bias units | the level shifters' sources and the NMOS cascode gate's feed beside their cascodes, MQP, and the range switches MSU and MSP | the switches' nets take the middle tracks, which their short units reach |
-| small NMOS devices | MQN, and the sinks of VCPO and VBL | |
+| small NMOS devices | MQN, the sinks of VCPO and VBL, and the range switch's NMOS half MSN | |
 
 Each switched output unit keeps its own middle net between copy and cascode (FPS[1] to FPS[7] and
 FNS[1] to FNS[7]), apart from net3 and net6 of the always-on units, because joined to those the one
@@ -496,21 +498,20 @@ commit 77c1b1b found the fault caught.
 
 ## Area
 
-The drawn blocks' areas, as `signoff run` reports them for commit 77c1b1b (boola_core from
-signoff/core.toml, the others from signoff/frontend.toml):
+The drawn blocks' areas, as `signoff run` reports them (boola_core from signoff/core.toml at commit
+fc1b143, the others from signoff/frontend.toml at commit 77c1b1b, unchanged since):
 
 | Block | Area (um2) | Extracted wiring capacitance (pF) |
 |---|---|---|
-| boola_core | 314,140 | 11.28 |
+| boola_core | 150,520 | 10.99 |
 | boola_ccii | 21,904 | 1.25 |
 | boola_split | 10,376 | 0.76 |
 | boola_trim | 31,671 | 4.78 |
-| total | 378,091 | |
+| total | 214,471 | |
 
-The plan's target for the whole macro is 0.45 mm2 with the core as first drawn, which leaves about
-72,000 um2 for the bias, the comparator, the eight level shifters, the calibration switch and the top's
-own wiring, none of them drawn yet. The core's folding for the second gain range is meant to bring the
-macro down further.
+The plan's target for the whole macro is 0.3 mm2 with the core folded, which leaves about 85,500 um2
+for the bias, the comparator, the nine level shifters, the calibration switch and the top's own wiring,
+none of them drawn yet.
 
 ## Where the design departs from the plan
 
