@@ -100,6 +100,34 @@ Operating conditions
    * - Source at IIN
      - 1 MOhm or more, at most 8 pF (see Conditions of use)
 
+Gain ranges
+-----------
+
+RANGE selects one of two gain ranges, which overlap from gain 0.08 to 0.125.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RANGE
+     - Gain
+     - Output at +-100 uA input
+   * - 0
+     - ICTRL / 12.5 uA, 0.08 to 1
+     - +-8 to +-100 uA
+   * - 1
+     - ICTRL / 100 uA, 0.01 to 0.125
+     - +-1 to +-12.5 uA
+
+In both ranges the gain follows the gm stage's square-root steering law, close to proportional to
+ICTRL. In the low range seven of the eight units of each output copy are turned off at their cascode
+gates, so the output carries one eighth of the range-0 current, and the core draws about 250 uA less.
+The drain loops and the input are the same in both ranges, so THD, bandwidth and loop margins are close
+to those of range 0 (table below).
+
+A change of RANGE at zero input settles within @RANGE_CHANGE@ us of the RANGE_REQ edge, which includes the two
+synchroniser cycles of boola_cal. The switched cascodes move about 1 pC into the output, most of it
+within 200 ns of the change (@CHARGE@ pC over the corners and both directions in the cal bench).
+
 Electrical characteristics
 --------------------------
 
@@ -300,7 +328,19 @@ Offset at gains other than 1
    work: that offset lies beyond the trim's +16 and -15.5 uA, and at gain 0.08 one LSB moves the 200 kOhm
    node by only 8 mV, less than the comparator's 10 mV offset budget. Calibrate at ICTRL = 12.5 uA. At low
    gain an output offset of a few microamperes stays, and the load (for example a sensor's DC servo) must
-   absorb it.
+   absorb it, unless the low range is used, whose own trim leaves at most @LOWOFF@ uA at the output at
+   ICTRL = 12.5 uA and @LOWOFF1@ uA at 1 uA (five samples a corner).
+
+Use in an amplitude loop
+   The model bench runs the model closed-loop in a sensor's amplitude loop with boola_cal: a 10 kHz sine
+   of 100 uA peak into IIN, IOUT into the sensor's capacitance C_S (50 pF to 2.5 nF) with a DC servo on
+   its node, a peak detector and an integrating controller on ICTRL (1 to 12.5 uA) that changes range at
+   gains 0.09 and 0.11. Every case settles within 1 % of 0.5 V peak in at most @SETTLE@ periods from
+   reset and after 20 % steps of C_S, with a settled error of at most @AMPERR@ %, and the cases placed at
+   the switching points change range at most @CHANGES@ times (rows loop_settle_periods,
+   loop_amplitude_error_pct and loop_range_changes, model). The first change into the low range runs
+   its 45 us search, which the loop rides through with ICTRL held at 12.5 uA and the excitation at zero.
+   doc/records.rst lists every case at each corner.
 
 Reset and calibration timing
    Hold RST_N low until VDDA, VDDD, IREF and ICTRL are up, and release it no earlier than the end of the
@@ -468,4 +508,5 @@ with its own cubic terms and output offset, then a front-end pole and a core pol
 feedthrough at the ripple figure. CAL opens the pin and the comparator reads the sign of the core's
 current on STROBE's rising edge. The model bench (signoff/boola.toml, bench model) simulates the blocks at
 each corner, writes the parameters, and compares the model's gain at ICTRL = 7.5 uA with the whole chain's
-(row model_gain). The records of doc/records.rst run on it.
+(row model_gain), in the low range too with that range's gain factor, offset and pole (row
+model_gain_low_range). The records of doc/records.rst and the amplitude loop run on it.

@@ -142,8 +142,8 @@ lappend page "Records on the model" "====================" ""
 lappend page {The records below are too long for CI, so they run on the real-number model of the analog top
 (model/boola.sv) in Icarus. At each corner the model bench simulates the blocks on transistors, with the
 core extracted, and writes the model's parameters. The same bench compares the model's gain at
-ICTRL = 7.5 uA in each range with the whole chain's, which is the check that the specification holds
-the model to (rows model_gain and model_gain_low_range, at most 3 %). The figures here come from the
+ICTRL = 7.5 uA in each range with the whole chain's (rows model_gain, the specification's, and
+model_gain_low_range, the project's, at most 3 % each). The figures here come from the
 model unless a column says otherwise.}
 lappend page ""
 lappend page "They were made by ``make records`` (model/records.tcl) on revision $revision, with\n$calibrations calibrations a corner." ""
@@ -238,8 +238,8 @@ between them.}
 lappend page ""
 lappend page {The periods to settle are counted from reset or from the step to the first period after which
 the sensor's amplitude (the fundamental of each period) stays within 1 % of 0.5 V. The error is the
-worst of the phase's last ten periods, and ICTRL and the range are read at its end. The specification
-asks for settling within 50 periods.}
+worst of the phase's last ten periods, and ICTRL and the range are read at its end. The project's row
+loop_settle_periods allows at most 50 periods.}
 lappend page ""
 lappend page ".. list-table::" "   :header-rows: 1" ""
 lappend page "   * - Corner" "     - C_S (pF)" "     - From" "     - Periods to settle" "     - ICTRL (uA)" "     - Range" \
@@ -256,8 +256,8 @@ foreach corner $corners {
 lappend page ""
 lappend page {Two more cases place C_S where the settled gain lies on a switching point, found from the model's
 gain there, and reach it by a 20 % step from the range that the loop would leave. The case at the upper
-point enters the low range once on its way there, so it may change range twice in all. The
-specification allows at most two changes.}
+point enters the low range once on its way there, so it may change range twice in all. The project's
+row loop_range_changes allows at most two changes.}
 lappend page ""
 lappend page ".. list-table::" "   :header-rows: 1" ""
 lappend page "   * - Corner" "     - Switching point" "     - C_S (pF)" "     - Periods to settle" "     - ICTRL (uA)" \

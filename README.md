@@ -527,7 +527,10 @@ cascodes MC1 and MC2 carry 30 uA, because the plan's indirect compensation throu
 left the loop on a shelf at about -5 dB from 6 to 20 MHz, with only 4.4 dB of gain margin. The loop now
 keeps more than 10 dB at every crossing of -180 degrees from 0.5 to 8 pF of source capacitance, and
 the input resistance is a few ohms instead of about one, because the cascodes at three times the
-current have less output resistance. The design review in doc/ keeps each departure with its reason,
+current have less output resistance. In the low range only the PMOS output copies are switched, and
+the NMOS output mirror stays whole at one eighth of its current density, because a mirror unit turned
+off at its cascode would still load the mirror node with its gate. The design review in doc/ keeps each
+departure with its reason,
 and doc/failures.rst each failure met on the way.
 
 ## Use
