@@ -353,7 +353,7 @@ Reset and calibration timing
 Output compliance
    With 100 uA sourced or sunk at gain 1, the output holds its current up to the pin voltages below, from
    mid-supply, before its output resistance falls under 100 kOhm (compliance bench of ``make plots``, 0.2 V
-   steps, transistors with the drawn blocks extracted, commit 0ddc4bb). The architecture's target was VDDA / 2 +-
+   steps, transistors with the drawn blocks extracted, commit 24741a7). The architecture's target was VDDA / 2 +-
    1.15 V at 3.0 V, which the 0.2 V steps show only to 1.1 V; it stays listed in signoff/pending. Over that
    range the output current moves by up to 1 uA a volt at ss_cold, its output resistance being about 1 MOhm.
 
@@ -384,15 +384,17 @@ Typical curves
 --------------
 
 Each plot is made by ``make plots`` (scripts/plots.tcl, gnuplot) after ``make records``, and its title
-says whether it comes from the transistors or the model. They were made on the sources of commit 0ddc4bb,
-whose circuits equal those of the CI run above, with the drawn blocks extracted, and with the model's
-records of doc/records.rst (the same revision).
+says whether it comes from the transistors or the model. They were made on the circuits of commit 24741a7,
+which equal those of the CI run above, with the drawn blocks extracted, and with the model's records of
+doc/records.rst (the same revision).
 
 .. image:: plot_gain.png
 
-Gain against ICTRL at the four corners: the transistors at the ctrl bench's six points, and the model's
-square-root steering law in 0.25 uA steps. At 7.5 uA the model lies within 2.3 % of the transistors at every
-corner (row model_gain), mostly below them, because the law leaves out what bends the real steering.
+Gain against ICTRL at the four corners in both ranges, on logarithmic axes: the transistors at the ctrl
+bench's six points, and the model's square-root steering law in 0.25 uA steps. At 7.5 uA the model lies
+within @MODELGAIN@ % of the transistors at every corner in range 0 (row model_gain) and within @MODELLOW@ % in the
+low range (row model_gain_low_range), mostly below them, because the law leaves out what bends the real
+steering.
 
 .. image:: plot_thd.png
 

@@ -194,6 +194,10 @@ foreach corner $corners {
 plot plot_gain "set title 'Gain against ICTRL, range 0 (solid) and the low range (dashed)'
 set xlabel 'ICTRL (uA)'
 set ylabel 'Gain (A/A)'
+set logscale xy
+set xrange \[0.9:14\]
+set yrange \[0.007:1.5\]
+set key bottom right
 plot [join $lines {, }]"
 
 set lines {}
