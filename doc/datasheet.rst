@@ -120,18 +120,18 @@ RANGE selects one of two gain ranges, which overlap from gain 0.08 to 0.125.
 
 In both ranges the gain follows the gm stage's square-root steering law, close to proportional to
 ICTRL. In the low range seven of the eight units of each output copy are turned off at their cascode
-gates, so the output carries one eighth of the range-0 current, and the core draws about 250 uA less.
+gates, so the output carries one eighth of the range-0 current, and the core draws 190 to 330 uA less.
 The drain loops and the input are the same in both ranges, so THD, bandwidth and loop margins are close
 to those of range 0 (table below).
 
-A change of RANGE at zero input settles within @RANGE_CHANGE@ us of the RANGE_REQ edge, which includes the two
-synchroniser cycles of boola_cal. The switched cascodes move about 1 pC into the output, most of it
-within 200 ns of the change (@CHARGE@ pC over the corners and both directions in the cal bench).
+A change of RANGE at zero input settles within 2.3 us of the RANGE_REQ edge, which includes the two
+synchroniser cycles of boola_cal. The switched cascodes move 0.7 to 3.3 pC into the output, most of it
+within 200 ns of the change (cal bench, both directions, every corner).
 
 Electrical characteristics
 --------------------------
 
-Every figure comes from one run of ``.ci/run`` on a clean clone of commit 77c1b1b (``signoff run signoff/boola.toml``),
+Every figure comes from one run of ``.ci/run`` on a clean clone of commit a59804e (``signoff run signoff/boola.toml``),
 at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). "Least" and
 "greatest" are over the four corners, and "tt" is the typical corner (for rows with mismatch samples, the worst sample
 there). The transistor figures simulate the drawn blocks (the core, the conveyor, the splitter and the trim DAC) from
@@ -162,9 +162,9 @@ for all three configurations, boola, core and frontend.
      - extracted blocks
    * - THD as above, 5 mismatch samples at tt (%), row thd_mismatch
      - at most 0.5
-     - 0.229
+     - 0.208
      -
-     - 0.288
+     - 0.284
      - extracted blocks
    * - THD at tt (%), row thd_typical, stretch
      - at most 0.25
@@ -181,38 +181,38 @@ for all three configurations, boola, core and frontend.
    * - Offset after calibration at gain 1, 5 samples a corner (uA), row offset
      - at most 1.5
      - 0.00
-     - 0.41 (worst at tt)
-     - 0.47
+     - 0.49 (worst at tt)
+     - 0.49
      - extracted blocks
    * - Offset before trim, 5 samples a corner (uA), reported
      - none
-     - 0.00
-     - 4.07 (worst at tt)
-     - 5.39
+     - 0.19
+     - 3.46 (worst at tt)
+     - 5.11
      - extracted blocks
    * - Offset after calibration read at gain 0.5, 5 samples a corner (uA), reported
      - none
-     - 0.07
-     - 3.82 (worst at tt)
-     - 5.21
+     - 0.05
+     - 3.24 (worst at tt)
+     - 4.38
      - extracted blocks
    * - Supply ripple at 1 MHz, gain 1 (uA/V), row ripple
      - at most 5
-     - 0.88
-     - 0.88
-     - 0.90
+     - 0.79
+     - 0.83
+     - 0.93
      - extracted blocks
    * - -3 dB bandwidth at gain 1 (kHz), rows bandwidth and bandwidth_stretch
      - at least 400, stretch 1000
-     - 1709
-     - 1968
-     - 2287
+     - 1668
+     - 1913
+     - 2214
      - extracted blocks
    * - Front-end peaking above 1 MHz (dB), row frontend_peaking
      - at most 3
-     - 0.71
-     - 0.95
-     - 2.26
+     - 0.72
+     - 0.96
+     - 2.27
      - extracted blocks
    * - Input resistance at 1 kHz, worst of 3 cases (Ohm), row input_resistance
      - at most 10
@@ -240,15 +240,15 @@ for all three configurations, boola, core and frontend.
      - extracted blocks
    * - Drain-loop phase margin, both sides, worst of 4 cases (deg), row vds_phase_margin
      - at least 55
-     - 69.6
-     - 75.8
-     - 79.3
+     - 70.1
+     - 76.4
+     - 79.7
      - extracted blocks
    * - Drain-loop gain margin, both sides, worst of 4 cases (dB), row vds_gain_margin
      - at least 10
-     - 14.9
-     - 18.3
-     - 21.5
+     - 15.0
+     - 18.4
+     - 21.6
      - extracted blocks
    * - Start-up, worse of 2 cases (us), row startup
      - at most 20
@@ -268,6 +268,78 @@ for all three configurations, boola, core and frontend.
      - 0.04
      - 0.04
      - model, extracted blocks
+   * - Gain in the low range at ICTRL 12.5 uA (A/A), row gain_low_range
+     - 0.10625 to 0.14375
+     - 0.1231
+     - 0.1235
+     - 0.1272
+     - extracted blocks
+   * - THD in the low range at 100 uA peak, 10 kHz, gain 0.0625 (%), row thd_low_range
+     - at most 0.5
+     - 0.215
+     - 0.234
+     - 0.258
+     - extracted blocks
+   * - Control linearity in the low range, 1 to 12.5 uA (%), reported
+     - none
+     - 0.70
+     - 1.48
+     - 3.06
+     - extracted blocks
+   * - -3 dB bandwidth in the low range at 12.5 uA (kHz), row bandwidth_low_range
+     - at least 400
+     - 1600
+     - 1840
+     - 2139
+     - extracted blocks
+   * - Drain-loop phase margin in the low range, both sides (deg), row vds_phase_margin_low_range
+     - at least 55
+     - 71.2
+     - 78.1
+     - 82.0
+     - extracted blocks
+   * - Output offset in the low range after its search, 5 samples a corner (uA), row offset_low_range
+     - at most 0.25
+     - 0.005
+     - 0.044 (worst at tt)
+     - 0.060
+     - extracted blocks
+   * - Output offset in the low range read at ICTRL 1 uA, 5 samples a corner (uA), reported
+     - none
+     - 0.004
+     - 0.319 (worst at tt)
+     - 0.470
+     - extracted blocks
+   * - Range change at zero input, worse direction (us), row range_change
+     - at most 10
+     - 2.12
+     - 2.22
+     - 2.22
+     - extracted blocks
+   * - Model gain in the low range at 7.5 uA against the chain (%), row model_gain_low_range
+     - at most 3
+     - 1.22
+     - 1.60
+     - 2.31
+     - model, extracted blocks
+   * - Amplitude loop: periods to settle within 1 %, worst case (periods), row loop_settle_periods
+     - at most 50
+     - 9
+     - 9
+     - 9
+     - model
+   * - Amplitude loop: settled amplitude error, worst case (%), row loop_amplitude_error_pct
+     - at most 1
+     - 0.060
+     - 0.078
+     - 0.198
+     - model
+   * - Amplitude loop: range changes at the boundary, row loop_range_changes
+     - at most 2
+     - 1
+     - 2
+     - 2
+     - model
    * - Logic testbench failures, row logic_bench
      - 0
      -
@@ -277,7 +349,7 @@ for all three configurations, boola, core and frontend.
    * - Calibrations checked, row logic_checked
      - at least 100
      -
-     - 121
+     - 120
      -
      - Icarus
    * - Unknown outputs after reset, row logic_reset
@@ -295,13 +367,13 @@ for all three configurations, boola, core and frontend.
    * - Setup / hold slack at ss_100C_1v60, 5 % derate (ns), rows flow_setup_slow, flow_hold_slow
      - at least 0
      -
-     - 5.24 / 0.29
+     - 4.50 / 0.39
      -
      - OpenROAD, sky130hd
    * - Setup / hold slack at ff_n40C_1v95, 5 % derate (ns), rows flow_setup_fast, flow_hold_fast
      - at least 0
      -
-     - 5.06 / 0.13
+     - 4.86 / 0.08
      -
      - OpenROAD, sky130hd
 
@@ -309,6 +381,112 @@ The same run reports these figures, which no row limits:
 
 .. list-table::
    :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Offset before trim, worst of 5 samples (uA)
+     - 3.46
+     - 5.11
+     - 2.92
+     - 2.47
+   * - Offset at gain 0.5 after calibration, worst of 5 (uA)
+     - 3.24
+     - 4.38
+     - 2.31
+     - 2.11
+   * - Offset at ICTRL = 1 uA after calibration, worst of 5 (uA)
+     - 39.1
+     - 58.1
+     - 29.5
+     - 24.9
+   * - Residual at gain 1, signed, over 5 samples (uA)
+     - -0.49 to -0.24
+     - -0.42 to -0.01
+     - -0.25 to -0.00
+     - -0.42 to -0.11
+   * - Trim codes found over 5 samples
+     - 29 to 38
+     - 30 to 41
+     - 30 to 38
+     - 29 to 37
+   * - Gain at ICTRL = 1 uA over 5 samples
+     - 0.065 to 0.102
+     - 0.065 to 0.102
+     - 0.064 to 0.101
+     - 0.068 to 0.102
+   * - Low range: output offset at ICTRL = 1 uA after its search, worst of 5 (uA)
+     - 0.319
+     - 0.470
+     - 0.253
+     - 0.230
+   * - Low range: trim codes found over 5 samples
+     - 28 to 37
+     - 27 to 40
+     - 28 to 36
+     - 28 to 35
+   * - Low range: control linearity, 1 to 12.5 uA (%)
+     - 1.48
+     - 0.70
+     - 1.35
+     - 3.06
+   * - Low range: ICTRL for gain 0.0625 (uA)
+     - 6.25
+     - 6.26
+     - 6.08
+     - 6.21
+   * - Range change: charge into the output, to range 0 / to the low range (pC)
+     - 0.85 / -1.03
+     - 3.31 / -1.48
+     - -0.02 / -1.04
+     - -1.34 / -0.69
+   * - Core supply current, range 0 / low range (uA)
+     - 712 / 465
+     - 896 / 568
+     - 649 / 429
+     - 575 / 387
+   * - ICTRL for gain 0.50 (uA)
+     - 6.26
+     - 6.27
+     - 6.08
+     - 6.22
+   * - THD at gain 1, 100 uA peak (%)
+     - 0.167
+     - 0.182
+     - 0.148
+     - 0.155
+   * - TI gate headroom below VDDA (V)
+     - 1.02
+     - 0.79
+     - 0.41
+     - 1.24
+   * - OTA margin with 8 pF / 0.5 pF on IIN, worst of 3 cases (deg)
+     - 80.3 / 86.5
+     - 82.9 / 87.3
+     - 83.4 / 87.9
+     - 77.0 / 85.6
+   * - Drain-loop margin, P side / N side (deg)
+     - 76.4 / 77.3
+     - 79.7 / 82.0
+     - 73.8 / 74.3
+     - 70.3 / 70.1
+   * - Front-end share of the ripple (uA/V)
+     - 0.11
+     - 0.21
+     - 0.27
+     - 0.24
+   * - Ripple, chain / model (uA/V)
+     - 0.827 / 0.827
+     - 0.932 / 0.932
+     - 0.821 / 0.820
+     - 0.786 / 0.786
+   * - Start-up with the references, from the ramp's end / late, from their arrival (us)
+     - 3.7 / 6.5
+     - 5.0 / 6.8
+     - 4.7 / 6.6
+     - 2.6 / 6.3
 
 Conditions of use
 -----------------
@@ -322,33 +500,34 @@ Source capacitance at IIN
 Offset at gains other than 1
    Calibration runs at gain 1 and cancels, at the input, an offset that is mostly an output current of the
    drain loops. Read at the input that residue grows as (1 - gain) / gain. In the CI run the worst of five
-   samples a corner after calibration was 0.47 uA at gain 1, 5.2 uA at gain 0.5 and 111 uA at ICTRL = 1 uA
-   (ss_cold, in a sample whose gain there was 0.046), an output current of about 5 uA. Calibrating at the
+   samples a corner after calibration was 0.49 uA at gain 1, 4.4 uA at gain 0.5 and 58 uA at ICTRL = 1 uA
+   (ss_cold, in a sample whose gain there was 0.066), an output current of about 3.8 uA. Calibrating at the
    low gain instead does not
    work: that offset lies beyond the trim's +16 and -15.5 uA, and at gain 0.08 one LSB moves the 200 kOhm
    node by only 8 mV, less than the comparator's 10 mV offset budget. Calibrate at ICTRL = 12.5 uA. At low
    gain an output offset of a few microamperes stays, and the load (for example a sensor's DC servo) must
-   absorb it, unless the low range is used, whose own trim leaves at most @LOWOFF@ uA at the output at
-   ICTRL = 12.5 uA and @LOWOFF1@ uA at 1 uA (five samples a corner).
+   absorb it, unless the low range is used, whose own trim leaves at most 0.060 uA at the output at
+   ICTRL = 12.5 uA and 0.47 uA at 1 uA (five samples a corner).
 
 Use in an amplitude loop
    The model bench runs the model closed-loop in a sensor's amplitude loop with boola_cal: a 10 kHz sine
    of 100 uA peak into IIN, IOUT into the sensor's capacitance C_S (50 pF to 2.5 nF) with a DC servo on
    its node, a peak detector and an integrating controller on ICTRL (1 to 12.5 uA) that changes range at
-   gains 0.09 and 0.11. Every case settles within 1 % of 0.5 V peak in at most @SETTLE@ periods from
-   reset and after 20 % steps of C_S, with a settled error of at most @AMPERR@ %, and the cases placed at
-   the switching points change range at most @CHANGES@ times (rows loop_settle_periods,
+   gains 0.09 and 0.11. Every case settles within 1 % of 0.5 V peak in at most 9 periods from
+   reset and after 20 % steps of C_S, with a settled error of at most 0.2 %, and the cases placed at
+   the switching points change range at most two times (rows loop_settle_periods,
    loop_amplitude_error_pct and loop_range_changes, model). The first change into the low range runs
    its 45 us search, which the loop rides through with ICTRL held at 12.5 uA and the excitation at zero.
    doc/records.rst lists every case at each corner.
 
 Reset and calibration timing
    Hold RST_N low until VDDA, VDDD, IREF and ICTRL are up, and release it no earlier than the end of the
-   supply ramp. The chain starts within 5.1 us of the ramp's end, and within 6.8 us of the references' arrival
+   supply ramp. The chain starts within 5.0 us of the ramp's end, and within 6.8 us of the references' arrival
    when they come 20 us later (startup bench, both cases). boola_cal waits 22 cycles before its first decision, so a
    chain still starting when RST_N rises is covered. CAL falls 58 cycles (58 us at 1 MHz) after RST_N
    rises, and the output is settled within 80 us of it. While BUSY is high IIN must carry no signal and
-   ICTRL must sit at 12.5 uA.
+   ICTRL must sit at 12.5 uA, in the low range's search too, which starts when RANGE_REQ is first high
+   after reset and holds BUSY for 45 us. Hold RANGE_REQ low until the application can spare that time.
 
 Output compliance
    With 100 uA sourced or sunk at gain 1, the output holds its current up to the pin voltages below, from
@@ -392,7 +571,7 @@ doc/records.rst (the same revision).
 
 Gain against ICTRL at the four corners in both ranges, on logarithmic axes: the transistors at the ctrl
 bench's six points, and the model's square-root steering law in 0.25 uA steps. At 7.5 uA the model lies
-within @MODELGAIN@ % of the transistors at every corner in range 0 (row model_gain) and within @MODELLOW@ % in the
+within 2.27 % of the transistors at every corner in range 0 (row model_gain) and within 2.31 % in the
 low range (row model_gain_low_range), mostly below them, because the law leaves out what bends the real
 steering.
 
@@ -428,7 +607,8 @@ Untrimmed input offset of 30 fixed-seed mismatch samples at tt (doc/mismatch.rst
 
 .. image:: layout.png
 
-The drawn core, boola_core (the TI pair and the gm stage), 314,140 um2.
+The drawn core, boola_core (the TI pair and the gm stage), folded, with the output copies in eight units
+each, 150,980 um2.
 
 .. image:: layout_ccii.png
 

@@ -60,45 +60,56 @@ transconductance KP cancels between the two stages.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 77c1b1b
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a59804e
 (`signoff run signoff/boola.toml`), which ended SIGNOFF PASS for all three configurations. The core,
 the conveyor, the splitter and the trim DAC are their Magic extractions (capacitance only), and the
 bias, comparator, level shifters and calibration switch are xschem netlists with junction areas, with
 estimated wire loads on the calibration path's nets (OUTC, RCAL, VCAL). The top's own wiring between the
-drawn blocks (IIN, SG, ZP, ZN) is not drawn yet, and its estimates left the top with the blocks'
-drawing, so it stays out of these figures until the top is drawn and extracted. IIN sees the bench's
-source capacitance, which ota_loop sweeps from 0.5 to 8 pF. The corners are the
-specification's: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V,
-105 C). Rows with mismatch give the worst of five fixed-seed samples. The model's rows compare the
-model with the whole chain at the same corner, and the logic's rows come from Icarus and OpenROAD. Rows
-named without a limit of the specification (ota_gain_margin, vds_gain_margin, frontend_peaking,
-model_ripple) are the project's own, kept in signoff/boola.toml beside the locked ones.
-doc/datasheet.rst gives the same figures with their least, typical and greatest values.
+drawn blocks (IIN, SG, ZP, ZN, RANGEH, RANGEB) is not drawn yet and carries no estimate, so it stays out
+of these figures until the top is drawn and extracted. IIN sees the bench's source capacitance, which
+ota_loop sweeps from 0.5 to 8 pF. The corners are the specification's: tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). Rows with mismatch give the worst of
+five fixed-seed samples. The model's rows compare the model with the whole chain at the same corner,
+the loop's rows come from the model in the amplitude loop, and the logic's rows come from Icarus and
+OpenROAD. Rows named without a limit of the specification (ota_gain_margin, vds_gain_margin,
+frontend_peaking, model_ripple and every low-range, model_gain_low_range and loop row) are the project's
+own, kept in signoff/boola.toml beside the locked ones. doc/datasheet.rst gives the same figures with
+their least, typical and greatest values.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | gain_typical, gain_corners (A/A) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.986 | 0.984 | 1.016 | 0.985 |
 | thd at gain 0.5 (%) | at most 0.5 | 0.228 | 0.240 | 0.209 | 0.218 |
-| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.288 |  |  |  |
+| thd_mismatch, 5 samples at tt (%) | at most 0.5 | 0.284 |  |  |  |
 | thd_typical, stretch (%) | at most 0.25 | 0.228 |  |  |  |
 | control_linearity (%) | at most 12 | 1.81 | 2.13 | 1.60 | 3.08 |
-| offset after calibration, 5 samples (uA) | at most 1.5 | 0.41 | 0.47 | 0.45 | 0.43 |
-| ripple at 1 MHz (uA/V) | at most 5 | 0.88 | 0.90 | 0.89 | 0.89 |
-| bandwidth (kHz) | at least 400, stretch 1000 | 1968 | 1709 | 1917 | 2287 |
-| front-end peaking above 1 MHz (dB), frontend_peaking | at most 3 | 0.95 | 0.71 | 2.26 | 1.22 |
+| offset after calibration, 5 samples (uA) | at most 1.5 | 0.49 | 0.42 | 0.25 | 0.42 |
+| ripple at 1 MHz (uA/V) | at most 5 | 0.83 | 0.93 | 0.82 | 0.79 |
+| bandwidth (kHz) | at least 400, stretch 1000 | 1913 | 1668 | 1862 | 2214 |
+| front-end peaking above 1 MHz (dB), frontend_peaking | at most 3 | 0.96 | 0.72 | 2.27 | 1.23 |
 | input_resistance at 1 kHz, worst of 3 cases (ohm) | at most 10 | 3.24 | 2.55 | 4.17 | 5.14 |
 | power (mW) | at most 5, tt | 4.13 |  |  |  |
 | ota_phase_margin, worst of 3 cases at 5 pF (deg) | at least 55 | 82.8 | 84.7 | 85.2 | 80.4 |
 | ota_gain_margin, worst of 9 cases (dB) | at least 10 | 15.4 | 16.9 | 14.4 | 14.1 |
-| vds_phase_margin, worst of 2 sides and 4 cases (deg) | at least 55 | 75.8 | 79.3 | 73.3 | 69.6 |
-| vds_gain_margin, worst of 2 sides and 4 cases (dB) | at least 10 | 18.3 | 21.5 | 16.6 | 14.9 |
-| startup, worse of 2 cases (us) | at most 20 | 6.5 | 6.8 | 6.7 | 6.3 |
-| model_gain, model against chain at 7.5 uA (%) | at most 3 | 1.55 | 1.11 | 0.22 | 2.27 |
+| vds_phase_margin, worst of 2 sides and 4 cases (deg) | at least 55 | 76.4 | 79.7 | 73.8 | 70.1 |
+| vds_gain_margin, worst of 2 sides and 4 cases (dB) | at least 10 | 18.4 | 21.6 | 16.7 | 15.0 |
+| startup, worse of 2 cases (us) | at most 20 | 6.5 | 6.8 | 6.6 | 6.3 |
+| model_gain, model against chain at 7.5 uA (%) | at most 3 | 1.55 | 1.10 | 0.22 | 2.27 |
 | model_ripple, model against chain at 1 MHz (%) | at most 20 | 0.04 | 0.04 | 0.04 | 0.04 |
-| logic_bench, logic_checked (Icarus) | 0 failures, at least 100 | 0, 121 |  |  |  |
+| gain_low_range, low range at 12.5 uA (A/A) | 0.10625 to 0.14375 | 0.1235 | 0.1240 | 0.1272 | 0.1231 |
+| thd_low_range, gain 0.0625 (%) | at most 0.5 | 0.234 | 0.258 | 0.215 | 0.226 |
+| bandwidth_low_range (kHz) | at least 400 | 1840 | 1600 | 1794 | 2139 |
+| vds_phase_margin_low_range, worst of 2 sides and 4 cases (deg) | at least 55 | 78.1 | 82.0 | 75.3 | 71.2 |
+| offset_low_range, output, 5 samples (uA) | at most 0.25 | 0.044 | 0.046 | 0.060 | 0.050 |
+| range_change, worse of both directions (us) | at most 10 | 2.22 | 2.12 | 2.20 | 2.21 |
+| model_gain_low_range, model against chain at 7.5 uA (%) | at most 3 | 1.60 | 1.22 | 1.51 | 2.31 |
+| loop_settle_periods, amplitude loop on the model (periods) | at most 50 | 9 | 9 | 9 | 9 |
+| loop_amplitude_error_pct, amplitude loop on the model (%) | at most 1 | 0.078 | 0.084 | 0.198 | 0.060 |
+| loop_range_changes, boundary cases on the model | at most 2 | 2 | 1 | 1 | 2 |
+| logic_bench, logic_checked (Icarus) | 0 failures, at least 100 | 0, 120 |  |  |  |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 |  |  |  |
 | flow_violations (OpenROAD) | 0 | 0 |  |  |  |
-| flow setup / hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 5.24 / 0.29 slow, 5.06 / 0.13 fast |  |  |  |
+| flow setup / hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 4.50 / 0.39 slow, 4.86 / 0.08 fast |  |  |  |
 
 The startup figure is the worse of two cases with IREF and ICTRL from the benches' PMOS sources: the
 references rising with the supply (counted from the end of the 10 us ramp) and the references arriving
@@ -108,20 +119,26 @@ these figures, which no row limits:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| offset before trim, worst of 5 samples (uA) | 4.07 | 5.39 | 3.40 | 3.17 |
-| offset at gain 0.5 after calibration, worst of 5 (uA) | 3.82 | 5.21 | 3.07 | 3.06 |
-| offset at ICTRL = 1 uA after calibration, worst of 5 (uA) | 69.7 | 110.6 | 50.7 | 41.4 |
-| residual at gain 1, signed, over 5 samples (uA) | -0.41 to -0.09 | -0.47 to -0.00 | -0.45 to -0.01 | -0.43 to -0.32 |
-| trim codes found over 5 samples | 25 to 40 | 24 to 42 | 26 to 39 | 26 to 38 |
-| gain at ICTRL = 1 uA over 5 samples | 0.048 to 0.098 | 0.046 to 0.098 | 0.050 to 0.099 | 0.055 to 0.097 |
+| offset before trim, worst of 5 samples (uA) | 3.46 | 5.11 | 2.92 | 2.47 |
+| offset at gain 0.5 after calibration, worst of 5 (uA) | 3.24 | 4.38 | 2.31 | 2.11 |
+| offset at ICTRL = 1 uA after calibration, worst of 5 (uA) | 39.1 | 58.1 | 29.5 | 24.9 |
+| residual at gain 1, signed, over 5 samples (uA) | -0.49 to -0.24 | -0.42 to -0.01 | -0.25 to -0.00 | -0.42 to -0.11 |
+| trim codes found over 5 samples | 29 to 38 | 30 to 41 | 30 to 38 | 29 to 37 |
+| gain at ICTRL = 1 uA over 5 samples | 0.065 to 0.102 | 0.065 to 0.102 | 0.064 to 0.101 | 0.068 to 0.102 |
+| low range: output offset at ICTRL = 1 uA after its search, worst of 5 (uA) | 0.319 | 0.470 | 0.253 | 0.230 |
+| low range: trim codes found over 5 samples | 28 to 37 | 27 to 40 | 28 to 36 | 28 to 35 |
+| low range: control linearity, 1 to 12.5 uA (%) | 1.48 | 0.70 | 1.35 | 3.06 |
+| low range: ICTRL for gain 0.0625 (uA) | 6.25 | 6.26 | 6.08 | 6.21 |
+| range change: charge into the output, to range 0 / to the low range (pC) | 0.85 / -1.03 | 3.31 / -1.48 | -0.02 / -1.04 | -1.34 / -0.69 |
+| core supply current, range 0 / low range (uA) | 712 / 465 | 896 / 568 | 649 / 429 | 575 / 387 |
 | ICTRL for gain 0.50 (uA) | 6.26 | 6.27 | 6.08 | 6.22 |
-| THD at gain 1, 100 uA peak (%) | 0.166 | 0.180 | 0.148 | 0.154 |
+| THD at gain 1, 100 uA peak (%) | 0.167 | 0.182 | 0.148 | 0.155 |
 | TI gate headroom below VDDA (V) | 1.02 | 0.79 | 0.41 | 1.24 |
 | OTA margin with 8 pF / 0.5 pF on IIN, worst of 3 cases (deg) | 80.3 / 86.5 | 82.9 / 87.3 | 83.4 / 87.9 | 77.0 / 85.6 |
-| drain-loop margin, P side / N side (deg) | 75.8 / 77.4 | 79.3 / 82.4 | 73.3 / 74.3 | 69.6 / 69.8 |
-| front-end share of the ripple (uA/V) | 0.11 | 0.20 | 0.27 | 0.25 |
-| ripple, chain / model (uA/V) | 0.881 / 0.880 | 0.897 / 0.897 | 0.887 / 0.886 | 0.892 / 0.891 |
-| start-up with the references, from the ramp's end / late, from their arrival (us) | 3.7 / 6.5 | 5.1 / 6.8 | 4.7 / 6.7 | 2.6 / 6.3 |
+| drain-loop margin, P side / N side (deg) | 76.4 / 77.3 | 79.7 / 82.0 | 73.8 / 74.3 | 70.3 / 70.1 |
+| front-end share of the ripple (uA/V) | 0.11 | 0.21 | 0.27 | 0.24 |
+| ripple, chain / model (uA/V) | 0.827 / 0.827 | 0.932 / 0.932 | 0.821 / 0.820 | 0.786 / 0.786 |
+| start-up with the references, from the ramp's end / late, from their arrival (us) | 3.7 / 6.5 | 5.0 / 6.8 | 4.7 / 6.6 | 2.6 / 6.3 |
 
 The mismatch draws differ from those of the schematic runs and of earlier releases, because the
 extracted devices carry other names and each drawn finger gets its own draw. The offset at low gain is the drain loops' output offset divided by the gain (see Calibration),
@@ -131,51 +148,63 @@ it.
 `make mismatch` (30 samples at tt, doc/mismatch.rst, schematic) gives an untrimmed offset of 0.67 uA mean
 and 2.76 uA sigma against the plan's 3 uA, 5.6 and 5.9 sigma of trim reach each way, and at most 0.50 uA
 after calibration. The drawn core alone passes `signoff run signoff/core.toml` (same CI run): DRC and LVS
-clean, 313,000 um2, 11.2 pF of extracted wiring capacitance, and a drain-loop margin of 75.9, 79.3, 73.3
-and 69.6 degrees at tt, ss_cold, ss_hot and ff_hot on the extracted netlist.
+clean, 150,980 um2, 11.0 pF of extracted wiring capacitance, and drain-loop margins of 76.3, 79.7, 73.8
+and 70.1 degrees and 18.5, 21.6, 16.7 and 15.0 dB at tt, ss_cold, ss_hot and ff_hot on the extracted
+netlist.
 
-`make records` (doc/records.rst, revision 0ddc4bb) runs the model at each corner with the parameters
-that the model bench gives there: the control law in 0.25 uA steps is within 3.03 % of a straight line,
-THD at gain 0.5 and 100 uA is 0.20 to 0.22 % (against 0.21 to 0.24 % on the transistors), and 1,000
-calibrations a corner over offsets from -24 to +24 uA end at the right code every time. `make plots`
-draws the datasheet's curves from plot benches in benches/plots/, from those records and from the
-mismatch record.
+The low range's offset after its own search is at most 0.060 uA at the output over five samples a
+corner, a quarter of its row's limit, and its code differs from the range-0 code by up to 10 LSB in
+a sample, which is why it has a code of its own. Read at ICTRL = 1 uA it is at most 0.47 uA.
+A range change moves 0.7 to 3.3 pC into the output (largest at ss_cold, into range 0) and settles
+within 2.3 us of the RANGE_REQ edge.
+
+`make records` (doc/records.rst, revision 24741a7) runs the model at each corner with the parameters
+that the model bench gives there: the control law in 0.25 uA steps is within 3.03 % of a straight line
+in both ranges, THD at gain 0.5 and 100 uA is 0.20 to 0.22 % (against 0.21 to 0.24 % on the
+transistors), and 1,000 calibrations a corner over offsets from -24 to +24 uA end at the right code every
+time. It also lists every case of the amplitude loop at each corner: from reset each settles within 2 to
+9 periods and after a step of C_S within 5, with a settled error of at most 0.2 %. `make plots` draws the
+datasheet's curves from plot benches in benches/plots/, from those records and from the mismatch
+record.
 
 `make crossings` (doc/crossings.rst, commit a202163, schematic netlists, one nominal run a block and
 crossing) found every block working at all eight corners of its configuration. The closest figures are
 the OTA loop's 58.4 degrees at ff_cold, the TI gate headroom of 0.41 V at ss_hot_rc_low and a THD at gain
 0.5 of 0.275 % at ff_cold.
 
-doc/crossings.rst and doc/mismatch.rst predate this release's conveyor and its one-device DAC units,
-and neither has been rerun since (signoff/pending). Of the crossings only the conveyor's loop was run
+doc/crossings.rst and doc/mismatch.rst predate this release's conveyor, its one-device DAC units and
+the low range, and neither has been rerun since (signoff/pending). Of the crossings only the conveyor's loop was run
 again, on its redesigned schematic at all eight corners of the block configuration: at least 17.1 dB
 of gain margin and 79.0 degrees of phase margin.
 
 ## CI time
 
-The whole of `.ci/run` took 17 min 53 s on 8 cores and 94.3 CPU-minutes (user plus sys, from `time`)
-for commit 77c1b1b on a clean clone with an empty HOME, against the 30 minutes and 180 CPU-minutes
+The whole of `.ci/run` took 24 min 59 s on 8 cores and 134.3 CPU-minutes (user plus sys, from `time`)
+for commit a59804e on a clean clone with an empty HOME, against the 30 minutes and 180 CPU-minutes
 that let a 2-core machine finish inside CI's 120 minutes. The table gives each bench's share, the sum
-of its runs' times in that run (each run is one ngspice or command process, so its time is its CPU
-time). The rest, about 1.5 minutes, is the build, the unit tests, DRC, LVS and extraction.
+of its runs' times in that run. Each run is one ngspice or command process, but signoff starts more
+runs than there are cores, so these times add to 148 minutes against the 134 CPU-minutes measured and
+overstate each share by about a tenth. The rest is the build, the unit tests, DRC, LVS and extraction.
+The cal bench sets the wall time: its 24 runs of a 223 us transient (the range-1 search and the range
+changes added 93 us to each) take about 2.8 minutes each.
 
-| Configuration | Bench | Runs | CPU-minutes |
+| Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| boola | cal | 20 | 36.2 |
-| boola | thd | 9 | 12.2 |
-| boola | ota_loop | 4 | 4.1 |
-| boola | vds_loop | 4 | 3.9 |
-| boola | model | 4 | 3.4 |
-| boola | ctrl | 4 | 3.3 |
+| boola | cal | 24 | 66.3 |
+| boola | thd | 9 | 16.3 |
+| boola | vds_loop | 4 | 6.7 |
+| boola | model | 4 | 5.0 |
+| boola | ctrl | 4 | 4.8 |
+| boola | ota_loop | 4 | 4.6 |
+| boola | gain | 4 | 2.3 |
 | boola | startup | 4 | 2.2 |
-| boola | gain | 4 | 1.9 |
+| boola | flow | 1 | 1.5 |
 | boola | rin | 4 | 1.2 |
-| boola | flow | 1 | 1.1 |
-| boola | psr, power, bw, logic, reset | 11 | 1.6 |
-| boola | faults (fault_miller, fault_steering, no_bias_startup, fault_comparator_sense) | 17 | 8.1 |
-| core | core_loop, fault_centroid | 4 | 1.9 |
-| frontend | split | 4 | 9.0 |
-| frontend | trim, ccii_loop, fault_dac_weight | 8 | 2.6 |
+| boola | psr, power, bw, logic, reset | 11 | 2.1 |
+| boola | faults (fault_steering, fault_miller, no_bias_startup, fault_comparator_sense, fault_range_code) | 19 | 22.0 |
+| core | core_loop, fault_centroid | 5 | 1.7 |
+| frontend | split | 4 | 8.2 |
+| frontend | trim, ccii_loop, fault_dac_weight | 9 | 2.6 |
 
 The CI run of commit 38d943a took 32 min 11 s and 223 CPU-minutes. Three changes brought it down, with
 no row, sample or corner dropped. Each trim DAC unit is one 4.24/20 device instead of ten 4.24/2 slices
@@ -208,8 +237,8 @@ between -0.5 uA (one LSB) and zero. The cal bench prints it signed (residual_ua)
 offset after the same calibration at gain 0.5 and at ICTRL = 1 uA (gain 0.08). Those two are larger,
 because most of what calibration cancels at gain 1 is an output current of the drain loops, which the
 trim corrects at the input. Referred to the input it grows as (1 - gain) / gain. At ICTRL = 1 uA it is
-an output current of up to about 5 uA in the five samples a corner of the CI run, which reads as 41 to
-111 uA at the input (results table, worst sample of each corner).
+an output current of up to about 4 uA in the five samples a corner of the CI run, which reads as 25 to
+58 uA at the input (results table, worst sample of each corner).
 
 Calibrating at a low gain does not help. The offset there lies beyond the trim's reach (+16 and
 -15.5 uA), and at gain 0.08 one LSB moves the 200 kOhm node by only 8 mV, less than the comparator's
@@ -240,10 +269,10 @@ RANGE = 1 divides the output by eight, so the gain is ICTRL / 100 uA, 0.01 to 0.
 range. The two ranges overlap from gain 0.08 to 0.125, where an amplitude loop can change range with
 hysteresis.
 
-| RANGE | Gain | Output at +-100 uA input | Core supply current at tt, zero input |
+| RANGE | Gain | Output at +-100 uA input | Core supply current at tt, zero input (CI run of a59804e) |
 |---|---|---|---|
-| 0 | ICTRL / 12.5 uA, 0.08 to 1 | +-8 to +-100 uA | 725 uA |
-| 1 | ICTRL / 100 uA, 0.01 to 0.125 | +-1 to +-12.5 uA | 471 uA |
+| 0 | ICTRL / 12.5 uA, 0.08 to 1 | +-8 to +-100 uA | 712 uA |
+| 1 | ICTRL / 100 uA, 0.01 to 0.125 | +-1 to +-12.5 uA | 465 uA |
 
 The drain loops' output copies MOP and MON (600/1.5 um, 144 uA each at zero input) are each eight units
 of 75 um with a cascode unit of their own. Units 7 to 1 have their cascode gates on VCPS, which a
@@ -256,10 +285,10 @@ both ranges). The NMOS output mirror stays whole and runs at one eighth of its d
 because a unit turned off at its cascode would still hang its gate on the mirror node, and its pole is
 not the bandwidth's limit (doc/design_review.rst, departures from the plan).
 
-A range change at zero input settles within about 2 us, counted from the RANGE_REQ edge through the two
-flops. The switched cascodes move about 1 pC into the output, mostly in the first 200 ns when the seven
-units turn on (cal bench, range_charge_to_full_pc and range_charge_to_low_pc). Into a sensor of 50 pF
-that is a step of about 20 mV, which its DC servo removes.
+A range change at zero input settles within 2.3 us, counted from the RANGE_REQ edge through the two
+flops. The switched cascodes move 0.7 to 3.3 pC into the output, mostly in the first 200 ns after the
+change (cal bench, range_charge_to_full_pc and range_charge_to_low_pc, CI run of commit a59804e). Into
+a sensor of 50 pF that is a step of up to 66 mV, which its DC servo removes.
 
 ## Model and logic
 
@@ -347,9 +376,9 @@ share one track slot, each with a short track of its own and no spine. The pictu
 
 Each switched output unit keeps its own middle net between copy and cascode (FPS[1] to FPS[7] and
 FNS[1] to FNS[7]), apart from net3 and net6 of the always-on units, because joined to those the one
-cascode that stays on in the low range would carry every copy's current. The core measures 305 by
-493 um, 150,520 um2 against 314,140 um2 before the folding (`signoff run signoff/core.toml` at commit
-fc1b143).
+cascode that stays on in the low range would carry every copy's current. The core measures 150,980 um2
+against 314,140 um2 before the folding (`signoff run signoff/core.toml` in the CI run of commit a59804e,
+with the range switch's NMOS half added to the small NMOS row of the first fold's 305 by 493 um).
 
 `signoff run signoff/core.toml` checks the core alone: zero DRC errors in Magic's full rules and
 KLayout's deck, an LVS match against build/core/boola_core.spice (both cells and the level above), and
@@ -365,9 +394,9 @@ Their spines therefore lie over an n-well on VDDA, the M_b lines run XP and XN b
 the spines run VDDA, XPG, XN, XP, XNG, VBL, followed by CA, VCPO, VCPS, net1 and net4, which also
 follow VDDA. P and N are placed as mirror images in every folded array, so each side's tracks see the
 same neighbours. In the extracted core the two sides' capacitance to quiet nets differs by 0.10 fF on
-XP and XN and by 0.12 fF on XPG and XNG, and the ripple at tt is 0.87 uA/V (psr at commit fc1b143,
-one run, front end extracted). How the first floorplan and the first folding missed the balance is in
-doc/failures.rst.
+XP and XN and by 0.12 fF on XPG and XNG (commit fc1b143), and the ripple is 0.79 to 0.93 uA/V at the
+four corners (CI run of commit a59804e). How the first floorplan and the first folding missed the
+balance, and how the range switch upset it at ss_cold, is in doc/failures.rst.
 
 ## The drawn splitter
 
@@ -494,22 +523,22 @@ The schematic without its wire-load estimates (`signoff sim signoff/frontend.tom
 transfer at tt comes back to the schematic's 1.0030, since M_S and its copies now have the same
 fingers. With fault_miller applied, `signoff sim signoff/boola.toml ota_loop --corner ff_hot` gives a
 phase margin of 43.2 deg on the extraction, below the row's 55, and the faults check of the CI run of
-commit 77c1b1b found the fault caught.
+commit a59804e found the fault caught.
 
 ## Area
 
-The drawn blocks' areas, as `signoff run` reports them (boola_core from signoff/core.toml at commit
-fc1b143, the others from signoff/frontend.toml at commit 77c1b1b, unchanged since):
+The drawn blocks' areas, as `signoff run` reports them in the CI run of commit a59804e (boola_core
+from signoff/core.toml, the others from signoff/frontend.toml):
 
 | Block | Area (um2) | Extracted wiring capacitance (pF) |
 |---|---|---|
-| boola_core | 150,520 | 10.99 |
+| boola_core | 150,980 | 11.00 |
 | boola_ccii | 21,904 | 1.25 |
 | boola_split | 10,376 | 0.76 |
 | boola_trim | 31,671 | 4.78 |
-| total | 214,471 | |
+| total | 214,931 | |
 
-The plan's target for the whole macro is 0.3 mm2 with the core folded, which leaves about 85,500 um2
+The plan's target for the whole macro is 0.3 mm2 with the core folded, which leaves about 85,000 um2
 for the bias, the comparator, the nine level shifters, the calibration switch and the top's own wiring,
 none of them drawn yet.
 
@@ -570,9 +599,10 @@ The SKY130 kit is expected in $PDK_ROOT (default /opt/pdk).
 ## Pending
 
 Everything not met is listed in signoff/pending, which `make test` prints after the sign-off. Every row
-of the specification is built and met at every corner, and so is every row of the project's own, on
-the extracted core and front end. Two targets of the architecture stay open, each measured: the output
-compliance at 3.0 V (about +-1.1 V from mid-supply against the +-1.15 V aimed at) and the output
-mirrors' share of the untrimmed offset (1.94 uA sigma against a 1.5 uA share of the 3 uA budget, which
-the whole chain meets at 2.76 uA). The bias, the comparator, the level shifters, the calibration switch
-and the top are not drawn yet, and the core is not yet folded (about 160,000 um2 aimed at).
+of the specification is built and met at every corner, and so is every row of the project's own,
+the low range's included, on the extracted core and front end. Two targets of the architecture stay
+open, each measured: the output compliance at 3.0 V (about +-1.1 V from mid-supply against the +-1.15 V
+aimed at) and the output mirrors' share of the untrimmed offset (1.94 uA sigma against a 1.5 uA share of
+the 3 uA budget, which the whole chain meets at 2.76 uA). The bias, the comparator, the level shifters,
+the calibration switch and the top are not drawn yet, and the crossings and the 30-sample mismatch
+record are not rerun on this release.
