@@ -1,16 +1,8 @@
-// Self-checking testbench of boola_cal around the real-number model of the analog top
+// Self-checking testbench of boola_cal around the real-number model, 120 cases side by side
 //
-// Each case is a model with its own seeded input offset on IIN and its own seeded output offset of the low
-// range (K0_LOW), so that the low range's code differs from the range-0 code, and a boola_cal of its own;
-// the cases run side by side on one clock. A case runs the range-0 search and then the low range's, with
-// RANGE_REQ high at reset, toggled during either search, or raised afterwards, or with a reset in mid-search,
-// then toggles RANGE_REQ several times, some pulses shorter than a period, and most cases reset once more.
-// On every clock cycle a monitor checks BUSY, CAL, STROBE, RANGE and TRIM against what they must be: the
-// sequence's timing, RANGE equal to RANGE_REQ through two flops once both codes exist, and TRIM equal to the
-// largest code that leaves the output current negative in the active range (0 or 63 beyond the trim range).
-// After each search and each change of range the output current is checked against the residual that code
-// leaves. The model runs with an exact trim DAC and no offset of its own in range 0, so that the expected
-// codes follow from the case's two offsets alone.
+// Each case's model has its own seeded low-range output offset (K0_LOW), so that the two codes differ, and
+// an exact trim DAC with no range-0 offset of its own, so that both expected codes follow from the case's
+// offsets alone.
 
 `timescale 1ns / 1ps
 
