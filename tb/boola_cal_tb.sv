@@ -314,6 +314,18 @@ module boola_cal_case
     wait (stage == BOTH);
   endtask
 
+  // a few toggles of RANGE_REQ a few cycles apart, ending at LEVEL
+  task automatic toggle_request(input int fewest, input int most);
+    repeat (pick(fewest, most)) begin
+      pause(1, 12);
+      range_req = ~range_req;
+    end
+    if (range_req != LEVEL) begin
+      pause(0, 6);
+      range_req = LEVEL;
+    end
+  endtask
+
   initial begin
     done = 1'b0;
     range_req = (VARIANT == 1) || (VARIANT == 5 && LEVEL);
@@ -325,14 +337,7 @@ module boola_cal_case
     case (VARIANT)
       2: begin
         // RANGE_REQ toggled during the range-0 search, ending at LEVEL
-        repeat (pick(2, 5)) begin
-          pause(1, 12);
-          range_req = ~range_req;
-        end
-        if (range_req != LEVEL) begin
-          pause(0, 6);
-          range_req = LEVEL;
-        end
+        toggle_request(2, 5);
       end
 
       4: begin
@@ -354,14 +359,7 @@ module boola_cal_case
     if (VARIANT == 3) begin
       // RANGE_REQ toggled during the low range's search, ending at LEVEL
       wait (stage == SEARCH_LOW);
-      repeat (pick(1, 3)) begin
-        pause(1, 12);
-        range_req = ~range_req;
-      end
-      if (range_req != LEVEL) begin
-        pause(0, 6);
-        range_req = LEVEL;
-      end
+      toggle_request(1, 3);
     end
     if (VARIANT == 5) begin
       // reset in mid low range search, which clears both codes
