@@ -126,7 +126,8 @@ to those of range 0 (table below).
 
 A change of RANGE at zero input settles within 2.3 us of the RANGE_REQ edge, which includes the two
 synchroniser cycles of boola_cal. The switched cascodes move 0.7 to 3.3 pC into the output, most of it
-within 200 ns of the change (cal bench, both directions, every corner).
+within 200 ns of the change (cal bench, both directions, every corner, CI run of a59804e with the
+drawn blocks extracted).
 
 Electrical characteristics
 --------------------------
@@ -499,15 +500,15 @@ Source capacitance at IIN
 
 Offset at gains other than 1
    Calibration runs at gain 1 and cancels, at the input, an offset that is mostly an output current of the
-   drain loops. Read at the input that residue grows as (1 - gain) / gain. In the CI run the worst of five
-   samples a corner after calibration was 0.49 uA at gain 1, 4.4 uA at gain 0.5 and 58 uA at ICTRL = 1 uA
-   (ss_cold, in a sample whose gain there was 0.066), an output current of about 3.8 uA. Calibrating at the
-   low gain instead does not
-   work: that offset lies beyond the trim's +16 and -15.5 uA, and at gain 0.08 one LSB moves the 200 kOhm
-   node by only 8 mV, less than the comparator's 10 mV offset budget. Calibrate at ICTRL = 12.5 uA. At low
-   gain an output offset of a few microamperes stays, and the load (for example a sensor's DC servo) must
-   absorb it, unless the low range is used, whose own trim leaves at most 0.060 uA at the output at
-   ICTRL = 12.5 uA and 0.47 uA at 1 uA (five samples a corner).
+   drain loops. Read at the input that residue grows as (1 - gain) / gain. In the CI run of a59804e the
+   worst of five samples a corner after calibration was 0.49 uA at gain 1, 4.4 uA at gain 0.5 and 58 uA
+   at ICTRL = 1 uA (ss_cold, in a sample whose gain there was 0.066), an output current of about 3.8 uA.
+   Calibrating at the low gain instead does not work: that offset lies beyond the trim's +16 and
+   -15.5 uA, and at gain 0.08 one LSB moves the 200 kOhm node by only 8 mV, less than the comparator's
+   10 mV offset budget. Calibrate at ICTRL = 12.5 uA. At low gain an output offset of a few microamperes
+   stays, and the load (for example a sensor's DC servo) must absorb it, unless the low range is used,
+   whose own trim leaves at most 0.060 uA at the output at ICTRL = 12.5 uA and 0.47 uA at 1 uA (five
+   samples a corner, same run).
 
 Use in an amplitude loop
    The model bench runs the model closed-loop in a sensor's amplitude loop with boola_cal: a 10 kHz sine
@@ -516,7 +517,7 @@ Use in an amplitude loop
    gains 0.09 and 0.11. Every case settles within 1 % of 0.5 V peak in at most 9 periods from
    reset and after 20 % steps of C_S, with a settled error of at most 0.2 %, and the cases placed at
    the switching points change range at most two times (rows loop_settle_periods,
-   loop_amplitude_error_pct and loop_range_changes, model). The first change into the low range runs
+   loop_amplitude_error_pct and loop_range_changes, model, CI run of a59804e). The first change into the low range runs
    its 45 us search, which the loop rides through with ICTRL held at 12.5 uA and the excitation at zero.
    doc/records.rst lists every case at each corner.
 

@@ -305,8 +305,8 @@ departure below was chosen for the design's sake, and no row was eased for it.
        unit turned off at its cascode would still hang its gate on the mirror node (in triode, with its
        whole channel capacitance), so the node would carry about 1.4 times its capacitance at one eighth
        of the transconductance. The whole mirror keeps all of its area for matching, and its pole is
-       not the bandwidth's limit: the low range's -3 dB bandwidth is 2.07 MHz at tt against 2.20 MHz in
-       range 0 (bw bench, schematic core). Only the PMOS copies are switched.
+       not the bandwidth's limit: the low range's -3 dB bandwidth is 1.84 MHz at tt against 1.91 MHz in
+       range 0 (bw bench, CI run of a59804e, core extracted). Only the PMOS copies are switched.
    * - Trim DAC with a 16 uA NMOS sink of its own
      - The NMOS sink copies eight of the DAC's own PMOS units four times, so code 32 gives zero current
        at every corner instead of drifting by up to 1.5 uA.

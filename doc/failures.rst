@@ -63,7 +63,7 @@ Range switch too weak for the supply ripple
    1.69 uA/V (CI run of 49e37e6), although it stayed at 0.87 at tt. Shorting VCPS to VCPO in the
    extracted netlist gave 0.89, a 40 um PMOS 1.03 and a 1 pF capacitor to VDDA 1.52. An NMOS of 4/0.5
    in parallel, its gate on RANGEB, makes the switch a transmission gate and brings the ripple to 0.79
-   to 0.93 uA/V at the four corners (psr, drawn core extracted).
+   to 0.93 uA/V at the four corners (psr in the CI run of a59804e, drawn core extracted).
 
 Drain regulation starved at low control current
    With M_b sized as the V_DS reference and carrying I_0 - ICTRL, its current also flows into the gm
@@ -203,12 +203,14 @@ Figures lost between plots
    values in control variables (`set name = $&vector`).
 
 Supply ramp stalling on the schematic core
-   With the range level shifter added to the top, the power and startup benches' supply-ramp transients
-   stalled at time steps near 1e-19 s between 4 and 11 us when the core was simulated from its
-   schematic (tt). They run as before on the extracted core, which every chain bench in CI uses. The
+   With the range level shifter added to the top (commit 22a7f41 on), the power and startup benches'
+   supply-ramp transients stalled at time steps near 1e-19 s between 4 and 11 us when the core was
+   simulated from its schematic (tt, every other cell schematic too). They run as before on the extracted core, which every chain bench in CI uses. The
    stall went away with the shifter replaced by ideal levels, or with a 1 TOhm shunt on every node, and
    stayed with the range switches removed or 20 fF on RANGEH and RANGEB, so some node of the shifter or
-   of the core floats while the supplies are low. It is not found yet. Runs on the schematic core
+   of the core floats while the supplies are low. It is not found yet. On the schematic core the chain's
+   operating points at ss_cold also fall back from dynamic to true gmin stepping, which the extracted
+   core does not need. Runs on the schematic core
    (make mismatch, the plot benches) may need `.option rshunt=1e12`, which moves no figure of the cal
    bench by more than 0.05 nA.
 

@@ -298,17 +298,13 @@ let iout = i(vload)
 let chain_gain = (iout[1] - iout[0]) / 20u
 print chain_gain
 
-* Low range from a small-signal run at 1 kHz, which agrees with the DC steps within 0.01 %. A DC sweep
-* in this range needs source stepping at each point, at about four times the cost.
+* low range
 alter vrange dc = @VDDD@
-alter @iin[acmag] = 1
-alter @vdda[acmag] = 0
-ac lin 1 1k 1k
-let chain_gain_low = real(i(vload))
+dc iin -10u 10u 20u
+let iout = i(vload)
+let chain_gain_low = (iout[1] - iout[0]) / 20u
 print chain_gain_low
 alter vrange dc = 0
-alter @iin[acmag] = 0
-alter @vdda[acmag] = 1
 
 alter ictrl dc = 12.5u
 ac lin 3 0.9meg 1.1meg

@@ -49,10 +49,9 @@ set blocks {
         loop_min_1_ua "drain loop device floor at 1 uA (uA)"
         idd_core_ua "core supply current (uA)"}}
     {core core_loop {
-        pm_ictrl1_neg "drain loop margin, 1 uA, -100 uA in (deg)"
-        pm_ictrl1_pos "drain loop margin, 1 uA, +100 uA in (deg)"
-        pm_ictrl12p5_neg "drain loop margin, 12.5 uA, -100 uA in (deg)"
-        pm_ictrl12p5_pos "drain loop margin, 12.5 uA, +100 uA in (deg)"}}
+        pm_p_deg "drain loop phase margin, side P, worst case (deg)"
+        pm_n_deg "drain loop phase margin, side N, worst case (deg)"
+        gm_db "drain loop gain margin, both sides, worst crossing (dB)"}}
     {trim trim {
         lsb_ua "step (uA)"
         i_code32_ua "zero, code 32 (uA)"
@@ -327,8 +326,9 @@ a straight line through the ends.}
     {The core (core bench) runs the whole signal chain into 10 kOhm and 2 pF. It gives the gain at 12.5 and
 1 uA of control, the largest deviation of the six control points from their least-squares line, the THD at
 gain 0.5 and 100 uA peak, the -3 dB bandwidth at gain 1, the least current in the drain loop device at
-1 uA over the input range, and the core's supply current. The core_loop bench gives the drain loop's phase
-margin in each of its four cases.}
+1 uA over the input range, and the core's supply current. The core_loop bench opens each side's drain loop
+in turn at (ICTRL, input) = (1 and 12.5 uA, -100 and +100 uA) and gives each side's worst phase margin
+and the worst gain margin at any crossing of -180 degrees.}
     {The trim DAC (trim bench) steps all 64 codes through real level shifters. It gives the mean step, the
 current at codes 32, 0 and 63 (positive into IIN), the MSB step's error, and the worst 1 MHz supply ripple
 that reaches IIN.}

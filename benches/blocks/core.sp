@@ -57,8 +57,9 @@ let ib_p = abs(@m.xcore.xgm.xmbp.msky130_fd_pr__nfet_g5v0d10v5[id])
 let ib_n = abs(@m.xcore.xgm.xmbn.msky130_fd_pr__nfet_g5v0d10v5[id])
 let loop_p = abs(@m.xcore.xgm.xm47p.msky130_fd_pr__pfet_g5v0d10v5[id])
 let loop_n = abs(@m.xcore.xgm.xm47n.msky130_fd_pr__pfet_g5v0d10v5[id])
-let copy_p = abs(@m.xcore.xgm.xmop.msky130_fd_pr__pfet_g5v0d10v5[id])
 let sink = abs(@m.xcore.xgm.xmno.msky130_fd_pr__nfet_g5v0d10v5[id])
+* MOP's eight units, from the node OUT: what the load takes and MNO sinks
+let copy_p = i(vload) + sink
 let id_gm_ua = 1e6 * (loop_p + ib_p)
 let id_loop_ua = 1e6 * loop_p
 let ib_ua = 1e6 * ib_p

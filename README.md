@@ -346,7 +346,8 @@ RANGE = 1 once both searches are done, must fail it too. RANGE_REQ passes two fl
 the state machine, since the digital core may change it at any time.
 
 `make records` runs the long records on the model at each corner (doc/records.rst): the control law in
-0.25 uA steps, THD against amplitude at gain 0.5, and 1,000 calibrations over seeded offsets.
+0.25 uA steps in both ranges, THD against amplitude at gain 0.5, 1,000 calibrations over seeded
+offsets, and every case of the amplitude loop.
 
 ## The drawn core
 
@@ -557,8 +558,7 @@ left the loop on a shelf at about -5 dB from 6 to 20 MHz, with only 4.4 dB of ga
 keeps more than 10 dB at every crossing of -180 degrees from 0.5 to 8 pF of source capacitance, and
 the input resistance is a few ohms instead of about one, because the cascodes at three times the
 current have less output resistance. In the low range only the PMOS output copies are switched, and
-the NMOS output mirror stays whole at one eighth of its current density, because a mirror unit turned
-off at its cascode would still load the mirror node with its gate. The design review in doc/ keeps each
+the NMOS output mirror stays whole (The low range, above). The design review in doc/ keeps each
 departure with its reason,
 and doc/failures.rst each failure met on the way.
 
@@ -572,7 +572,7 @@ and doc/failures.rst each failure met on the way.
 | `make layout` | draws boola_core, boola_split, boola_trim and boola_ccii in Magic into build/layout/ |
 | `make crossings` | each block's bench at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch` | 30 fixed-seed mismatch samples of the whole chain at tt, into doc/mismatch.rst |
-| `make records` | long records on the model at each corner (control law, THD against amplitude, 1,000 calibrations), into doc/records.rst |
+| `make records` | long records on the model at each corner (control law in both ranges, THD against amplitude, 1,000 calibrations, the amplitude loop's cases), into doc/records.rst |
 | `make plots` | the datasheet's plots, doc/plot_*.png, from plot benches (benches/plots/), the records and the mismatch record; needs gnuplot |
 
 The block benches in benches/blocks/ run through their own configuration,
