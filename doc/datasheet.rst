@@ -604,7 +604,8 @@ search, CAL, and the core's current into the 200 kOhm.
 
 .. image:: plot_offset.png
 
-Untrimmed input offset of 30 fixed-seed mismatch samples at tt (doc/mismatch.rst).
+Untrimmed input offset of 30 fixed-seed mismatch samples at tt (doc/mismatch.rst, schematic netlists,
+commit bcb64d4).
 
 .. image:: layout.png
 

@@ -145,10 +145,14 @@ extracted devices carry other names and each drawn finger gets its own draw. The
 and the gain at ICTRL = 1 uA spreads over the samples because the ICTRL / 8 copies and the steering set
 it.
 
-`make mismatch` (30 samples at tt, doc/mismatch.rst, schematic) gives an untrimmed offset of 0.67 uA mean
-and 2.76 uA sigma against the plan's 3 uA, 5.6 and 5.9 sigma of trim reach each way, and at most 0.50 uA
-after calibration. The drawn core alone passes `signoff run signoff/core.toml` (same CI run): DRC and LVS
-clean, 150,980 um2, 11.0 pF of extracted wiring capacitance, and drain-loop margins of 76.3, 79.7, 73.8
+`make mismatch` (30 samples at tt, doc/mismatch.rst, schematic, commit bcb64d4) gives an untrimmed
+offset of -0.11 uA mean and 2.96 uA sigma against the plan's 3 uA, 5.4 and 5.2 sigma of trim reach each
+way, and at most 0.48 uA after calibration. The same runs read the low range's output offset after its
+own search at 0.071 uA at worst (0.019 uA sigma), from the cal bench's offset_low_range_ua, for which
+the record has no row of its own.
+
+The drawn core alone passes `signoff run signoff/core.toml` (CI run of a59804e): DRC and LVS clean,
+150,980 um2, 11.0 pF of extracted wiring capacitance, and drain-loop margins of 76.3, 79.7, 73.8
 and 70.1 degrees and 18.5, 21.6, 16.7 and 15.0 dB at tt, ss_cold, ss_hot and ff_hot on the extracted
 netlist.
 
@@ -167,15 +171,11 @@ time. It also lists every case of the amplitude loop at each corner: from reset 
 datasheet's curves from plot benches in benches/plots/, from those records and from the mismatch
 record.
 
-`make crossings` (doc/crossings.rst, commit a202163, schematic netlists, one nominal run a block and
-crossing) found every block working at all eight corners of its configuration. The closest figures are
-the OTA loop's 58.4 degrees at ff_cold, the TI gate headroom of 0.41 V at ss_hot_rc_low and a THD at gain
-0.5 of 0.275 % at ff_cold.
-
-doc/crossings.rst and doc/mismatch.rst predate this release's conveyor, its one-device DAC units and
-the low range, and neither has been rerun since (signoff/pending). Of the crossings only the conveyor's loop was run
-again, on its redesigned schematic at all eight corners of the block configuration: at least 17.1 dB
-of gain margin and 79.0 degrees of phase margin.
+`make crossings` (doc/crossings.rst, commit e8abdd0, schematic netlists, one nominal run a block and
+crossing) found every block working at all eight corners of its configuration, with the core in range
+0. The closest figures are the drain loops' 68.9 degrees and 14.0 dB at ff_hot_rc_high, the TI gate
+headroom of 0.41 V at ss_hot_rc_low, a THD at gain 0.5 of 0.275 % at ff_cold and the OTA loop's 79.4
+degrees at ff_cold. The low range is not run at the crossings (signoff/pending).
 
 ## CI time
 
@@ -549,7 +549,7 @@ The design follows the architecture except where simulation showed that its circ
 M_b, which sets the gm devices' drain voltage, is one eighth of M_a and carries (I_0 - ICTRL) / 8,
 because its current also flows into the gm device and at ICTRL = 1 uA a full-size M_b would need more
 current than the gm device carries. The feeds of M_a and M_b are stacks of two 56/12 PMOS on a local
-diode line of their own, which brings the drain loops' share of the untrimmed offset to 0.88 uA sigma.
+diode line of their own, which brings the drain loops' share of the untrimmed offset to 0.83 uA sigma.
 The TI replica gives less than 1.6 V of overdrive at ss_cold (1.37 V in the first cut's bias bench),
 because the headroom limit at ss_hot forbids more, and the OTA and drain loops cross over lower than
 budgeted. In the conveyor the VCAS diodes return to a replica of the input pair's source node, and the
@@ -602,7 +602,6 @@ Everything not met is listed in signoff/pending, which `make test` prints after 
 of the specification is built and met at every corner, and so is every row of the project's own,
 the low range's included, on the extracted core and front end. Two targets of the architecture stay
 open, each measured: the output compliance at 3.0 V (about +-1.1 V from mid-supply against the +-1.15 V
-aimed at) and the output mirrors' share of the untrimmed offset (1.94 uA sigma against a 1.5 uA share of
-the 3 uA budget, which the whole chain meets at 2.76 uA). The bias, the comparator, the level shifters,
-the calibration switch and the top are not drawn yet, and the crossings and the 30-sample mismatch
-record are not rerun on this release.
+aimed at) and the output copies' and mirror's share of the untrimmed offset (2.05 uA sigma against a
+1.5 uA share of the 3 uA budget, which the whole chain meets at 2.96 uA). The bias, the comparator, the level shifters,
+the calibration switch and the top are not drawn yet.
