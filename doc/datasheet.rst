@@ -19,7 +19,7 @@ Block diagram
 
 ::
 
-                  VREF 1.65 V                                  ICTRL 1..12.5 uA
+                  VREF (1.65 V at tt)                          ICTRL 1..12.5 uA
                      |                                              |
    IIN ---+---[conveyor: OTA + M_S]---[splitter x1/4]---ZP,ZN---[TI pair | gm stage, drain loops]---+
           |                                                                                          |
@@ -46,7 +46,8 @@ Pins
      - logic supply of the level shifters, the comparator's output stage and boola_cal, 1.62 to 1.98 V
    * - IIN
      - in
-     - signal current, +-100 uA, held at VREF (1.65 V) by the conveyor
+     - signal current, +-100 uA, held at VREF by the conveyor. VREF is 1.65 V at tt and follows the
+       res_high_po with corner and temperature (1.32 to 2.04 V in the crossings record)
    * - IOUT
      - out
      - output current into a load at mid-supply
@@ -529,13 +530,16 @@ Reset and calibration timing
    rises, and the output is settled within 80 us of it. While BUSY is high IIN must carry no signal and
    ICTRL must sit at 12.5 uA, in the low range's search too, which starts when RANGE_REQ is first high
    after reset and holds BUSY for 45 us. Hold RANGE_REQ low until the application can spare that time.
+   The trim holds at the temperature of its search, so a wide move of temperature after power-up calls
+   for a new reset (see Calibration).
 
 Output compliance
    With 100 uA sourced or sunk at gain 1, the output holds its current up to the pin voltages below, from
    mid-supply, before its output resistance falls under 100 kOhm (compliance bench of ``make plots``, 0.2 V
    steps, transistors with the drawn blocks extracted, commit 24741a7). The architecture's target was VDDA / 2 +-
-   1.15 V at 3.0 V, which the 0.2 V steps show only to 1.1 V; it stays listed in signoff/pending. Over that
-   range the output current moves by up to 1 uA a volt at ss_cold, its output resistance being about 1 MOhm.
+   1.15 V at 3.0 V, which the 0.2 V steps show only to 1.1 V; it stays listed in signoff/pending. Within 1 uA
+   of its mid-supply value the current holds only from -0.5 to +0.7 V at ss_cold, and the output
+   resistance falls from about 1 MOhm near mid-supply to 100 kOhm at the limits in the table.
 
    .. list-table::
       :header-rows: 1
@@ -631,7 +635,10 @@ At reset boola_cal sets CAL, which opens IOUT and returns the core output throug
 to VCAL (VDDA / 2). After 20 cycles it searches the six trim bits from the MSB down, each bit set, left to
 settle for four cycles, and read by the comparator on one strobe. A decision of 1 means that current
 flows out of the core, so the bit is cleared. The code found is the largest that leaves the output current
-negative, so the residual lies between -0.5 uA (one LSB) and zero, and is held until the next reset.
+negative, so the residual lies between -0.5 uA (one LSB) and zero. The code is found at the temperature
+of the search and then held. After a move from 105 C to -40 C the offset can exceed the offset row's
+1.5 uA, so an application whose temperature moves widely after power-up resets boola_cal to search
+again.
 
 .. list-table::
    :header-rows: 1

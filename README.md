@@ -16,7 +16,7 @@ transconductance KP cancels between the two stages.
 ## Block diagram
 
 ```
-                VREF 1.65 V                                   ICTRL 1..12.5 uA
+                VREF (1.65 V at tt)                           ICTRL 1..12.5 uA
                    |                                              |
  IIN ---+---[boola_ccii: OTA + M_S]---SG---[boola_split x1/4]---ZP,ZN---[boola_core: boola_ti + boola_gm]--+
         |                                                                                                  |
@@ -29,7 +29,7 @@ transconductance KP cancels between the two stages.
 
 | Cell | Contents |
 |---|---|
-| boola_bias | IREF mirrors, cascode bias lines, VREF (1.65 V, ground referenced), TI gate replica, VCAL divider |
+| boola_bias | IREF mirrors, cascode bias lines, VREF to ground on the res_high_po (1.65 V at tt, 1.32 to 2.04 V over corner and temperature in the crossings record), TI gate replica, VCAL divider |
 | boola_ccii | two-stage Miller OTA with an NMOS input pair, cascoded class-A output M_S and its 160 uA sink, drawn in Magic by layout/boola_ccii.tcl |
 | boola_split | cascoded quarter-size copies of M_S and the references that give I_P and I_N, drawn in Magic by layout/boola_split.tcl |
 | boola_ti | the two triode NMOS transimpedance loads, eight interleaved units |
@@ -239,6 +239,10 @@ because most of what calibration cancels at gain 1 is an output current of the d
 trim corrects at the input. Referred to the input it grows as (1 - gain) / gain. At ICTRL = 1 uA it is
 an output current of up to about 4 uA in the five samples a corner of the CI run, which reads as 25 to
 58 uA at the input (results table, worst sample of each corner).
+
+The code is found at the temperature of the search and then held. After a move from 105 C to -40 C the
+offset can exceed the offset row's 1.5 uA, so an application whose temperature moves widely after
+power-up resets boola_cal to search again.
 
 Calibrating at a low gain does not help. The offset there lies beyond the trim's reach (+16 and
 -15.5 uA), and at gain 0.08 one LSB moves the 200 kOhm node by only 8 mV, less than the comparator's
