@@ -47,7 +47,8 @@ Pins
    * - IIN
      - in
      - signal current, +-100 uA, held at VREF by the conveyor. VREF is 1.65 V at tt and follows the
-       res_high_po with corner and temperature (1.32 to 2.04 V in the crossings record)
+       res_high_po with corner and temperature (1.32 to 2.04 V in the crossings record, schematic,
+       commit e8abdd0)
    * - IOUT
      - out
      - output current into a load at mid-supply
@@ -530,8 +531,8 @@ Reset and calibration timing
    rises, and the output is settled within 80 us of it. While BUSY is high IIN must carry no signal and
    ICTRL must sit at 12.5 uA, in the low range's search too, which starts when RANGE_REQ is first high
    after reset and holds BUSY for 45 us. Hold RANGE_REQ low until the application can spare that time.
-   The trim holds at the temperature of its search, so a wide move of temperature after power-up calls
-   for a new reset (see Calibration).
+   After a move from 105 C to -40 C with the code held, the offset can exceed the offset row's 1.5 uA, so
+   an application whose temperature moves widely after power-up resets boola_cal to search again.
 
 Output compliance
    With 100 uA sourced or sunk at gain 1, the output holds its current up to the pin voltages below, from
@@ -635,10 +636,8 @@ At reset boola_cal sets CAL, which opens IOUT and returns the core output throug
 to VCAL (VDDA / 2). After 20 cycles it searches the six trim bits from the MSB down, each bit set, left to
 settle for four cycles, and read by the comparator on one strobe. A decision of 1 means that current
 flows out of the core, so the bit is cleared. The code found is the largest that leaves the output current
-negative, so the residual lies between -0.5 uA (one LSB) and zero. The code is found at the temperature
-of the search and then held. After a move from 105 C to -40 C the offset can exceed the offset row's
-1.5 uA, so an application whose temperature moves widely after power-up resets boola_cal to search
-again.
+negative, so the residual lies between -0.5 uA (one LSB) and zero at the temperature of the search, where
+the code is then held (see Reset and calibration timing).
 
 .. list-table::
    :header-rows: 1

@@ -29,7 +29,7 @@ transconductance KP cancels between the two stages.
 
 | Cell | Contents |
 |---|---|
-| boola_bias | IREF mirrors, cascode bias lines, VREF to ground on the res_high_po (1.65 V at tt, 1.32 to 2.04 V over corner and temperature in the crossings record), TI gate replica, VCAL divider |
+| boola_bias | IREF mirrors, cascode bias lines, VREF to ground on the res_high_po (1.65 V at tt, 1.32 to 2.04 V over corner and temperature in the crossings record, schematic, commit e8abdd0), TI gate replica, VCAL divider |
 | boola_ccii | two-stage Miller OTA with an NMOS input pair, cascoded class-A output M_S and its 160 uA sink, drawn in Magic by layout/boola_ccii.tcl |
 | boola_split | cascoded quarter-size copies of M_S and the references that give I_P and I_N, drawn in Magic by layout/boola_split.tcl |
 | boola_ti | the two triode NMOS transimpedance loads, eight interleaved units |
